@@ -1,0 +1,29 @@
+orapa60 idle: undriven, after a supply step from 0.95 vdd, for DC power and self-oscillation
+.include spice/orapa60.spice
+
+* the step starts from the operating point at 0.95 vdd, because a start from zero
+* leaves the stages off for nanoseconds while IREF charges the bias decoupling
+Vdd vdd 0 PWL(0 {0.95*vdd} 100p {0.95*vdd} 150p {vdd})
+Lsup vdd vline 50p
+Rsup vline vcc 0.5
+Iref vdd iref 1m
+Rsrc rfin 0 50
+Rload rfout 0 50
+Xdut rfin rfout vcc iref 0 orapa60
+
+.save v(rfout) v(vdd) i(vdd)
+.save @q.xdut.xcore.xin.xq1.qnpn13g2[ic]
+.save @q.xdut.xcore.xdrv.xq2a.qnpn13g2[ic] @q.xdut.xcore.xdrv.xq2b.qnpn13g2[ic]
+.save @q.xdut.xcore.xout.xq3a.qnpn13g2[ic] @q.xdut.xcore.xout.xq3b.qnpn13g2[ic]
+
+.control
+tran 0.4p 3.2n 0 0.4p
+let vout = v(rfout)
+let isup = -i(vdd)
+let vdd = v(vdd)
+let ic1 = @q.xdut.xcore.xin.xq1.qnpn13g2[ic]
+let ic2 = @q.xdut.xcore.xdrv.xq2a.qnpn13g2[ic] + @q.xdut.xcore.xdrv.xq2b.qnpn13g2[ic]
+let ic3 = @q.xdut.xcore.xout.xq3a.qnpn13g2[ic] + @q.xdut.xcore.xout.xq3b.qnpn13g2[ic]
+write idle.raw vout isup vdd ic1 ic2 ic3
+.endc
+.end

@@ -1,0 +1,36 @@
+orapa60 sparam: S-parameters from 1 to 120 GHz, with the unextracted inductances at half and twice their estimate
+.include spice/orapa60.spice
+Vdd vdd 0 {vdd}
+Lsup vdd vline 50p
+Rsup vline vcc 0.5
+Iref vdd iref 1m
+Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+Vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+Xdut rfin rfout vcc iref 0 orapa60
+
+.control
+sp lin 239 1G 120G
+write sparam.raw s_1_1 s_2_1 s_1_2 s_2_2
+
+* emitter returns
+alterparam ret_scale=0.5
+reset
+sp lin 239 1G 120G
+write sparam_ret_half.raw s_1_1 s_2_1 s_1_2 s_2_2
+alterparam ret_scale=2
+reset
+sp lin 239 1G 120G
+write sparam_ret_double.raw s_1_1 s_2_1 s_1_2 s_2_2
+alterparam ret_scale=1
+
+* signal wires
+alterparam wire_scale=0.5
+reset
+sp lin 239 1G 120G
+write sparam_wire_half.raw s_1_1 s_2_1 s_1_2 s_2_2
+alterparam wire_scale=2
+reset
+sp lin 239 1G 120G
+write sparam_wire_double.raw s_1_1 s_2_1 s_1_2 s_2_2
+.endc
+.end

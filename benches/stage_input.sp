@@ -1,0 +1,12 @@
+orapa60 stage_input: the input stage between its real neighbours, eight levels at 60 GHz
+.include spice/orapa60.spice
+.include benches/fixture.spice
+
+.control
+set expected = 7
+set vinx = "v(src)"
+set voutx = "v(xdut.c1)"
+set istagex = "@q.xdut.xcore.xin.xq1.qnpn13g2[ic]"
+.endc
+.include benches/sweep.spice
+.end

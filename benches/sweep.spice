@@ -1,0 +1,54 @@
+* eight-level 60 GHz sweep shared by the compression and stage testbenches. Level 0 is at
+* -40 dBm and gives the small-signal gain to the observed output; the other seven sit at
+* -2, -1, 0, +1, +2, +5 and +8 dB from the input 1 dB point that this gain and the deck's
+* expected output 1 dB point predict. The deck sets expected, vinx, voutx and istagex.
+.param pin_dbm=-40
+.save v(src) v(rfout) v(vdd) i(vdd) v(xdut.c1) v(xdut.c2) v(xdut.c3)
+.save @q.xdut.xcore.xin.xq1.qnpn13g2[ic]
+.save @q.xdut.xcore.xdrv.xq2a.qnpn13g2[ic] @q.xdut.xcore.xdrv.xq2b.qnpn13g2[ic]
+.save @q.xdut.xcore.xout.xq3a.qnpn13g2[ic] @q.xdut.xcore.xout.xq3b.qnpn13g2[ic]
+.save @q.xdut.xcore.xout.xq3a.qnpn13g2[ib] @q.xdut.xcore.xout.xq3b.qnpn13g2[ib]
+
+.control
+let offsets = vector(8)
+let offsets[1] = -2
+let offsets[2] = -1
+let offsets[3] = 0
+let offsets[4] = 1
+let offsets[5] = 2
+let offsets[6] = 5
+let offsets[7] = 8
+let knee = 0
+foreach level 0 1 2 3 4 5 6 7
+  if $level > 0
+    let pin = knee + offsets[$level]
+    alterparam pin_dbm = $&pin
+    reset
+  end
+
+  * step of 1/42 period, so the 20-period window holds whole samples
+  tran 0.396825p 1.5n 0 0.396825p
+  let vsrc = v(src)
+  let vin = $vinx
+  let vout = $voutx
+  let istage = $istagex
+  let isup = -i(vdd)
+  let vdd = v(vdd)
+  let vcdc = v(xdut.c3)
+  let ib1 = @q.xdut.xcore.xout.xq3a.qnpn13g2[ib]
+  let ib2 = @q.xdut.xcore.xout.xq3b.qnpn13g2[ib]
+  write level{$level}.raw vsrc vin vout istage isup vdd vcdc ib1 ib2
+
+  * gain from the available input to vout (dBm in 50 ohm) by DFT over the last 20 periods
+  if $level = 0
+    let last = length(time) - 2
+    let first = last - 839
+    let arg = 2*pi*60e9*time
+    let as = mean(vsrc[first,last]*cos(arg[first,last]))^2 + mean(vsrc[first,last]*sin(arg[first,last]))^2
+    let ao = mean(vout[first,last]*cos(arg[first,last]))^2 + mean(vout[first,last]*sin(arg[first,last]))^2
+    let gain_db = 10*log10(4*ao/as)
+    let knee = $expected - gain_db + 1
+    echo "sweep: small-signal gain $&gain_db dB to the observed output, knee placed at $&knee dBm"
+  end
+end
+.endc

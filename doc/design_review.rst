@@ -1,0 +1,137 @@
+Design review findings
+======================
+
+The plan of orapa60 was read by reviewers who had only the specification and the plan, and
+a fourth reading ran short simulations of stand-in stages. A second reading of the plan
+added the cases C1 and C2. Each finding below is kept with its failing case, its severity,
+what was changed, and the testbench or run that now covers it. A finding whose part is not
+built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The cascade of the first stage figures (6, 2 and -4 dBm with G3 = 8 dB and G2 = 7 dB)
+       gives 3.66 dBm, not the 4.3 dBm budgeted, and less at the slow corners.
+     - high
+     - Stage currents re-budgeted to 6, 12 and 18 mA. The schematic now reaches 7 to 9 dBm
+       OP1dB at every corner.
+     - ``tests/test_cascade.py`` (3.66 dBm known answer); ``compression`` at five corners
+       (row ``op1db``).
+   * - R2
+     - Gain falls 5 to 6 dB at slow_hot and rises about 6 dB at fast_cold, so a 20 dB
+       typical design misses 14 dB at slow_hot.
+     - high
+     - The tables show fT falling from 307 to 233 GHz at slow_hot. The stages now run at
+       1 mA per emitter, and the networks were tuned over tt, slow_hot, fast_cold and
+       fast_hot together.
+     - ``sparam`` rows ``s21`` and ``s21_mismatch`` (tt, slow_hot), ``rollett_k`` at
+       fast_cold; ``python3 -m orapa60.tables`` at tt, slow_hot and fast_cold.
+   * - R3
+     - A 0.5 mA reference split over three diode references biases every stage at a third
+       of its current, and base current loads the reference by up to 12 %.
+     - high
+     - One reference at IREF = 1 mA feeds every stage. Its base resistor carries 0.96 kohm
+       more than the copied feed drop, which offsets the 37 mA / beta drawn from IREF at any
+       beta.
+     - ``idle`` prints each stage's collector current at every corner; row ``pdc`` at tt.
+   * - R4
+     - The 2.2 V collector peak exceeds BVceo, and a kilohm base feed lets avalanche reverse
+       the output base current at the fast corners.
+     - high
+     - Each output device has its own 0.5 kohm feed from the reference bus.
+     - ``compression`` prints ``ib_out_min_ua``, held at zero or above at every corner by
+       the project row ``output_base_current``.
+   * - R5
+     - Eight levels around the expected knee have no small-signal reference and can't
+       follow the knee over corners, and a straight line misreads a hard knee.
+     - high
+     - Level 0 at -40 dBm, seven levels placed from the corner's own gain
+       (``benches/sweep.spice``), OP1dB from a monotone cubic through the knee levels.
+     - ``tests/test_compression.py`` (tanh and Rapp p = 3 at several grid offsets, within
+       0.1 dB).
+   * - R6
+     - A 20-period DFT at 60 GHz has nulls every 3 GHz, so an oscillation at 30 or 45 GHz
+       reads nothing.
+     - medium
+     - The idle figure is the total AC power at RFOUT over the last 2 ns.
+     - ``tests/test_tone.py`` (-20 dBm tones at 30 and 60 GHz); row ``idle_output``.
+   * - R7
+     - Feed coils drawn on the bases, and one VCC node under all three coils, let the
+       output current reach the earlier stages.
+     - medium
+     - Feed coils on the collectors. VCC1 and VCC2 are isolated by 11 and 5.5 ohm of rppd
+       and each feed top is decoupled to its own stage's ground.
+     - Rows ``rollett_k`` and ``idle_output``. The crossing run with each decoupling
+       halved is not run yet.
+   * - R8
+     - A coil whose whole loss is series R drops 25 to 28 mV of DC and overstates the loss
+       at low frequency.
+     - medium
+     - ``spice/coil.spice`` keeps a quarter of the 60 GHz loss as series R and the rest
+       across L.
+     - ``tests/test_coil.py`` (Q = 15.0 at 60 GHz, loss falling below it);
+       ``stage_output`` prints the collector DC voltage.
+   * - R9
+     - PAE at 6 dB back-off is about 2 % in class A.
+     - low
+     - None yet. The stretch row stays printed. A parallel class-AB path is the way past it.
+     - ``compression`` prints ``pae_backoff_pct`` at every corner.
+   * - R10
+     - The core had no emitter pins for the driver and the output stage, so no testbench
+       could add their return inductance, and a shared ground lead couples the output
+       current back to the input.
+     - high
+     - Core pins E2 and E3; ``spice/orapa60.spice`` returns E1 to E3 through their own
+       estimated inductance. Decoupling returns to the stage's own emitter pin.
+     - ``sparam`` and ``compression`` with the returns in place; case C2 below.
+   * - R11
+     - Under drive the output stage is class AB, and its DC current and the driver's
+       share of the compression budget are larger than the load line says.
+     - medium
+     - The driver and the DC power under drive are taken from the stage testbenches.
+     - ``stage_driver`` and ``stage_output`` print gain, OP1dB and DC current against
+       level; ``compression`` prints ``pdc_max_mw``.
+   * - R12
+     - A 2 kohm base feed pulls the mirrored current down by up to 35 %, and a 14 or 24
+       emitter device can't be one instance.
+     - medium
+     - Every stage has N x Rb = 4.5 kohm, copied by the reference's base resistor.
+       Devices are separate instances of 6 or 9 emitters.
+     - ``idle`` stage currents at every corner. LVS waits for the layout.
+   * - R13
+     - A supply step from zero leaves the stages off for nanoseconds, so the idle figures
+       pass on an amplifier that is off.
+     - medium
+     - ``benches/idle.sp`` starts from the operating point at 0.95 vdd and steps to vdd in
+       50 ps, runs 3.2 ns and averages the last 2 ns.
+     - ``idle`` at every corner, stage currents printed.
+   * - R14
+     - A 1 ps transient step reads the gain 0.33 dB low.
+     - low
+     - Every transient steps at 1/42 of a period (0.397 ps).
+     - ``amplify`` against ``sparam`` at tt (see below).
+   * - C1
+     - Signal wires inside the drawn core (driver and output bases, output collectors)
+       carry tens of pH that a C-only extraction drops.
+     - high
+     - The C12 to driver, C23 to each output base, and each output collector wire leave the
+       core on pins (C12B and B2, C23B with B3A and B3B, C3A and C3B), and
+       ``spice/orapa60.spice`` models them (15, 10 and 8 pH). The layout must keep these
+       nets split at the pins.
+     - ``sparam`` prints the worst of each figure with the wires at half and twice their
+       estimate.
+   * - C2
+     - The stability rows rest on one guessed emitter-return inductance.
+     - high
+     - The returns were tuned over half to twice their estimate. At twice the estimate the
+       first cut fell to K = 0.62 at fast_cold. A 4.7 ohm series base resistor in the
+       driver and a retune fixed it.
+     - ``sparam`` runs the returns at half and twice the estimate and prints the worst of
+       each figure, which the locked rows judge.

@@ -1,0 +1,36 @@
+* orapa60: the core with its coils, signal wires and ground returns, as instantiated
+.include coil.spice
+.include orapa60_core.spice
+
+* the sparam testbench scales the estimated emitter returns and signal wires
+* from half to twice their value, since neither is extracted
+.param ret_scale=1 wire_scale=1
+
+.subckt orapa60 RFIN RFOUT VCC IREF GND
+Xcore RFIN B1A B1 E1 C1 VCC1 C12B B2 E2 C2 VCC2 C23B B3A B3B E3 C3A C3B OUTM RFOUT VCC IREF GND
++ orapa60_core
+
+* input match: base coil and degeneration coil
+XLb B1A B1 coil l=67p
+XLe E1 E1R coil l=21p
+
+* collector feeds and the output series coil
+XLc1 VCC1 C1 coil l=136p
+XLc2 VCC2 C2 coil l=46p
+XLc3 VCC C3 coil l=217p
+XLs C3 OUTM coil l=116p
+
+* signal wires inside the core: their inductance is not in the C-only extraction,
+* so the nets leave the core on pins and the wires are modelled here
+XLw12 C12B B2 coil l={wire_scale*15p} q=30
+XLw3a C23B B3A coil l={wire_scale*10p} q=30
+XLw3b C23B B3B coil l={wire_scale*10p} q=30
+XLc3a C3A C3 coil l={wire_scale*8p} q=30
+XLc3b C3B C3 coil l={wire_scale*8p} q=30
+
+* emitter ground returns, estimated from the drawn ground and vias
+XLr1 E1R GND coil l={ret_scale*10p} q=30
+XLr2 E2 GND coil l={ret_scale*5p} q=30
+XLr3 E3 GND coil l={ret_scale*6p} q=30
+
+.ends orapa60

@@ -1,0 +1,23 @@
+* orapa60 bias: diode-connected reference at 1 mA per emitter, and supply decoupling
+.subckt pa_bias IREF VCC VCC1 VCC2 E2 E3 GND
+
+* reference, one emitter at IREF = 1 mA; its collector is the bias bus
+XQref IREF BREF GND GND npn13G2 Nx=1
+
+* base resistor: 4.5 kohm copies every stage's N x Rb drop, and 0.96 kohm more
+* (37 mA x Vt / IREF) offsets the stages' base current drawn from IREF
+XRref IREF BREF GND rppd w=0.5u l=10.35u
+
+* bias bus decoupling (2000 fF)
+XCbus IREF GND cap_cmim w=36.46u l=36.46u
+
+* rail isolation for the input and driver feeds (about 11 and 5.5 ohm)
+XRiso1 VCC VCC1 GND rppd w=30u l=1u
+XRiso2 VCC VCC2 GND rppd w=60u l=1u
+
+* feed-coil decoupling, each returned to its own stage's ground
+XCd1 VCC1 GND cap_cmim w=31.57u l=31.57u
+XCd2 VCC2 E2 cap_cmim w=31.57u l=31.57u
+XCd3 VCC E3 cap_cmim w=44.67u l=44.67u
+
+.ends pa_bias

@@ -1,0 +1,104 @@
+# orapa60
+
+orapa60 is a 60 GHz power amplifier IP for the transmitter of a presence and vital-sign radar
+chip on IHP SG13G2. It runs from one 1.2 V rail (1.14 to 1.26 V) over -20 to 85 C and delivers
+at least 3 dBm at 1 dB compression into a 50 ohm antenna port at every corner.
+
+Three common-emitter npn13G2 stages are biased from one diode-connected reference. The output
+stage is sized from its load line, P = I_DC (VCC - Vsat) / 2, and its base is driven from a low
+impedance, so its optimum load sits near 50 ohm and the output match is only the collector feed
+coil, one series coil, one shunt cap_cmim and a DC block. Every stage runs at 1 mA per emitter,
+the density set by one reference emitter at IREF = 1 mA, so the emitter counts (6, 12 and 18)
+set the stage currents (6, 12 and 18 mA).
+
+## Block diagram
+
+```
+              VCC1 (11 ohm from VCC)   VCC2 (5.5 ohm from VCC)       VCC
+               |                        |                             |
+              Lc1                      Lc2                           Lc3
+               |                        |                             |
+RFIN -Cin-Lb-Rst-Q1(c)--C12-~-Rs2-Q2(c)--C23-~-+-Q3a(c)-~-+--Ls--+--Cblk-- RFOUT
+              |  (e)         |    (e)          +-Q3b(c)-~-+      |
+             Rb1  Le        Rb2   E2 ret.      Rb3a/b  E3 ret.   Csh
+              |   |          |                  |                 |
+            IREF  E1 ret.  IREF               IREF               GND
+
+IREF (1 mA) --> Qref (1 emitter, diode-connected through Rref); its collector is the bias bus.
+~ : signal wire inside the core, modelled outside it (its inductance is not extracted).
+```
+
+The drawn core (`orapa60_core`) holds the transistors, rppd resistors and cap_cmim
+capacitors. The coils, the signal-wire inductances and the emitter ground returns are
+lumped models in `spice/orapa60.spice`, which is the amplifier as a user instantiates it.
+
+| Port | Direction | Description |
+|---|---|---|
+| RFIN | in | 60 GHz input, 50 ohm, DC blocked on chip |
+| RFOUT | out | 60 GHz output into the 50 ohm antenna port, DC blocked on chip |
+| VCC | supply | 1.2 V nominal, 1.14 to 1.26 V |
+| IREF | in | bias reference current, 1 mA, sunk by the reference |
+| GND | supply | ground and substrate |
+
+## Results
+
+Every figure below is from the schematic (the transistor netlist with estimated wire loads,
+no layout yet), from the run `signoff run signoff/orapa60.toml` of this revision, whose
+`build/signoff/orapa60/spec/table.md` lists them. Worst is the worst of the five corners
+(tt, slow_cold, slow_hot, fast_cold, fast_hot), and S21, S11, S22, K and delta are each the
+worst with the emitter returns and the signal wires at half and twice their estimate.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Transient gain, -30 dBm input, tt | at least 14 dB | 22.6 dB | tt |
+| Transient gain, -30 dBm input | at least 14 dB | 18.1 dB | slow_hot |
+| S21 at 60 GHz | at least 14 dB | 17.7 dB | slow_hot |
+| S21 at 60 GHz, 20 mismatch samples | at least 14 dB | 16.4 dB | slow_hot |
+| S11, 57 to 64 GHz | at most -7 dB | -8.3 dB | fast_cold |
+| S22, 57 to 64 GHz | at most -7 dB | -8.3 dB | fast_cold |
+| Rollett K, 1 to 120 GHz | above 1 | 1.29 | fast_cold |
+| abs(delta), 1 to 120 GHz | below 1 | 0.91 | fast_cold |
+| Idle output power after a supply step | at most -40 dBm | -104 dBm | slow_hot |
+| OP1dB at 60 GHz | at least 3 dBm | 6.3 dBm | slow_hot |
+| Peak PAE (slow corners) | at least 8 % | 18.0 % | slow_hot |
+| DC power, undriven, tt | at most 70 mW | 44.9 mW | tt |
+| Model OP1dB error | at most 1 dB | not built yet | |
+| Psat, tt (stretch) | at least 8 dBm | 10.6 dBm | tt |
+| PAE at 6 dB back-off (stretch) | at least 3 % | 2.6 %, missed | slow_hot |
+| Output base current over the sweep (own row) | at least 0 | 6.0 uA | fast_cold |
+
+At tt the transient gain (22.60 dB) and S21 with the nominal inductances (22.65 dB) agree
+within 0.05 dB. The transients run at the idle junction temperature, because their 1.5 ns is
+short against the thermal time constant of the devices.
+
+What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the machine. Its last line is
+the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the IHP SG13G2
+PDK under `$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy, scikit-rf, matplotlib and
+pytest (`.ci/run` installs these into `build/venv`).
+
+## Commands
+
+The main job, the whole sign-off on every configuration in `signoff/`:
+
+    make signoff
+
+The tests (measurement code, coil model and sizing tables):
+
+    make test
+
+While designing, `make sim BENCH=compression CORNER=slow_hot` runs one testbench at one corner,
+and `make tables` writes the npn13G2 sizing tables to `doc/tables/`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `spice/` | one subcircuit a file: pa_input, pa_driver, pa_output, pa_bias, orapa60_core, orapa60, coil |
+| `benches/` | ngspice testbenches: sparam, amplify, compression, idle, stage_input, stage_driver, stage_output |
+| `orapa60/` | measurement code called by the testbenches (`python3 -m orapa60.post`), and the sizing tables |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review findings, design failures, sizing tables |

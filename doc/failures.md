@@ -1,0 +1,46 @@
+# Design failures
+
+Each failure met while designing orapa60, with its cause and fix. Figures are from the
+schematic (ngspice on the transistors with estimated wire loads) unless a line says otherwise.
+
+## Input and driver stages starved by the rail isolation resistors
+
+The first bias netlist drew VCC1 and VCC2 through 1 um by 1 um rppd resistors, and the input
+and driver collectors sat near saturation at 1.7 mA a device instead of 3 mA. The cause is
+the rppd head resistance, about 35 ohm um divided by the width at each end, which alone gives
+70 ohm on a 1 um strip. The resistors are now 30 um and 60 um wide (about 11 and 5.5 ohm),
+dropping about 65 mV each.
+
+## Gain too low at 0.5 mA per emitter
+
+With every stage at the planned 0.5 mA per emitter and the networks tuned, S21 reached only
+18.6 dB at tt and 12.5 dB at slow_hot, below the 14 dB of the specification. The sizing
+tables give the cause: at 0.5 mA per emitter fT is 248 GHz and MSG at 60 GHz is 12.1 dB at
+tt, against 307 GHz and 13.6 dB at 1 mA per emitter, and slow_hot loses another 1.2 dB a
+stage. The bias has one density for every stage, set by the reference. The reference is now
+one emitter at IREF = 1 mA, so every stage runs at 1 mA per emitter, and the emitter counts
+are 6, 12 and 18 for the same 6, 12 and 18 mA. Retuned, S21 is about 22.6 dB at tt and 18 dB at
+slow_hot. The output stage's self-heating rise doubles to about 16 K, still far from thermal
+runaway with 0.5 kohm base feeds.
+
+## Unstable at twice the estimated emitter return
+
+With the emitter returns of all three stages at twice their estimate (20, 10 and 12 pH), the
+first cut fell to K = 0.62 with S11 of -5.1 dB and S22 of -5.7 dB at fast_cold, although each
+return doubled alone kept K above 1.3. The driver's gain rises with its own emitter
+inductance, and together with the input and output returns it closes a regenerative loop.
+The driver now has a 4.7 ohm series base resistor, and the networks were retuned with the
+returns at half and twice the estimate. The sparam testbench keeps both ends in every run.
+
+## Compression sweep lost its reference level
+
+After the sweep was moved into benches/sweep.spice, the -40 dBm level 0 took the fixture's
+-30 dBm default. The post script's check of the reference level stopped the run. The sweep
+now sets its own level 0.
+
+## Driver sweep placed too high
+
+The driver's eight levels were first placed for an expected OP1dB of 8 dBm at its collector
+(in dBm into 50 ohm), but the driver compresses near 5 dBm, because its voltage gain into the
+low input impedance of the output stage is only 4 dB. The 1 dB point then lay between level 0
+and level 1, and the post script refused to read it. The expected point is now 4.5 dBm.
