@@ -10,11 +10,14 @@
 Xcore RFIN B1A B1 E1 C1 VCC1 C12B B2 E2 C2 VCC2 C23B B3A B3B E3 C3A C3B OUTM RFOUT VCC IREF GND
 + orapa60_core
 
-* input match: base coil and degeneration coil
+* input match: Lb with Cin tunes out the input stage's capacitance at 60 GHz, and Le with
+* its 10 pH return gives the input a real part of about wT x 31 pH = 60 ohm
 XLb B1A B1 coil l=67p
 XLe E1 E1R coil l=21p
 
-* collector feeds and the output series coil
+* collector feeds: Lc1 resonates the input stage's collector node, Lc2 with C23 lifts the
+* output stage's few-ohm input to the driver's load line, and Lc3 with Ls and Csh is the
+* whole output match. Lc3 drops about 25 mV of DC at 18 mA
 XLc1 VCC1 C1 coil l=136p
 XLc2 VCC2 C2 coil l=46p
 XLc3 VCC C3 coil l=217p

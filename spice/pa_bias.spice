@@ -8,14 +8,15 @@ XQref IREF BREF GND GND npn13G2 Nx=1
 * (37 mA x Vt / IREF) offsets the stages' base current drawn from IREF
 XRref IREF BREF GND rppd w=0.5u l=10.35u
 
-* bias bus decoupling (2000 fF)
+* bias bus decoupling: 2 pF is 1.3 ohm at 60 GHz, far below the reference's 26 ohm
 XCbus IREF GND cap_cmim w=36.46u l=36.46u
 
 * rail isolation for the input and driver feeds (about 11 and 5.5 ohm)
 XRiso1 VCC VCC1 GND rppd w=30u l=1u
 XRiso2 VCC VCC2 GND rppd w=60u l=1u
 
-* feed-coil decoupling, each returned to its own stage's ground
+* feed-coil decoupling, each returned to its own stage's ground: 1.5 pF (1.8 ohm at
+* 60 GHz) for the input and driver feeds, 3 pF for the output stage's 18 mA
 XCd1 VCC1 GND cap_cmim w=31.57u l=31.57u
 XCd2 VCC2 E2 cap_cmim w=31.57u l=31.57u
 XCd3 VCC E3 cap_cmim w=44.67u l=44.67u

@@ -19,9 +19,9 @@ tables give the cause: at 0.5 mA per emitter fT is 248 GHz and MSG at 60 GHz is 
 tt, against 307 GHz and 13.6 dB at 1 mA per emitter, and slow_hot loses another 1.2 dB a
 stage. The bias has one density for every stage, set by the reference. The reference is now
 one emitter at IREF = 1 mA, so every stage runs at 1 mA per emitter, and the emitter counts
-are 6, 12 and 18 for the same 6, 12 and 18 mA. Retuned, S21 is about 22.6 dB at tt and 18 dB at
-slow_hot. The output stage's self-heating rise doubles to about 16 K, still far from thermal
-runaway with 0.5 kohm base feeds.
+are 6, 12 and 18 for the same 6, 12 and 18 mA. Retuned, S21 is 22.65 dB at tt and 17.7 dB at
+slow_hot in the whole signoff run. The output stage's self-heating rise doubles to about 16 K
+(sizing tables), which the thermal design of the layout must take into account.
 
 ## Unstable at twice the estimated emitter return
 
