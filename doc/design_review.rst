@@ -20,8 +20,8 @@ built yet says so.
      - The cascade of the first stage figures (6, 2 and -4 dBm with G3 = 8 dB and G2 = 7 dB)
        gives 3.66 dBm, not the 4.3 dBm budgeted, and less at the slow corners.
      - high
-     - Stage currents re-budgeted to 6, 12 and 18 mA. The schematic now reaches 7 to 9 dBm
-       OP1dB at every corner.
+     - Stage currents re-budgeted to 6, 12 and 18 mA. The schematic reaches 6.3 to 9.5 dBm
+       OP1dB over the five corners in the whole signoff run.
      - ``tests/test_cascade.py`` (3.66 dBm known answer); ``compression`` at five corners
        (row ``op1db``).
    * - R2
@@ -38,8 +38,8 @@ built yet says so.
        of its current, and base current loads the reference by up to 12 %.
      - high
      - One reference at IREF = 1 mA feeds every stage. Its base resistor carries 0.96 kohm
-       more than the copied feed drop, which offsets the 37 mA / beta drawn from IREF at any
-       beta.
+       more than the copied feed drop, which offsets the 37 mA / beta drawn from IREF to first
+       order at any beta.
      - ``idle`` prints each stage's collector current at every corner; row ``pdc`` at tt.
    * - R4
      - The 2.2 V collector peak exceeds BVceo, and a kilohm base feed lets avalanche reverse
@@ -66,8 +66,9 @@ built yet says so.
      - Feed coils drawn on the bases, and one VCC node under all three coils, let the
        output current reach the earlier stages.
      - medium
-     - Feed coils on the collectors. VCC1 and VCC2 are isolated by 11 and 5.5 ohm of rppd
-       and each feed top is decoupled to its own stage's ground.
+     - Feed coils on the collectors. VCC1 and VCC2 are isolated by 11 and 5.5 ohm of rppd.
+       The driver and output feed tops are decoupled to their own emitter pins, the input
+       feed to GND.
      - Rows ``rollett_k`` and ``idle_output``. The crossing run with each decoupling
        halved is not run yet.
    * - R8
@@ -115,7 +116,7 @@ built yet says so.
    * - R14
      - A 1 ps transient step reads the gain 0.33 dB low.
      - low
-     - Every transient steps at 1/42 of a period (0.397 ps).
+     - Every transient steps at 0.4 ps or less (1/42 of a period in the driven ones).
      - ``amplify`` against ``sparam`` at tt (see below).
    * - C1
      - Signal wires inside the drawn core (driver and output bases, output collectors)
