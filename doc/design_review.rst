@@ -68,7 +68,8 @@ built yet says so.
      - medium
      - Feed coils on the collectors. VCC1 and VCC2 are isolated by 11 and 5.5 ohm of rppd.
        The driver and output feed tops are decoupled to their own emitter pins, the input
-       feed to GND.
+       feed to GND. Lc3 takes VCC directly (no VCC3 pin), because any rppd in its 18 mA
+       feed would cost collector swing.
      - Rows ``rollett_k`` and ``idle_output``. The crossing run with each decoupling
        halved is not run yet.
    * - R8
@@ -126,13 +127,14 @@ built yet says so.
        core on pins (C12B and B2, C23B with B3A and B3B, C3A and C3B), and
        ``spice/orapa60.spice`` models them (15, 10 and 8 pH). The layout must keep these
        nets split at the pins.
-     - ``sparam`` prints the worst of each figure with the wires at half and twice their
-       estimate.
+     - ``sparam`` with the wires at half and twice their estimate: project rows
+       ``wires_s21`` and ``wires_k``, and the locked rows judge the worst of all runs.
    * - C2
      - The stability rows rest on one guessed emitter-return inductance.
      - high
      - The returns were tuned over half to twice their estimate. At twice the estimate the
        first cut fell to K = 0.62 at fast_cold. A 4.7 ohm series base resistor in the
        driver and a retune fixed it.
-     - ``sparam`` runs the returns at half and twice the estimate and prints the worst of
-       each figure, which the locked rows judge.
+     - ``sparam`` runs the returns at half and twice the estimate: project rows
+       ``returns_s21``, ``returns_match``, ``returns_output_match``, ``returns_k`` and
+       ``returns_delta``, and the locked rows judge the worst of all runs.

@@ -73,6 +73,13 @@ def run_sparam(args, folder):
         worst = pick(variants, key=lambda name: variants[name][key])
         lines.append(figure(key, variants[worst][key]))
         lines.append(f"{key} worst in variant {worst}")
+
+    # worst of each group of variants that share a prefix (ret_half, ret_double: ret)
+    groups = sorted({name.split("_")[0] for name in args.variants})
+    for group in groups:
+        members = [name for name in args.variants if name.split("_")[0] == group]
+        for key, pick in WORST.items():
+            lines.append(figure(f"{key}_{group}", pick(variants[name][key] for name in members)))
     peak_db, peak_hz = sparam.s21_peak(net)
     lines += [figure(f"{key}_nominal", value) for key, value in nominal.items()]
     lines += [figure("s21_peak_db", peak_db), figure("s21_peak_ghz", peak_hz / 1e9)]

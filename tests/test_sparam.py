@@ -149,3 +149,18 @@ def test_sparam_missing_variant_fails(tmp_path):
     write_amplifier(tmp_path / "sparam.raw", 18.0, -12.0, 0.01)
     status, _, _, stderr = run_post(tmp_path, "sparam", "--variants", "absent")
     assert status == 1 and "sparam_absent.raw" in stderr
+
+
+def test_sparam_groups_give_their_own_worst(tmp_path):
+    # the nominal run is the worst overall; each group reports only its own members
+    write_amplifier(tmp_path / "sparam.raw", 15.0, -7.5, 0.01)
+    write_amplifier(tmp_path / "sparam_ret_half.raw", 19.0, -11.0, 0.01)
+    write_amplifier(tmp_path / "sparam_ret_double.raw", 17.0, -9.0, 0.01)
+    write_amplifier(tmp_path / "sparam_wire_half.raw", 20.0, -12.0, 0.01)
+    status, figures, _, stderr = run_post(tmp_path, "sparam", "--variants", "ret_double",
+                                          "wire_half", "ret_half")
+    assert status == 0, stderr
+    assert figures["s21_db"] == pytest.approx(15.0, abs=1e-4)
+    assert figures["s21_db_ret"] == pytest.approx(17.0, abs=1e-4)
+    assert figures["s11_max_db_ret"] == pytest.approx(-9.0, abs=1e-4)
+    assert figures["s21_db_wire"] == pytest.approx(20.0, abs=1e-4)

@@ -71,6 +71,8 @@ At tt the transient gain (22.60 dB) and S21 with the nominal inductances (22.65 
 within 0.05 dB. The transients run at the idle junction temperature, because their 1.5 ns is
 short against the thermal time constant of the devices.
 
+The project's own rows also hold S21, S11, S22, K and delta with the emitter returns, and
+S21 and K with the signal wires, at half and twice their estimate (every corner, all met).
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Tools
