@@ -3,6 +3,13 @@
 Each failure met while designing orapa60, with its cause and fix. Figures are from the
 schematic (ngspice on the transistors with estimated wire loads) unless a line says otherwise.
 
+## Every stage off: the IREF pin left open in the bias block
+
+In the first bias netlist the reference devices sat on an inner bus node that the IREF pin
+never reached, so IREF ran into an open pin. The operating point put the bus at 0.33 V, the
+stages drew about 17 pA each, and S21 read -30 dB. The IREF pin is now the reference's
+collector and the bias bus itself, which every stage's base feed takes.
+
 ## Input and driver stages starved by the rail isolation resistors
 
 The first bias netlist drew VCC1 and VCC2 through 1 um by 1 um rppd resistors, and the input
@@ -44,3 +51,10 @@ The driver's eight levels were first placed for an expected OP1dB of 8 dBm at it
 (in dBm into 50 ohm), but the driver compresses near 5 dBm, because its voltage gain into the
 low input impedance of the output stage is only 4 dB. The 1 dB point then lay between level 0
 and level 1, and the post script refused to read it. The expected point is now 4.5 dBm.
+
+## Tuning removed the degeneration coil and the shunt capacitor
+
+Tuned for gain alone, the networks drove the degeneration coil Le to 1 pH and the output
+shunt capacitor Csh to 5 fF, which left the input stage without the degeneration that the
+specification asks for and the output match without its shunt arm. Le is now held at 21 pH,
+which cost about 3 dB of gain at tt, and Csh at 43 fF, with Lc3 and Ls retuned to 217 and 116 pH.
