@@ -2,9 +2,10 @@
 PYTHON ?= python3
 BENCH ?= amplify
 CORNER ?= tt
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test signoff sim tables
+.PHONY: test signoff sim tables layout picture crossings
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -17,3 +18,12 @@ sim:
 
 tables:
 	$(PYTHON) -m orapa60.tables
+
+layout:
+	$(KLAYOUT_PYTHON) layout/orapa60_core.py
+
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py
+
+crossings:
+	$(PYTHON) crossings/run.py

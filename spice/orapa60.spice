@@ -1,5 +1,6 @@
 * orapa60: the core with its coils, signal wires and ground returns, as instantiated
 .include coil.spice
+.include line.spice
 .include orapa60_core.spice
 
 * the sparam testbench scales the estimated emitter returns and signal wires
@@ -23,13 +24,15 @@ XLc2 VCC2 C2 coil l=46p
 XLc3 VCC C3 coil l=217p
 XLs C3 OUTM coil l=116p
 
-* signal wires inside the core: their inductance is not in the C-only extraction,
-* so the nets leave the core on pins and the wires are modelled here
-XLw12 C12B B2 coil l={wire_scale*15p} q=30
-XLw3a C23B B3A coil l={wire_scale*10p} q=30
-XLw3b C23B B3B coil l={wire_scale*10p} q=30
-XLc3a C3A C3 coil l={wire_scale*8p} q=30
-XLc3b C3B C3 coil l={wire_scale*8p} q=30
+* split signal wires: the lines between split core pins, whose lengths are the pin-to-pin
+* distances that layout/orapa60_core.py prints. The output collectors each run half the
+* C3A-C3B distance to C3, where Ls and Lc3 attach
+.param len_c12=37.5 len_c23=25 len_c3=20
+XLw12 C12B B2 GND line len={len_c12} scale={wire_scale}
+XLw3a C23B B3A GND line len={len_c23} scale={wire_scale}
+XLw3b C23B B3B GND line len={len_c23} scale={wire_scale}
+XLc3a C3A C3 GND line len={len_c3} scale={wire_scale}
+XLc3b C3B C3 GND line len={len_c3} scale={wire_scale}
 
 * emitter ground returns, estimated from the drawn ground and vias
 XLr1 E1R GND coil l={ret_scale*10p} q=30
