@@ -109,8 +109,8 @@ def run_amplify(args, folder):
 
 def run_compression(args, folder):
     bases = [f"ib{device}" for device in range(1, args.devices + 1)]
-    pavail, pout, pdc_mw, base_ua = [], [], [], []
-    for plot in load_levels(folder, "vsrc", "vout", "isup", "vdd", *bases):
+    pavail, pout, pdc_mw, base_ua, stage_ma = [], [], [], [], []
+    for plot in load_levels(folder, "vsrc", "vout", "isup", "vdd", "istage", *bases):
         time = plot["time"]
         window = tone.last_periods(time, args.f0, args.periods)
         pavail.append(tone.available_dbm(
@@ -120,6 +120,7 @@ def run_compression(args, folder):
         pdc_mw.append(1e3 * tone.window_mean(time, plot["vdd"] * plot["isup"], window, args.f0))
         base_ua.append([1e6 * tone.window_mean(time, plot[name], window, args.f0)
                         for name in bases])
+        stage_ma.append(1e3 * tone.window_mean(time, plot["istage"], window, args.f0))
     pavail, pout, pdc_mw = np.array(pavail), np.array(pout), np.array(pdc_mw)
     check_reference(pavail[0])
 
@@ -144,12 +145,14 @@ def run_compression(args, folder):
         figure("pdc_idle_mw", pdc_mw[0]),
         figure("pdc_max_mw", np.max(pdc_mw)),
         figure("ib_out_min_ua", np.min(base_ua)),
-        "level  pavail_dbm  pout_dbm  gain_db  pdc_mw  pae_pct  ib_min_ua",
+        figure("ic_stage_max_ma", np.max(stage_ma)),
+        "level  pavail_dbm  pout_dbm  gain_db  pdc_mw  pae_pct  ib_min_ua  ic_stage_ma",
     ]
     for level in range(LEVELS):
         lines.append(f"{level:5d}  {pavail[level]:10.2f}  {pout[level]:8.2f}  "
                      f"{pout[level] - pavail[level]:7.2f}  {pdc_mw[level]:6.2f}  "
-                     f"{efficiency[level]:7.2f}  {min(base_ua[level]):9.2f}")
+                     f"{efficiency[level]:7.2f}  {min(base_ua[level]):9.2f}  "
+                     f"{stage_ma[level]:11.2f}")
     return lines
 
 

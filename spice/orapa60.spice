@@ -27,7 +27,7 @@ XLs C3 OUTM coil l=116p
 * split signal wires: the lines between split core pins, whose lengths are the pin-to-pin
 * distances that layout/orapa60_core.py prints. The output collectors each run half the
 * C3A-C3B distance to C3, where Ls and Lc3 attach
-.param len_c12=37.5 len_c23=25 len_c3=20
+.param len_c12=30 len_c23=20 len_c3=16
 XLw12 C12B B2 GND line len={len_c12} scale={wire_scale}
 XLw3a C23B B3A GND line len={len_c23} scale={wire_scale}
 XLw3b C23B B3B GND line len={len_c23} scale={wire_scale}

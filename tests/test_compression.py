@@ -115,8 +115,9 @@ def level_files(folder, amplifier, pin_dbm, skip=None):
         emf = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (pin / 10))
         out = np.sqrt(2 * 50 * 1e-3 * 10 ** (amplifier(pin) / 10))
         supply_a = 0.040 + 0.1 * out + 0.01 * np.cos(2 * phase)
+        stage_a = 0.018 + 0.05 * out + 0.005 * np.cos(2 * phase)
         vectors = {"time": time, "vsrc": emf * np.cos(phase), "vout": out * np.sin(phase - 1),
-                   "isup": supply_a, "vdd": 1.2 + 0 * time}
+                   "isup": supply_a, "vdd": 1.2 + 0 * time, "istage": stage_a}
         for device in range(1, 5):
             vectors[f"ib{device}"] = (50e-6 + device * 1e-6 + level * 2e-6) + 0 * time
         write_raw(folder / f"level{level}.raw", vectors)
@@ -143,6 +144,8 @@ def test_compression_command(tmp_path):
     assert figures["pdc_max_mw"] == pytest.approx(pdc_mw.max(), rel=2e-3)
     assert figures["pae_peak_pct"] == pytest.approx(pae.max(), rel=5e-3)
     assert figures["ib_out_min_ua"] == pytest.approx(51, abs=0.01)
+    out_max = np.sqrt(2 * 50 * 1e-3 * 10 ** (amplifier(pin[-1]) / 10))
+    assert figures["ic_stage_max_ma"] == pytest.approx(18 + 50 * out_max, rel=2e-3)
     assert len([line for line in stdout.splitlines() if "=" not in line]) == 9
 
 
