@@ -3,10 +3,10 @@ orapa60 compression: eight-level transient sweep at 60 GHz for OP1dB, Psat and P
 .include benches/fixture.spice
 
 .control
-set expected = 7
+set expected = 6.5
 set vinx = "v(src)"
 set voutx = "v(rfout)"
-set istagex = "@q.xdut.xcore.xout.xq3a.qnpn13g2[ic]+@q.xdut.xcore.xout.xq3b.qnpn13g2[ic]"
+set istagex = "i(l.xdut.xlc3.lmain)"
 .endc
 .include benches/sweep.spice
 .end

@@ -11,19 +11,19 @@ Rsrc rfin 0 50
 Rload rfout 0 50
 Xdut rfin rfout vcc iref 0 orapa60
 
+* stage currents from their feed coils, because the extracted core merges the two
+* driver devices and loses their names
 .save v(rfout) v(vdd) i(vdd)
-.save @q.xdut.xcore.xin.xq1.qnpn13g2[ic]
-.save @q.xdut.xcore.xdrv.xq2a.qnpn13g2[ic] @q.xdut.xcore.xdrv.xq2b.qnpn13g2[ic]
-.save @q.xdut.xcore.xout.xq3a.qnpn13g2[ic] @q.xdut.xcore.xout.xq3b.qnpn13g2[ic]
+.save i(l.xdut.xlc1.lmain) i(l.xdut.xlc2.lmain) i(l.xdut.xlc3.lmain)
 
 .control
 tran 0.4p 3.2n 0 0.4p
 let vout = v(rfout)
 let isup = -i(vdd)
 let vdd = v(vdd)
-let ic1 = @q.xdut.xcore.xin.xq1.qnpn13g2[ic]
-let ic2 = @q.xdut.xcore.xdrv.xq2a.qnpn13g2[ic] + @q.xdut.xcore.xdrv.xq2b.qnpn13g2[ic]
-let ic3 = @q.xdut.xcore.xout.xq3a.qnpn13g2[ic] + @q.xdut.xcore.xout.xq3b.qnpn13g2[ic]
+let ic1 = i(l.xdut.xlc1.lmain)
+let ic2 = i(l.xdut.xlc2.lmain)
+let ic3 = i(l.xdut.xlc3.lmain)
 write idle.raw vout isup vdd ic1 ic2 ic3
 .endc
 .end

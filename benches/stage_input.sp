@@ -6,7 +6,7 @@ orapa60 stage_input: the input stage between its real neighbours, eight levels a
 set expected = 7
 set vinx = "v(src)"
 set voutx = "v(xdut.c1)"
-set istagex = "@q.xdut.xcore.xin.xq1.qnpn13g2[ic]"
+set istagex = "i(l.xdut.xlc1.lmain)"
 .endc
 .include benches/sweep.spice
 .end

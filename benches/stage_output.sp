@@ -6,7 +6,7 @@ orapa60 stage_output: the output stage between its real neighbours, eight levels
 set expected = 8.5
 set vinx = "v(xdut.c2)"
 set voutx = "v(rfout)"
-set istagex = "@q.xdut.xcore.xout.xq3a.qnpn13g2[ic]+@q.xdut.xcore.xout.xq3b.qnpn13g2[ic]"
+set istagex = "i(l.xdut.xlc3.lmain)"
 .endc
 .include benches/sweep.spice
 .end

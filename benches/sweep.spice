@@ -3,11 +3,11 @@
 * -2, -1, 0, +1, +2, +5 and +8 dB from the input 1 dB point that this gain and the deck's
 * expected output 1 dB point predict. The deck sets expected, vinx, voutx and istagex.
 .param pin_dbm=-40
+* stage currents come from the feed coils; the output devices keep their names in the
+* extracted core (xout_xq3a), the two merged driver devices do not
 .save v(src) v(rfout) v(vdd) i(vdd) v(xdut.c1) v(xdut.c2) v(xdut.c3)
-.save @q.xdut.xcore.xin.xq1.qnpn13g2[ic]
-.save @q.xdut.xcore.xdrv.xq2a.qnpn13g2[ic] @q.xdut.xcore.xdrv.xq2b.qnpn13g2[ic]
-.save @q.xdut.xcore.xout.xq3a.qnpn13g2[ic] @q.xdut.xcore.xout.xq3b.qnpn13g2[ic]
-.save @q.xdut.xcore.xout.xq3a.qnpn13g2[ib] @q.xdut.xcore.xout.xq3b.qnpn13g2[ib]
+.save i(l.xdut.xlc1.lmain) i(l.xdut.xlc2.lmain) i(l.xdut.xlc3.lmain)
+.save @q.xdut.xcore.xout_xq3a.qnpn13g2[ib] @q.xdut.xcore.xout_xq3b.qnpn13g2[ib]
 
 .control
 let offsets = vector(8)
@@ -35,8 +35,8 @@ foreach level 0 1 2 3 4 5 6 7
   let isup = -i(vdd)
   let vdd = v(vdd)
   let vcdc = v(xdut.c3)
-  let ib1 = @q.xdut.xcore.xout.xq3a.qnpn13g2[ib]
-  let ib2 = @q.xdut.xcore.xout.xq3b.qnpn13g2[ib]
+  let ib1 = @q.xdut.xcore.xout_xq3a.qnpn13g2[ib]
+  let ib2 = @q.xdut.xcore.xout_xq3b.qnpn13g2[ib]
   write level{$level}.raw vsrc vin vout istage isup vdd vcdc ib1 ib2
 
   * gain from the available input to vout (dBm in 50 ohm) by DFT over the last 20 periods

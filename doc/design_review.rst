@@ -3,9 +3,9 @@ Design review findings
 
 The plan of orapa60 was read by reviewers who had only the specification and the plan, and
 a fourth reading ran short simulations of stand-in stages. A second reading of the plan
-added the cases C1 and C2. Each finding below is kept with its failing case, its severity,
-what was changed, and the testbench or run that now covers it. A finding whose part is not
-built yet says so.
+added the cases C1 and C2, and a reading before the layout added R15 to R19. Each finding
+below is kept with its failing case, its severity, what was changed, and the testbench or
+run that now covers it. A finding whose part is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,8 @@ built yet says so.
        The driver and output feed tops are decoupled to their own emitter pins, the input
        feed to GND. Lc3 takes VCC directly (no VCC3 pin), because any rppd in its 18 mA
        feed would cost collector swing.
-     - Rows ``rollett_k`` and ``idle_output``. The crossing run with each decoupling
-       halved is not run yet.
+     - Rows ``rollett_k`` and ``idle_output``; the crossing cases cd1_half to cd3_half in
+       ``doc/crossings.md`` (Cd2 was raised to 3 pF after its first crossing run).
    * - R8
      - A coil whose whole loss is series R drops 25 to 28 mV of DC and overstates the loss
        at low frequency.
@@ -138,3 +138,44 @@ built yet says so.
      - ``sparam`` runs the returns at half and twice the estimate: project rows
        ``returns_s21``, ``returns_match``, ``returns_output_match``, ``returns_k`` and
        ``returns_delta``, and the locked rows judge the worst of all runs.
+   * - R15
+     - The split signal-wire pins can't be drawn and LVS clean at once: drawn, each split
+       group merges into one net, and left out, its estimated wire load is lost.
+     - high
+     - The lines between split pins are not drawn. ``spice/orapa60.spice`` models each one
+       (``spice/line.spice``: 0.5 pH and 0.1 fF per um, half the capacitance at each end)
+       with the pin-to-pin length that ``layout/orapa60_core.py`` prints. The driver's
+       output to C23 is split the same way (C2 and C23T).
+     - LVS of ``orapa60_core`` (``signoff/orapa60_core.toml``); ``sparam`` with the lines at
+       half and twice their inductance (rows ``wires_s21`` and ``wires_k``);
+       ``doc/layout.md`` lists each length.
+   * - R17
+     - A C-only extraction drops the inductance of every unsplit RF wire in the core and
+       the resistance of the emitter via stacks.
+     - medium
+     - Cin abuts RFIN, Csh and Cblk share OUTM over 2 um, and every feed pin sits on its
+       collector bar within 1.6 um of the core's edge. Each emitter return model carries
+       the drawn stack's DC resistance (0.33, 0.17 and 0.11 ohm), and the reference's
+       emitter strap is drawn for the same drop at 1 mA (1.94 ohm).
+     - ``sparam``, ``idle`` and ``compression`` on the extracted core (stage currents
+       printed); ``doc/layout.md`` gives each return's resistance and via counts.
+   * - R18
+     - Fast transistors with slow passives grow Cin and Csh against the fastest devices,
+       which can use up the S11 and S22 margin; the crossing list had left it out.
+     - medium
+     - Crossings with fast transistors against slow passives and the reverse, each at
+       1.14 and 1.26 V, added to ``make crossings``.
+     - ``doc/crossings.md`` (cases fast_slow_low, fast_slow_high, slow_fast_low and
+       slow_fast_high).
+   * - R16
+     - Stage testbenches that observe internal nodes of the whole amplifier make the model
+       agree with the transistors by construction.
+     - high
+     - Not built yet: block testbenches and the model come with the gain and compression
+       model.
+     - Not covered yet (``signoff/pending``, rows model and model_op1db).
+   * - R19
+     - A model fed only at 60 GHz can't give compression against frequency.
+     - medium
+     - Not built yet: comes with the model's records.
+     - Not covered yet (``signoff/pending``, row model).

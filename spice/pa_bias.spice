@@ -9,16 +9,17 @@ XQref IREF BREF GND GND npn13G2 Nx=1
 XRref IREF BREF GND rppd w=0.5u l=10.35u
 
 * bias bus decoupling: 2 pF is 1.3 ohm at 60 GHz, far below the reference's 26 ohm
-XCbus IREF GND cap_cmim w=36.46u l=36.46u
+XCbus IREF GND cap_cmim w=29.25u l=45.44u
 
 * rail isolation for the input and driver feeds (about 11 and 5.5 ohm)
 XRiso1 VCC VCC1 GND rppd w=30u l=1u
 XRiso2 VCC VCC2 GND rppd w=60u l=1u
 
 * feed-coil decoupling, each returned to its own stage's ground: 1.5 pF (1.8 ohm at
-* 60 GHz) for the input and driver feeds, 3 pF for the output stage's 18 mA
-XCd1 VCC1 GND cap_cmim w=31.57u l=31.57u
-XCd2 VCC2 E2 cap_cmim w=31.57u l=31.57u
-XCd3 VCC E3 cap_cmim w=44.67u l=44.67u
+* 60 GHz) for the input feed, 3 pF for the driver and output feeds. At 1.5 pF the driver's
+* S21 moved by 1 dB when its decoupling was halved
+XCd1 VCC1 GND cap_cmim w=30.02u l=33.2u
+XCd2 VCC2 E2 cap_cmim w=43.91u l=45.44u
+XCd3 VCC E3 cap_cmim w=43.91u l=45.44u
 
 .ends pa_bias

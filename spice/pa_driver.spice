@@ -1,8 +1,8 @@
 * orapa60 driver: common emitter, 12 mA
 .subckt pa_driver C1 C12B B2 E2 C2 VBUS GND
 
-* interstage DC block, series arm of the input-to-driver match (47 fF)
-XC12 C1 C12B cap_cmim w=5.52u l=5.52u
+* interstage DC block, series arm of the input-to-driver match (100 fF, drawn as a strip)
+XC12 C1 C12B cap_cmim w=11.89u l=5.52u
 
 * series base resistor (4.7 ohm), keeps the driver stable over the emitter-return range
 XRs2 B2 BQ2 GND rppd w=42.40u l=0.5u

@@ -1,8 +1,8 @@
 * orapa60 input stage: degenerated common emitter, 6 mA
 .subckt pa_input RFIN B1A B1 E1 C1 VBUS GND
 
-* DC block, also the series arm of the input match (457 fF)
-XCin RFIN B1A cap_cmim w=17.41u l=17.41u
+* DC block, also the series arm of the input match (684 fF)
+XCin RFIN B1A cap_cmim w=21.3u l=21.3u
 
 * stabilizing series base resistor (16 ohm)
 XRst B1 BQ1 GND rppd w=12.40u l=0.5u

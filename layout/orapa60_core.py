@@ -1,0 +1,454 @@
+# orapa60_core drawn from the kit's PCells with straight metal
+import math
+import os
+import sys
+
+KLAYOUT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build/gds/orapa60_core.gds")
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+GDS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134,
+       "Via1": 19, "Via2": 29, "Via3": 49, "Via4": 66, "TopVia1": 125, "TopVia2": 133}
+
+# via between METALS[i] and METALS[i + 1]: name, size, space in an array, enclosure below, enclosure above
+VIAS = [("Via1", 0.19, 0.29, 0.05, 0.05), ("Via2", 0.19, 0.29, 0.05, 0.05), ("Via3", 0.19, 0.29, 0.05, 0.05),
+        ("Via4", 0.19, 0.29, 0.05, 0.05), ("TopVia1", 0.42, 0.42, 0.1, 0.42), ("TopVia2", 0.9, 1.06, 0.5, 0.5)]
+
+# sheet and via resistance from the kit's typical parasitics
+SHEET = {"Metal2": 0.088, "TopMetal1": 0.018, "TopMetal2": 0.011}
+VIA_OHM = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("orapa60_core")
+via_count = {}
+
+
+def nm(value):
+    return 5 * int(round(value * 200))
+
+
+def box(layer, x1, y1, x2, y2, datatype=0):
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    top.shapes(layout.layer(GDS[layer], datatype)).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+    return (x1, y1, x2, y2)
+
+
+def via_array(name, size, space, region, tag=None):
+    x1, y1, x2, y2 = region
+    columns = int(math.floor((x2 - x1 - size) / (size + space) + 1e-9)) + 1
+    rows = int(math.floor((y2 - y1 - size) / (size + space) + 1e-9)) + 1
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for {name} in {region}")
+    x0 = nm((x1 + x2 - (columns * size + (columns - 1) * space)) / 2) / 1000
+    y0 = nm((y1 + y2 - (rows * size + (rows - 1) * space)) / 2) / 1000
+    for i in range(columns):
+        for j in range(rows):
+            x = x0 + i * (size + space)
+            y = y0 + j * (size + space)
+            box(name, x, y, x + size, y + size)
+    if tag:
+        via_count[(tag, name)] = via_count.get((tag, name), 0) + columns * rows
+    return columns * rows
+
+
+def stack(region, bottom, upper, tag=None, draw=None):
+    """Metal on every level from bottom to upper over region, with full via arrays between."""
+    low, high = METALS.index(bottom), METALS.index(upper)
+    x1, y1, x2, y2 = region
+    for level in range(low, high + 1):
+        if draw is None or METALS[level] in draw:
+            box(METALS[level], x1, y1, x2, y2)
+    for level in range(low, high):
+        name, size, space, below, above = VIAS[level]
+        inset = max(below, above)
+        via_array(name, size, space, (x1 + inset, y1 + inset, x2 - inset, y2 - inset), tag)
+
+
+def pin(name, layer, x1, y1, x2, y2):
+    box(layer, x1, y1, x2, y2, 2)
+    top.shapes(layout.layer(GDS[layer], 2)).insert(db.Text(name, nm((x1 + x2) / 2), nm((y1 + y2) / 2)))
+    return ((x1 + x2) / 2, (y1 + y2) / 2)
+
+
+def place(pcell, params, x, y, rotation=0):
+    cell = layout.create_cell(pcell, "SG13_dev", params)
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotation, False, nm(x), nm(y))))
+    return cell
+
+
+# npn13G2 as the PCell draws it, origin at the first emitter
+def npn(x, y, emitters):
+    place("npn13G2", {"Nx": emitters}, x, y)
+    span = 1.85 * (emitters - 1)
+    collector_top = 1.46 if emitters > 1 else 1.25
+    return {"x": x, "y": y, "span": span, "centre": x + span / 2,
+            "bar": (x - 0.925, x + span + 0.925),
+            "base": (x - 0.975, y - 1.26, x + span + 0.975, y - 1.02),
+            "collector": (x - 0.925, y + 1.02, x + span + 0.925, y + collector_top),
+            "emitter": (x - 0.925, y - 0.785, x + span + 0.925, y + 0.77),
+            "box": (x - 3.35, y - 3.33, x + span + 3.35, y + 3.78)}
+
+
+def rppd(x, y, width, length):
+    """Unbent rppd with its body along y; returns the lower and upper Metal1 pads."""
+    place("rppd", {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y)
+    return (x + 0.02, y - 0.43, x + width - 0.02, y - 0.13), (x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43)
+
+
+def cmim(x, y, width, length=None):
+    """MIM capacitor placed by the lower left corner of its Metal5 plate, width along x."""
+    length = width if length is None else length
+    cell = place("cmim", {"w": f"{width}u", "l": f"{length}u"}, x + 0.6, y + 0.6)
+    plate = db.Region(cell.begin_shapes_rec(layout.layer(126, 0))).bbox()
+    bottom = (x, y, x + width + 1.2, y + length + 1.2)
+    return {"bottom": bottom, "top": (x + 0.6 + plate.left / 1000, y + 0.6 + plate.bottom / 1000,
+                                      x + 0.6 + plate.right / 1000, y + 0.6 + plate.top / 1000)}
+
+
+def ptap(x, y):
+    place("ptap1", {"w": "1u", "l": "1u"}, x, y)
+    return (x + 0.08, y + 0.03, x + 0.92, y + 0.97)
+
+
+def resistance(layer, length, width):
+    return SHEET[layer] * length / width
+
+
+def vias_ohm(tag, names):
+    return sum(VIA_OHM[name] / via_count[(tag, name)] for name in names)
+
+
+# floorplan: one row of signal devices along the top edge, decoupling in the band below
+HEIGHT = 68.0
+Y = HEIGHT - 5.06           # every device's first emitter; C12 reaches the top edge
+COLLECTOR = (Y + 2.27, Y + 4.63)    # collector TopMetal1 and TopMetal2, 1.5 um above the emitter bar
+EMITTER_TOP = COLLECTOR[0] - 1.64   # emitter TopMetal1 keeps the TopMetal1 space below it
+COLLECTOR_LOW = Y + 3.21            # top of the collector's Metal1 to Metal5
+EMITTER_LOW = Y - 2.2               # emitter Metal3 to Metal5 reach down to here
+PAD = (Y - 8.0, Y - 5.0)            # emitter pads, 1.64 um under the C23 top plate
+IREF_BUS = (Y - 8.3, Y - 7.3)
+CAP_LOW = 7.3                       # decoupling plates start above the isolation resistors
+CAP_TOP = PAD[0] - 1.0              # and end with their top plates 1.64 um under the pads
+GND_TOP = 2.4
+RAIL_TOP = 3.6
+STRIP = 4.0                         # VCC1 and VCC2 strips on TopMetal2
+
+# capacitor shapes (w along x, l along y), the same as in the schematic; the signal
+# capacitors keep the height of the row and grow along x
+CIN = (21.3, 21.3)
+C12 = (11.89, 5.52)
+C23 = (10.98, 7.88)
+CSH = (3.7, 3.7)
+CD1 = (30.02, 33.2)
+CBUS = (29.25, 45.44)
+CD2 = (43.91, 45.44)
+CD3 = (43.91, 45.44)
+
+
+def collector_stack(device, tag):
+    """Collector bar stacked straight up to TopMetal1, with two rows of Via1 to Via4."""
+    x1, x2 = device["bar"]
+    box("Metal1", x1, device["y"] + 1.02, x2, COLLECTOR_LOW)
+    for level in range(1, 5):
+        box(METALS[level], x1, COLLECTOR[0], x2, COLLECTOR_LOW)
+    for level in range(0, 4):
+        name, size, space, _, _ = VIAS[level]
+        via_array(name, size, space, (x1 + 0.05, COLLECTOR[0] + 0.05, x2 - 0.05, COLLECTOR_LOW - 0.05), tag)
+    box("TopMetal1", x1, COLLECTOR[0], x2, COLLECTOR[1])
+    via_array("TopVia1", 0.42, 0.42, (x1 + 0.42, COLLECTOR[0] + 0.42, x2 - 0.42, COLLECTOR_LOW - 0.1), tag)
+
+
+def collector_pad(x1, x2, tag):
+    """TopMetal2 over a collector's TopMetal1, with one row of TopVia2."""
+    box("TopMetal2", x1, COLLECTOR[0], x2, COLLECTOR[1])
+    via_array("TopVia2", 0.9, 1.06, (x1 + 0.5, COLLECTOR[0] + 0.5, x2 - 0.5, COLLECTOR[1] - 0.5), tag)
+
+
+def emitter_stack(device, tag):
+    """Emitter bar stacked down onto a TopMetal1 strap that runs to its stage's pad."""
+    x1, y1, x2, y2 = device["emitter"]
+    via_array("Via2", 0.19, 0.29, (x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05), tag)
+    for level in range(2, 5):
+        box(METALS[level], x1, EMITTER_LOW, x2, y2)
+    for level in range(2, 4):
+        name, size, space, _, _ = VIAS[level]
+        via_array(name, size, space, (x1 + 0.05, EMITTER_LOW + 0.05, x2 - 0.05, y2 - 0.05), tag)
+    box("TopMetal1", x1, PAD[0], x2, EMITTER_TOP)
+    via_array("TopVia1", 0.42, 0.42, (x1 + 0.42, EMITTER_LOW + 0.1, x2 - 0.42, EMITTER_TOP - 0.42), tag)
+
+
+def emitter_pad(name, devices):
+    """TopMetal1 pad across a stage's straps, labelled at its centre, where the ground via lands."""
+    x1, x2 = devices[0]["bar"][0], devices[-1]["bar"][1]
+    box("TopMetal1", x1, PAD[0], x2, PAD[1])
+    return pin(name, "TopMetal1", x1, PAD[0], x2, PAD[1])
+
+
+def base_feed(device, pad, x1=None, x2=None):
+    """Metal1 from a resistor's upper pad straight up to the base bar."""
+    bx1, by1, bx2, by2 = device["base"]
+    box("Metal1", max(bx1, pad[0]) if x1 is None else x1, pad[1], min(bx2, pad[2]) if x2 is None else x2, by2)
+
+
+def to_iref(pad):
+    """Metal1 from a resistor's lower pad down onto the IREF bus."""
+    x1, y1, x2, y2 = pad
+    box("Metal1", x1, IREF_BUS[0], x2, y2)
+    via_array("Via1", 0.19, 0.22, (x1 + 0.05, IREF_BUS[0] + 0.05, x2 - 0.05, IREF_BUS[1] - 0.05))
+
+
+def decoupling_to_pad(cap, pad_x1, pad_x2, tag):
+    """Bottom plate widened up under its stage's emitter pad and tied to it by TopVia1."""
+    x1, x2 = max(cap["bottom"][0], pad_x1), min(cap["bottom"][2], pad_x2)
+    box("Metal5", x1, cap["bottom"][3], x2, PAD[1])
+    via_array("TopVia1", 0.42, 0.42, (x1 + 0.42, PAD[0] + 0.42, x2 - 0.42, PAD[1] - 0.42), tag)
+
+
+def land_on_plate(cap, x1, x2, y1, tag):
+    """TopMetal2 down over a capacitor's top plate, tied to it by TopVia2."""
+    box("TopMetal2", x1, y1, x2, cap["top"][3])
+    via_array("TopVia2", 0.9, 1.06, (x1 + 0.5, y1 + 0.5, x2 - 0.5, cap["top"][3] - 0.5), tag)
+
+
+pins = {}
+
+# input: Cin on the RFIN edge, the VCC1 strip, Q1 with Rst and Rb1 under its base bar
+cin = cmim(0.0, HEIGHT - CIN[1] - 1.2, *CIN)
+box("TopMetal1", 0.0, cin["top"][1], cin["top"][2], cin["top"][3])
+pins["RFIN"] = pin("RFIN", "TopMetal1", 0.0, cin["top"][1], 1.0, cin["top"][3])
+pins["B1A"] = pin("B1A", "Metal5", cin["bottom"][2] - 1.0, cin["bottom"][1] + 0.2, cin["bottom"][2], cin["bottom"][1] + 1.2)
+VCC1_X = cin["bottom"][2] + 0.8
+
+q1 = npn(VCC1_X + STRIP + 0.3 + 0.925, Y, 6)
+rst_low, rst_high = rppd(q1["x"] - 1.575, Y - 4.95, 12.4, 0.5)
+base_feed(q1, rst_high)
+rb1_low, rb1_high = rppd(q1["base"][2] + 1.5, Y - 4.95 - 0.69, 0.5, 1.19)
+box("Metal1", rst_high[2] - 0.5, rst_high[1], rb1_high[2], rst_high[3])
+to_iref(rb1_low)
+pins["B1"] = pin("B1", "Metal1", rst_low[0], rst_low[1], rst_low[0] + 1.0, rst_low[3])
+collector_stack(q1, "c1")
+emitter_stack(q1, "e1")
+pins["E1"] = emitter_pad("E1", [q1])
+
+# C12 right of the input collector, its top plate level with the collector's TopMetal1
+c12 = cmim(q1["bar"][1] + 1.1, HEIGHT - C12[1] - 1.2, *C12)
+box("TopMetal1", q1["bar"][1] - 1.0, COLLECTOR[0], c12["top"][0] + 1.0, c12["top"][3])
+collector_pad(q1["bar"][1] - 4.0, q1["bar"][1], "c1")
+pins["C1"] = pin("C1", "TopMetal2", q1["bar"][1] - 4.0, COLLECTOR[0], q1["bar"][1], COLLECTOR[1])
+VCC2_X = c12["bottom"][2] + 0.3
+
+# driver pair about X_DRIVER, 2 um apart, one Rs2 under both base bars
+SPREAD = 8.975
+X_DRIVER = VCC2_X + STRIP + 2.0 + 0.925 + 4.625 + SPREAD
+q2a = npn(X_DRIVER - SPREAD - 4.625, Y, 6)
+q2b = npn(X_DRIVER + SPREAD - 4.625, Y, 6)
+rs2_low, rs2_high = rppd(X_DRIVER - 21.2, Y - 4.95, 42.4, 0.5)
+base_feed(q2a, rs2_high)
+base_feed(q2b, rs2_high)
+rb2a_low, rb2a_high = rppd(X_DRIVER - 21.2 - 1.6, Y - 4.95 - 0.69, 0.5, 1.19)
+rb2b_low, rb2b_high = rppd(X_DRIVER + 21.2 + 1.1, Y - 4.95 - 0.69, 0.5, 1.19)
+box("Metal1", rb2a_high[0], rs2_high[1], rs2_high[0] + 0.5, rs2_high[3])
+box("Metal1", rs2_high[2] - 0.5, rs2_high[1], rb2b_high[2], rs2_high[3])
+to_iref(rb2a_low)
+to_iref(rb2b_low)
+pins["B2"] = pin("B2", "Metal1", X_DRIVER - 0.5, rs2_low[1], X_DRIVER + 0.5, rs2_low[3])
+c12_right = c12["bottom"][2]
+pins["C12B"] = pin("C12B", "Metal5", c12_right - 1.2, c12["bottom"][1] + 0.2, c12_right - 0.2, c12["bottom"][1] + 1.2)
+for device in (q2a, q2b):
+    collector_stack(device, "c2")
+    emitter_stack(device, "e2")
+pins["E2"] = emitter_pad("E2", [q2a, q2b])
+# one TopMetal2 bar for the pair, C2 on its axis
+box("TopMetal2", q2a["bar"][0], COLLECTOR[0], q2b["bar"][1], COLLECTOR[1])
+for device in (q2a, q2b):
+    collector_pad(device["centre"] - 2.5, device["centre"] + 2.5, "c2")
+pins["C2"] = pin("C2", "TopMetal2", X_DRIVER - 2.0, COLLECTOR[0], X_DRIVER + 2.0, COLLECTOR[1])
+
+# output pair about X_OUTPUT, spaced by one device width, C23 between them
+PAIR_PITCH = 43.0
+X_OUTPUT = q2b["box"][2] + 2.0 + 3.35 + 7.4 + PAIR_PITCH / 2
+q3a = npn(X_OUTPUT - PAIR_PITCH / 2 - 7.4, Y, 9)
+q3b = npn(X_OUTPUT + PAIR_PITCH / 2 - 7.4, Y, 9)
+for device, name, collector in ((q3a, "B3A", "C3A"), (q3b, "B3B", "C3B")):
+    low, high = rppd(device["centre"] - 0.25, Y - 4.95 - 0.2, 0.5, 0.70)
+    base_feed(device, high)
+    to_iref(low)
+    bx1, by1, bx2, by2 = device["base"]
+    pins[name] = pin(name, "Metal1", device["centre"] - 0.5, by1, device["centre"] + 0.5, by2)
+    collector_stack(device, "c3")
+    emitter_stack(device, "e3")
+    x = device["centre"]
+    collector_pad(x - 3.0, x + 3.0, "c3")
+    pins[collector] = pin(collector, "TopMetal2", x - 2.0, COLLECTOR[0], x + 2.0, COLLECTOR[1])
+pins["E3"] = emitter_pad("E3", [q3a, q3b])
+
+# C23 on the pair's axis, C23B level with the base bars, C23T at the corner nearest the driver
+c23 = cmim(X_OUTPUT - C23[0] / 2 - 0.6, HEIGHT - C23[1] - 1.2, *C23)
+base_y = (q3a["base"][1] + q3a["base"][3]) / 2
+pins["C23B"] = pin("C23B", "Metal5", X_OUTPUT - 0.5, base_y - 0.5, X_OUTPUT + 0.5, base_y + 0.5)
+pins["C23T"] = pin("C23T", "TopMetal1", c23["top"][0], c23["top"][3] - 1.0, c23["top"][0] + 1.0, c23["top"][3])
+VCC_X = q3b["bar"][1] + 0.3
+VCC_WIDTH = 6.0
+
+# output network on the right edge: Csh right under Cblk, their top plates joined over
+# 2 um and OUTM on the Cblk plate, so no wire on OUTM is longer than the plates themselves
+cblk = cmim(VCC_X + VCC_WIDTH + 1.2, HEIGHT - 26.97, 25.77)
+WIDTH = cblk["bottom"][2]
+csh = cmim(cblk["bottom"][0], cblk["bottom"][1] - 1.5 - CSH[1] - 1.2, *CSH)
+pins["RFOUT"] = pin("RFOUT", "Metal5", WIDTH - 1.0, cblk["bottom"][1] + 2.0, WIDTH, cblk["bottom"][3] - 2.0)
+box("TopMetal1", csh["top"][0], csh["top"][1], csh["top"][2], cblk["top"][1] + 1.0)
+pins["OUTM"] = pin("OUTM", "TopMetal1", cblk["top"][0], cblk["top"][3] - 4.0, cblk["top"][0] + 4.0, cblk["top"][3])
+box("Metal5", csh["bottom"][0], 0.0, csh["bottom"][2], csh["bottom"][1])
+
+# decoupling band: Cd1 under Cin, Cbus, then Cd2 and Cd3 under their stages' pads.
+# Cd1's plate reaches 1.8 um above its MIM, where the reference's emitter lands
+cd1_top = cin["bottom"][1] - 0.21
+cd1 = cmim(0.0, cd1_top - CD1[1] - 3.0, *CD1)
+box("Metal5", 0.0, cd1["bottom"][3], cd1["bottom"][2], cd1_top)
+cbus = cmim(cd1["bottom"][2] + 1.2, CAP_LOW, *CBUS)
+# Cd3 ends under the VCC strip, Cd2 right beside it
+cd3 = cmim(VCC_X + VCC_WIDTH - CD3[0] - 1.2, CAP_LOW, *CD3)
+cd2 = cmim(cd3["bottom"][0] - 1.2 - CD2[0] - 1.2, CAP_LOW, *CD2)
+assert cd2["bottom"][0] >= cbus["bottom"][2] + 1.2
+assert max(cap["top"][3] for cap in (cbus, cd2, cd3)) <= PAD[0] - 1.64 and cbus["bottom"][3] <= CAP_TOP + 0.001
+decoupling_to_pad(cd2, q2a["bar"][0], q2b["bar"][1], "cd2")
+decoupling_to_pad(cd3, q3a["bar"][0], q3b["bar"][1], "cd3")
+
+# reference beside Cin, Rref under its base, the emitter down onto the Cd1 plate
+qref = npn(cin["bottom"][2] - 4.6, Y, 1)
+xr = qref["x"]
+rref_low, rref_high = rppd(xr + 1.2, Y - 3.82 - 10.78, 0.5, 10.35)
+box("Metal1", xr + 0.4, rref_high[1], rref_high[2], qref["base"][3])
+box("Metal1", rref_low[0], rref_low[1], xr + 2.4, rref_low[3])
+box("Metal1", xr + 2.0, rref_low[1], xr + 2.4, IREF_BUS[1])
+via_array("Via1", 0.19, 0.22, (xr + 2.0, IREF_BUS[0] + 0.05, xr + 2.4, IREF_BUS[1] - 0.05))
+
+# reference collector: IREF, over on Metal3 to the bus and out to the IREF pin on the left edge
+qx1, qx2 = qref["bar"]
+box("Metal1", qx1, qref["y"] + 1.02, qx2, COLLECTOR[0] + 0.53)
+box("Metal2", qx1, COLLECTOR[0], qx2, COLLECTOR[0] + 0.53)
+via_array("Via1", 0.19, 0.29, (qx1 + 0.05, COLLECTOR[0] + 0.05, qx2 - 0.05, COLLECTOR[0] + 0.48), "qref")
+box("Metal3", qx1, COLLECTOR[0], xr + 3.5, COLLECTOR[0] + 1.0)
+via_array("Via2", 0.19, 0.29, (qx1 + 0.05, COLLECTOR[0] + 0.05, qx2 - 0.05, COLLECTOR[0] + 0.48), "qref")
+box("Metal3", xr + 2.5, IREF_BUS[0], xr + 3.5, COLLECTOR[0] + 1.0)
+box("Metal3", 0.0, IREF_BUS[0], xr + 3.5, IREF_BUS[1])
+via_array("Via2", 0.19, 0.29, (xr + 2.55, IREF_BUS[0] + 0.05, xr + 3.45, IREF_BUS[1] - 0.05))
+pins["IREF"] = pin("IREF", "Metal3", 0.0, IREF_BUS[0], 1.0, IREF_BUS[1])
+
+# Cbus top plate up to a via stack on the bus, clear of the E1 pad
+tab_x1 = q1["bar"][1] + 1.8
+tab_x2 = tab_x1 + 4.0
+box("TopMetal1", tab_x1, cbus["top"][3] - 1.0, tab_x2, IREF_BUS[1] + 0.4)
+stack((tab_x1, IREF_BUS[0], tab_x2, IREF_BUS[1]), "Metal2", "Metal5", draw=METALS[2:5])
+via_array("TopVia1", 0.42, 0.42, (tab_x1 + 0.42, IREF_BUS[0] + 0.1, tab_x2 - 0.42, IREF_BUS[1] - 0.1))
+
+# IREF bus under every base feed
+box("Metal2", xr + 2.0, IREF_BUS[0], q3b["centre"] + 1.0, IREF_BUS[1])
+
+# ground bus and substrate ties along the bottom edge; Cd1, Cbus and Csh drop onto it
+box("Metal5", 0.0, 0.0, WIDTH, GND_TOP)
+for x in [6.0, 45.0, 90.0, 130.0, WIDTH - 12.0, WIDTH - 3.0]:
+    ptap(x, 0.5)
+    stack((x + 0.08, 0.53, x + 0.92, 1.47), "Metal1", "Metal5", draw=METALS[1:5])
+pins["GND"] = pin("GND", "Metal5", 10.0, 0.0, 12.0, 0.5)
+box("Metal5", 0.0, 0.0, 1.6, cd1["bottom"][1])
+
+
+# isolation resistors under their capacitors, on the VCC rail
+def isolation(x, width, cap, name):
+    low, high = rppd(x, RAIL_TOP, width, 1.0)
+    # supply side down onto the rail
+    stack((x + 0.02, GND_TOP + 0.21, x + width - 0.02, low[3]), "Metal1", "Metal5", name + "_supply")
+    via_array("TopVia1", 0.42, 0.42, (x + 0.12, GND_TOP + 0.31, x + width - 0.12, RAIL_TOP - 0.42), name + "_supply")
+    # isolated side up into the capacitor's top plate
+    top_y = CAP_LOW - 0.7
+    stack((x + 0.02, high[1], x + width - 0.02, top_y), "Metal1", "Metal5", name)
+    x1, x2 = max(x + 0.02, cap["top"][0]), min(x + width - 0.02, cap["top"][2])
+    box("TopMetal1", x1, RAIL_TOP + 1.64, x2, cap["top"][1] + 1.0)
+    via_array("TopVia1", 0.42, 0.42, (x1 + 0.42, RAIL_TOP + 2.06, x2 - 0.42, top_y - 0.1), name)
+
+
+RISO1_X = 2.2
+isolation(RISO1_X, 30.0, cd1, "VCC1")
+RISO2_X = cd2["bottom"][0] + 0.5
+isolation(RISO2_X, 60.0, cd2, "VCC2")
+box("Metal5", RISO1_X + 30.0 + 0.4, 0.0, min(cbus["bottom"][2], RISO2_X - 0.4), cbus["bottom"][1])
+box("TopMetal1", RISO1_X, 0.0, VCC_X + VCC_WIDTH, RAIL_TOP)
+
+# supply strips on TopMetal2 from the top edge down to their capacitors
+box("TopMetal2", VCC1_X, cd1["top"][3] - 3.0, VCC1_X + STRIP, HEIGHT)
+land_on_plate(cd1, VCC1_X, VCC1_X + STRIP, cd1["top"][3] - 3.0, "VCC1")
+pins["VCC1"] = pin("VCC1", "TopMetal2", VCC1_X, HEIGHT - 1.0, VCC1_X + STRIP, HEIGHT)
+
+VCC2_LANDING = (cd2["top"][0] + 1.0, cd2["top"][0] + 7.0)
+box("TopMetal2", VCC2_X, PAD[0], VCC2_X + STRIP, HEIGHT)
+box("TopMetal2", VCC2_X, PAD[0], VCC2_LANDING[1], PAD[1])
+box("TopMetal2", VCC2_LANDING[0], cd2["top"][3] - 3.0, VCC2_LANDING[1], PAD[1])
+land_on_plate(cd2, VCC2_LANDING[0], VCC2_LANDING[1], cd2["top"][3] - 3.0, "VCC2")
+pins["VCC2"] = pin("VCC2", "TopMetal2", VCC2_X, HEIGHT - 1.0, VCC2_X + STRIP, HEIGHT)
+
+box("TopMetal2", VCC_X, 0.0, VCC_X + VCC_WIDTH, HEIGHT)
+via_array("TopVia2", 0.9, 1.06, (VCC_X + 0.5, 0.5, VCC_X + VCC_WIDTH - 0.5, RAIL_TOP - 0.5), "VCC")
+via_array("TopVia2", 0.9, 1.06, (VCC_X + 0.5, cd3["top"][3] - 4.0, cd3["top"][2] - 0.5, cd3["top"][3] - 0.5), "VCC_cd3")
+pins["VCC"] = pin("VCC", "TopMetal2", VCC_X, HEIGHT - 1.0, VCC_X + VCC_WIDTH, HEIGHT)
+
+
+# emitter returns: each device's via arrays and its strap straight down to the pad's centre
+# line, where the ground vias land under that device; devices of a stage in parallel
+def stage_return(tag, devices, pad):
+    count = len(devices)
+    x1, y1, x2, y2 = devices[0]["emitter"]
+    per_device = sum(VIA_OHM[name] * count / via_count[(tag, name)] for name in ("Via2", "Via3", "Via4", "TopVia1"))
+    down = y1 - pad[1]
+    per_device += resistance("TopMetal1", down, x2 - x1)
+    return per_device / count, down
+
+
+returns = {"E1": stage_return("e1", [q1], pins["E1"]), "E2": stage_return("e2", [q2a, q2b], pins["E2"]),
+           "E3": stage_return("e3", [q3a, q3b], pins["E3"])}
+
+# reference emitter: a Metal2 strap down onto the Cd1 plate, 18 times the output path
+land = (xr - 2.5, cd1["bottom"][3] + 0.1, xr + 2.5, cd1_top - 0.1)
+stack(land, "Metal2", "Metal5", "eref", draw=METALS[1:4])
+REF_STRAP_LENGTH = qref["emitter"][1] - land[3]
+ref_vias = sum(VIA_OHM[name] / via_count[("eref", name)] for name in ("Via2", "Via3", "Via4"))
+ref_target = 18 * returns["E3"][0]
+ref_width = 0.005 * math.ceil(SHEET["Metal2"] * REF_STRAP_LENGTH / (ref_target - ref_vias) / 0.005)
+box("Metal2", xr - ref_width / 2, land[3] - 0.5, xr + ref_width / 2, qref["emitter"][1] + 0.1)
+returns["EREF"] = (ref_vias + resistance("Metal2", REF_STRAP_LENGTH, ref_width), REF_STRAP_LENGTH)
+
+# write
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+
+
+def distance(first, second):
+    return math.hypot(pins[first][0] - pins[second][0], pins[first][1] - pins[second][1])
+
+
+def to_top_edge(name):
+    return HEIGHT - pins[name][1]
+
+
+print(f"split len_c12 = {distance('C12B', 'B2'):.1f} um")
+print(f"split len_c2 = {distance('C2', 'C23T'):.1f} um")
+print(f"split len_c23 = {max(distance('C23B', 'B3A'), distance('C23B', 'B3B')):.1f} um")
+print(f"split len_c3 = {max(to_top_edge('C3A'), to_top_edge('C3B')) + distance('C3A', 'C3B') / 2:.1f} um")
+print(f"lead lead_c1 = {to_top_edge('C1'):.1f} um")
+print(f"lead lead_c2 = {to_top_edge('C2'):.1f} um")
+print(f"lead lead_outm = {to_top_edge('OUTM'):.1f} um")
+bbox = top.bbox()
+print(f"core {bbox.width() / 1000:.2f} x {bbox.height() / 1000:.2f} um, {bbox.width() * bbox.height() / 1e6:.0f} um2")
+for name, (ohm, length) in returns.items():
+    print(f"return {name} = {ohm:.2f} ohm {length:.1f} um")
+print(f"reference strap {ref_width:.3f} x {REF_STRAP_LENGTH:.1f} um on Metal2")
+for tag in sorted({tag for tag, _ in via_count}):
+    print(f"vias {tag}: " + ", ".join(f"{name} {count}" for (each, name), count in sorted(via_count.items()) if each == tag))

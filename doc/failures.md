@@ -58,3 +58,39 @@ Tuned for gain alone, the networks drove the degeneration coil Le to 1 pH and th
 shunt capacitor Csh to 5 fF, which left the input stage without the degeneration that the
 specification asks for and the output match without its shunt arm. Le is now held at 21 pH,
 which cost about 3 dB of gain at tt, and Csh at 43 fF, with Lc3 and Ls retuned to 217 and 116 pH.
+
+## Driver decoupling too small for a halved capacitor
+
+The crossing runs halve each stage's feed decoupling on a copy of the project. With Cd2 at
+1.5 pF, halving it moved S21 at tt by 1.04 dB on the schematic, against the 0.5 dB that the
+design review asks for, because VCC2 then no longer looked like a ground at 60 GHz next to
+the driver's small feed coil. Cd2 is now 3 pF like Cd3. On the same schematic deck at tt,
+halving the 3 pF capacitor moved S21 by 0.02 dB.
+
+## Stage currents probed by device name
+
+The idle, compression and stage testbenches read each stage's current from the devices
+(`@q.xdut.xcore.xdrv.xq2a.qnpn13g2[ic]`). The extracted core is flat, renames every device
+(`xout_xq3a`) and merges the two parallel driver devices into unnamed ones, so every testbench
+stopped at its `write` line on the extracted core. The stage currents are now read from the
+feed coils (`i(l.xdut.xlc2.lmain)`), whose mean equals the collector current, and only the
+output devices' base currents are read by their extracted names.
+
+## Unmodelled wires in the first drawn core
+
+The first layout strapped every collector 50 um up to feed pins on the top edge, ran the
+driver's output 50 um on TopMetal1 to C23, and ran each output emitter 21.5 um sideways to
+one E3 pin. A C-only extraction keeps none of that inductance, and the driver wire was in
+the signal path. The feed pins now sit on the collector bars, C23's top plate is its own pin
+(C23T) with the C2 line modelled in `spice/orapa60.spice`, and each device's emitter drops
+straight onto its stage's pad.
+
+## Long lines in the second floorplan
+
+The second floorplan put the decoupling capacitors between the devices and the top edge,
+where the coils attach. The feed leads were then 56 um, the output collector lines 78 um and
+the C2 line 53 um. On the extracted core S21 fell to 18.6 dB at tt and 13.9 dB at slow_hot
+(schematic before layout: 22.6 and 17.7 dB), and even the schematic with those lines could
+not be tuned past 14.9 dB worst S21, because the testbenches also run every line at twice
+its length. The third floorplan puts the devices along the top edge and the decoupling below
+them, so the leads are 1.6 to 2.9 um and the longest line (C2 to C23T) 46.7 um.
