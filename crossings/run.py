@@ -76,22 +76,23 @@ class Run:
 # edits made on a copy
 
 def halve_capacitor(stage):
-    """Cd of one stage at half its area, in the schematic and in the layout script alike."""
+    """Cd of one stage at half its area, in the schematic and in the layout script alike.
+
+    Only l (along y) is halved, because the layout lands the supply strips and the
+    reference's emitter on the plates' fixed edges."""
     def schematic(text):
         pattern = rf"^(XCd{stage} \S+ \S+ cap_cmim) w=([0-9.]+)u l=([0-9.]+)u"
         match = re.search(pattern, text, flags=re.M)
         if not match:
             raise ValueError(f"XCd{stage} with w= and l= in um is not in the schematic")
-        width, length = (float(match[2]) / math.sqrt(2), float(match[3]) / math.sqrt(2))
-        return text.replace(match[0], f"{match[1]} w={width:.2f}u l={length:.2f}u")
+        return text.replace(match[0], f"{match[1]} w={match[2]}u l={float(match[3]) / 2:.2f}u")
 
     def layout(text):
         pattern = rf"^CD{stage} = \(([0-9.]+), ([0-9.]+)\)"
         match = re.search(pattern, text, flags=re.M)
         if not match:
             raise ValueError(f"CD{stage} is not in the layout script")
-        width, length = (float(match[1]) / math.sqrt(2), float(match[2]) / math.sqrt(2))
-        return text.replace(match[0], f"CD{stage} = ({width:.2f}, {length:.2f})")
+        return text.replace(match[0], f"CD{stage} = ({match[1]}, {float(match[2]) / 2:.2f})")
 
     return Edit([("spice/pa_bias.spice", schematic), ("layout/orapa60_core.py", layout)],
                 "cells.spice", r"cap_cmim", build=["make", "layout"])
@@ -233,9 +234,13 @@ def check_edit(run):
     """The simulated netlist must hold the edited values, not the product's."""
     folder = run.root / run.out / "spec" / run.bench / run.corner
     text = (folder / run.edit.netlist).read_text() if (folder / run.edit.netlist).is_file() else ""
-    numbers = re.findall(r"(?:w|l|ret_l\d)=\{?([0-9.]+)", run.edit.new)
-    lines = [line for line in text.splitlines() if re.search(run.edit.expect, line)]
-    if not numbers or not any(all(number in line for number in numbers) for line in lines):
+    def values(line):
+        return [float(value) for value in re.findall(r"\b(?:w|l|ret_l\d)=\{?([0-9.]+)", line)]
+
+    wanted = values(run.edit.new)
+    lines = [values(line) for line in text.splitlines() if re.search(run.edit.expect, line)]
+    if not wanted or not any(all(any(abs(value - have) < 1e-6 for have in found) for value in wanted)
+                             for found in lines):
         return f"the edit ({run.edit.new}) is not in the simulated {run.edit.netlist}"
     return ""
 
@@ -361,7 +366,7 @@ sparam and idle run at every corner, and compression at the 1.14 V corners.
 Two more sets follow the design review's findings on supply decoupling (R7) and emitter returns
 (R10). Each of their cases is a copy of the project in build/crossings/CASE/ with one edit,
 because the product has no switch for it. cd1_half to cd3_half halve one stage's feed
-decoupling (Cd1, Cd2 or Cd3, with w and l divided by sqrt 2), in the schematic and in the layout
+decoupling (Cd1, Cd2 or Cd3, with l halved), in the schematic and in the layout
 script alike, and rebuild the layout in the copy, so the extracted core carries the smaller
 capacitor. R7 asks that S21 at tt moves by less than 0.5 dB from the unchanged amplifier.
 lr1_double to lr3_double double one emitter return (ret_l1, ret_l2 or ret_l3 in
@@ -379,6 +384,10 @@ tt only and pae_peak at the slow corners, so their verdicts elsewhere are listed
 those of the stretch rows psat and pae_backoff. A run that fails, times out or prints no figure
 is listed as failed, never as met, and `make crossings` then exits non-zero. A missed row is
 listed here and not mended.
+
+The runs simulate the drawn core's C-only extraction, which signoff names "Configured
+netlists" (the layout key of signoff/orapa60.toml), with the coils, lines and returns of
+spice/orapa60.spice. A run on the schematic would be named "Schematic of orapa60_core".
 """
 
 

@@ -18,18 +18,18 @@ set the stage currents (6, 12 and 18 mA).
                |                        |                             |
               Lc1                      Lc2                           Lc3
                |                        |                             |
-RFIN -Cin-Lb-Rst-Q1(c)--C12-~-Rs2-Q2(c)--C23-~-+-Q3a(c)-~-+--Ls--+--Cblk-- RFOUT
-              |  (e)         |    (e)          +-Q3b(c)-~-+      |
-             Rb1  Le        Rb2   E2 ret.      Rb3a/b  E3 ret.   Csh
-              |   |          |                  |                 |
-            IREF  E1 ret.  IREF               IREF               GND
+RFIN -Cin-Lb-Rst-Q1(c)--C12-~-Rs2-Q2(c)-~-C23-~-+-Q3a(c)-~-+--Ls--+--Cblk-- RFOUT
+              |  (e)         |    (e)           +-Q3b(c)-~-+      |
+             Rb1  Le        Rb2   E2 ret.       Rb3a/b  E3 ret.   Csh
+              |   |          |                   |                 |
+            IREF  E1 ret.  IREF                IREF               GND
 
 IREF (1 mA) --> Qref (1 emitter, diode-connected through Rref); its collector is the bias bus.
-~ : signal wire inside the core, modelled outside it (its inductance is not extracted).
+~ : a line between two core pins, modelled outside the core (its inductance is not extracted).
 ```
 
 The drawn core (`orapa60_core`) holds the transistors, rppd resistors and cap_cmim
-capacitors. The coils, the signal-wire inductances and the emitter ground returns are
+capacitors. The coils, the lines between split core pins and the emitter ground returns are
 lumped models in `spice/orapa60.spice`, which is the amplifier as a user instantiates it.
 
 | Port | Direction | Description |
@@ -40,51 +40,64 @@ lumped models in `spice/orapa60.spice`, which is the amplifier as a user instant
 | IREF | in | bias reference current, 1 mA, sunk by the reference |
 | GND | supply | ground and substrate |
 
+## Layout
+
+![orapa60_core](doc/orapa60_core.png)
+
+The core is 189.2 x 68.0 um (12,866 um2, coils excluded), drawn by `layout/orapa60_core.py`
+from the kit's PCells. The signal devices stand in a row along the top edge, where the coils
+attach, and the decoupling capacitors fill the band below. `doc/layout.md` gives the pins,
+every line length, the emitter returns and the current-density table.
+
 ## Results
 
-Every figure below is from the schematic (the transistor netlist with estimated wire loads,
-no layout yet), from the run `signoff run signoff/orapa60.toml` of this revision, whose
-`build/signoff/orapa60/spec/table.md` lists them. Worst is the worst of the five corners
-(tt, slow_cold, slow_hot, fast_cold, fast_hot), and S21, S11, S22, K and delta are each the
-worst with the emitter returns and the signal wires at half and twice their estimate.
+Every figure below is from the extracted layout: the core's C-only extraction with the
+coils, lines and returns of `spice/orapa60.spice`, from the run `make signoff` of this
+revision, whose `build/signoff/orapa60/spec/table.md` lists them. Worst is the worst of the
+five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), and S21, S11, S22, K and delta
+are each the worst with the emitter returns and the lines at half and twice their estimate.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Transient gain, -30 dBm input, tt | at least 14 dB | 22.6 dB | tt |
-| Transient gain, -30 dBm input | at least 14 dB | 18.1 dB | slow_hot |
-| S21 at 60 GHz | at least 14 dB | 17.7 dB | slow_hot |
-| S21 at 60 GHz, 20 mismatch samples | at least 14 dB | 16.4 dB | slow_hot |
-| S11, 57 to 64 GHz | at most -7 dB | -8.3 dB | fast_cold |
-| S22, 57 to 64 GHz | at most -7 dB | -8.3 dB | fast_cold |
-| Rollett K, 1 to 120 GHz | above 1 | 1.29 | fast_cold |
-| abs(delta), 1 to 120 GHz | below 1 | 0.91 | fast_cold |
-| Idle output power after a supply step | at most -40 dBm | -104 dBm | slow_hot |
-| OP1dB at 60 GHz | at least 3 dBm | 6.3 dBm | slow_hot |
-| Peak PAE (slow corners) | at least 8 % | 18.0 % | slow_hot |
-| DC power, undriven, tt | at most 70 mW | 44.9 mW | tt |
+| Transient gain, -30 dBm input, tt | at least 14 dB | 21.7 dB | tt |
+| Transient gain, -30 dBm input | at least 14 dB | 16.5 dB | slow_hot |
+| S21 at 60 GHz | at least 14 dB | 15.8 dB | slow_hot |
+| S21 at 60 GHz, 20 mismatch samples | at least 14 dB | 15.0 dB | slow_hot |
+| S11, 57 to 64 GHz | at most -7 dB | -15.2 dB | fast_cold |
+| S22, 57 to 64 GHz | at most -7 dB | -8.0 dB | fast_cold |
+| Rollett K, 1 to 120 GHz | above 1 | 1.24 | fast_cold |
+| abs(delta), 1 to 120 GHz | below 1 | 0.90 | fast_cold |
+| Idle output power after a supply step | at most -40 dBm | -102 dBm | slow_cold |
+| OP1dB at 60 GHz | at least 3 dBm | 4.9 dBm | slow_hot |
+| Peak PAE (slow corners) | at least 8 % | 14.7 % | slow_hot |
+| DC power, undriven, tt | at most 70 mW | 43.8 mW | tt |
 | Model OP1dB error | at most 1 dB | not built yet | |
-| Psat, tt (stretch) | at least 8 dBm | 10.6 dBm | tt |
-| PAE at 6 dB back-off (stretch) | at least 3 % | 2.6 %, missed | slow_hot |
-| Output base current over the sweep (own row) | at least 0 | 6.0 uA | fast_cold |
+| Psat, tt (stretch) | at least 8 dBm | 10.9 dBm | tt |
+| PAE at 6 dB back-off (stretch) | at least 3 % | 1.8 %, missed | slow_hot |
+| Output base current over the sweep (own row) | at least 0 | 5.8 uA | fast_cold |
 
-At tt the transient gain (22.60 dB) and S21 with the nominal inductances (22.65 dB) agree
-within 0.05 dB. The transients run at the idle junction temperature, because their 1.5 ns is
-short against the thermal time constant of the devices.
+OP1dB is 7.7 dBm at tt and 9.6 dBm at fast_cold. The transients run at the idle junction
+temperature, because their 1.5 ns is short against the thermal time constant of the devices.
+The project's own rows also hold S21, S11, S22, K and delta with the emitter returns, and S21
+and K with the lines, at half and twice their estimate (every corner, all met).
+`signoff/orapa60_core.toml` passes DRC, LVS and extraction of the core and holds its
+undriven output on the extracted core at every corner.
 
-The project's own rows also hold S21, S11, S22, K and delta with the emitter returns, and
-S21 and K with the signal wires, at half and twice their estimate (every corner, all met).
-What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The crossings outside the sign-off corners (`make crossings`, recorded in
+`doc/crossings.md`) are run on the extracted core too. What is not met or not built yet is
+listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the IHP SG13G2
-PDK under `$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy, scikit-rf, matplotlib and
-pytest (`.ci/run` installs these into `build/venv`).
+PDK under `$PDK_ROOT`, a Python with the klayout module (`$PYTHON_EXE`) for the layout, GNU
+make, and Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest (`.ci/run` installs
+these into `build/venv`).
 
 ## Commands
 
-The main job, the whole sign-off on every configuration in `signoff/`:
+The main job, the whole sign-off on every configuration in `signoff/`, which draws the core first:
 
     make signoff
 
@@ -93,14 +106,18 @@ The tests (measurement code, coil model and sizing tables):
     make test
 
 While designing, `make sim BENCH=compression CORNER=slow_hot` runs one testbench at one corner,
-and `make tables` writes the npn13G2 sizing tables to `doc/tables/`.
+`make crossings` runs the crossing cases and writes `doc/crossings.md`, `make picture` draws
+the layout picture, and `make tables` writes the npn13G2 sizing tables to `doc/tables/`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit a file: pa_input, pa_driver, pa_output, pa_bias, orapa60_core, orapa60, coil |
+| `spice/` | one subcircuit a file: pa_input, pa_driver, pa_output, pa_bias, orapa60_core, orapa60, coil, line |
+| `layout/` | the core's KLayout script and the script that draws its picture |
 | `benches/` | ngspice testbenches: sparam, amplify, compression, idle, stage_input, stage_driver, stage_output |
 | `orapa60/` | measurement code called by the testbenches (`python3 -m orapa60.post`), and the sizing tables |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review findings, design failures, sizing tables |
+| `crossings/` | the crossing configuration and the script behind `make crossings` |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurement code, and the planted faults in `tests/faults/` |
+| `doc/` | layout notes and picture, crossing runs, design review findings, design failures, sizing tables |

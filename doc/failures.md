@@ -94,3 +94,27 @@ the C2 line 53 um. On the extracted core S21 fell to 18.6 dB at tt and 13.9 dB a
 not be tuned past 14.9 dB worst S21, because the testbenches also run every line at twice
 its length. The third floorplan puts the devices along the top edge and the decoupling below
 them, so the leads are 1.6 to 2.9 um and the longest line (C2 to C23T) 46.7 um.
+
+## Small-signal retune left the output stages without a load line
+
+The first retune on the extracted core optimised S21, S11, S22 and K alone. It met them with
+margin, but the compression sweep at slow_hot compressed by 1.2 dB already at its first level:
+OP1dB was about 4.5 dBm against 6.3 dBm on the schematic before layout. With the driver and
+output devices removed, the 60 GHz load at their collectors (real part, slow_hot) was 10 ohm
+for the driver and 22 ohm for the output pair, against about 70 and 48 ohm for their load
+lines. The retune now also holds the output pair's load near 34 ohm (Csh down from 49 to 21 fF),
+which brought OP1dB to 4.9 dBm at slow_hot. Raising the driver's load to 22 ohm as well cost
+1 dB of worst S21, which the mismatch row could not spare, so the driver stays near 10 ohm.
+
+## Crossing cases that a retune could not mend
+
+On the extracted core, fast transistors with slow passives miss K with the emitter returns at
+half their estimate (0.98 at 1.14 V and 0.97 at 1.26 V, K 1.76 with the returns as drawn),
+and at fast_cold halving Cd1 drops K to 0.04 at 12.5 GHz (0.20 with the returns as drawn) and
+halving Cd3 to 0.39. Two retunes of the coils were tried, each over the five corners with the
+returns and lines at half and twice. With the two crossing corners and both halved capacitors
+added, the best reached K 0.81 and S22 -6.1 dB. With only the two crossing corners added, K rose
+to 1.28, but worst S21 fell to 14.85 dB, which leaves the 20-sample mismatch row at about
+14.1 dB against its 14 dB limit, so that tune was not taken. A low-frequency damping network on
+the feed tops (an rppd in series with a larger capacitor) is the next step; the cases stay
+listed in signoff/pending until then.
