@@ -39,9 +39,13 @@ those of the stretch rows psat and pae_backoff. A run that fails, times out or p
 is listed as failed, never as met, and `make crossings` then exits non-zero. A missed row is
 listed here and not mended.
 
+The runs simulate the drawn core's C-only extraction, which signoff names "Configured
+netlists" (the layout key of signoff/orapa60.toml), with the coils, lines and returns of
+spice/orapa60.spice. A run on the schematic would be named "Schematic of orapa60_core".
+
 ## Results
 
-The 38 runs below were made on revision 9caea47 with uncommitted changes and took 78 s in all, at most 3 at once. The netlist simulated, as signoff names it, was Configured netlists. No run failed, and bound rows were missed in 6 cases (cd1_half at fast_cold, cd3_half at fast_cold, fast_slow_high, fast_slow_low, lr2_double at fast_cold, lr3_double at fast_cold). Each run's printed output is kept in its run folder as printed.txt.
+The 38 runs below were made on revision 6b04053 and took 77 s in all, at most 3 at once. The netlist simulated, as signoff names it, was Configured netlists. No run failed, and bound rows were missed in 6 cases (cd1_half at fast_cold, cd3_half at fast_cold, fast_slow_high, fast_slow_low, lr2_double at fast_cold, lr3_double at fast_cold). Each run's printed output is kept in its run folder as printed.txt.
 
 | Case | Corner | Settings | Bench | Netlist | Figures | Rows | Command |
 |---|---|---|---|---|---|---|---|
