@@ -75,25 +75,27 @@ class Run:
 
 # edits made on a copy
 
+def halved(pattern, render, missing):
+    """An edit that halves the number in the pattern's last group."""
+    def change(text):
+        match = re.search(pattern, text, flags=re.M)
+        if not match:
+            raise ValueError(missing)
+        return text.replace(match[0], render(match[1], float(match[2]) / 2))
+    return change
+
+
 def halve_capacitor(stage):
     """Cd of one stage at half its area, in the schematic and in the layout script alike.
 
     Only l (along y) is halved, because the layout lands the supply strips and the
     reference's emitter on the plates' fixed edges."""
-    def schematic(text):
-        pattern = rf"^(XCd{stage} \S+ \S+ cap_cmim) w=([0-9.]+)u l=([0-9.]+)u"
-        match = re.search(pattern, text, flags=re.M)
-        if not match:
-            raise ValueError(f"XCd{stage} with w= and l= in um is not in the schematic")
-        return text.replace(match[0], f"{match[1]} w={match[2]}u l={float(match[3]) / 2:.2f}u")
-
-    def layout(text):
-        pattern = rf"^CD{stage} = \(([0-9.]+), ([0-9.]+)\)"
-        match = re.search(pattern, text, flags=re.M)
-        if not match:
-            raise ValueError(f"CD{stage} is not in the layout script")
-        return text.replace(match[0], f"CD{stage} = ({match[1]}, {float(match[2]) / 2:.2f})")
-
+    schematic = halved(rf"^(XCd{stage} \S+ \S+ cap_cmim w=[0-9.]+u) l=([0-9.]+)u",
+                       lambda head, half: f"{head} l={half:.2f}u",
+                       f"XCd{stage} with w= and l= in um is not in the schematic")
+    layout = halved(rf"^(CD{stage} = \([0-9.]+), ([0-9.]+)\)",
+                    lambda head, half: f"{head}, {half:.2f})",
+                    f"CD{stage} is not in the layout script")
     return Edit([("spice/pa_bias.spice", schematic), ("layout/orapa60_core.py", layout)],
                 "cells.spice", r"cap_cmim", build=["make", "layout"])
 

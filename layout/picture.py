@@ -50,7 +50,7 @@ for layer in PINS:
     properties.dither_pattern = 1
     view.insert_layer(view.end_layers(), properties)
 
-box = view.active_cellview().cell.dbbox().enlarged(6.0, 4.0)
+box = view.active_cellview().cell.dbbox().enlarged(14.0, 4.0)
 view.zoom_box(box)
 width = 1600
 height = int(width * box.height() / box.width())
