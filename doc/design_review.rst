@@ -71,7 +71,9 @@ run that now covers it. A finding whose part is not built yet says so.
        feed to GND. Lc3 takes VCC directly (no VCC3 pin), because any rppd in its 18 mA
        feed would cost collector swing.
      - Rows ``rollett_k`` and ``idle_output``; the crossing cases cd1_half to cd3_half in
-       ``doc/crossings.md`` (Cd2 was raised to 3 pF after its first crossing run).
+       ``doc/crossings.md``, where S21 at tt moves by 0.18 dB at most. Cd2 was raised to
+       3 pF after its first crossing run, and VCC1 got a damping branch (Csn1 and Rsn1)
+       after halving Cd1 made the input feed resonate near 12 GHz.
    * - R8
      - A coil whose whole loss is series R drops 25 to 28 mV of DC and overstates the loss
        at low frequency.
@@ -125,8 +127,7 @@ run that now covers it. A finding whose part is not built yet says so.
      - high
      - The C12 to driver, C23 to each output base, and each output collector wire leave the
        core on pins (C12B and B2, C23B with B3A and B3B, C3A and C3B), and
-       ``spice/orapa60.spice`` models them (15, 10 and 8 pH). The layout must keep these
-       nets split at the pins.
+       ``spice/orapa60.spice`` models them as lines of the drawn length (R15).
      - ``sparam`` with the wires at half and twice their estimate: project rows
        ``wires_s21`` and ``wires_k``, and the locked rows judge the worst of all runs.
    * - C2
@@ -134,7 +135,8 @@ run that now covers it. A finding whose part is not built yet says so.
      - high
      - The returns were tuned over half to twice their estimate. At twice the estimate the
        first cut fell to K = 0.62 at fast_cold. A 4.7 ohm series base resistor in the
-       driver and a retune fixed it.
+       driver and a retune fixed it. On the extracted core the returns come from the drawn
+       straps (4.4 to 5.9 pH), and each doubled alone leaves K at 2.30 or more.
      - ``sparam`` runs the returns at half and twice the estimate: project rows
        ``returns_s21``, ``returns_match``, ``returns_output_match``, ``returns_k`` and
        ``returns_delta``, and the locked rows judge the worst of all runs.
@@ -164,7 +166,8 @@ run that now covers it. A finding whose part is not built yet says so.
        which can use up the S11 and S22 margin; the crossing list had left it out.
      - medium
      - Crossings with fast transistors against slow passives and the reverse, each at
-       1.14 and 1.26 V, added to ``make crossings``.
+       1.14 and 1.26 V, added to ``make crossings``. The fast-slow cases first missed K
+       (0.97) with the returns at half, and pass since the VCC1 damping.
      - ``doc/crossings.md`` (cases fast_slow_low, fast_slow_high, slow_fast_low and
        slow_fast_high).
    * - R16

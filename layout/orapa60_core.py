@@ -148,7 +148,8 @@ C12 = (11.89, 5.52)
 C23 = (10.98, 7.88)
 CSH = (3.7, 3.7)
 CD1 = (30.02, 33.2)
-CBUS = (29.25, 45.44)
+CBUS = (14.6, 45.44)
+CSN1 = (17.5, 45.44)
 CD2 = (43.91, 45.44)
 CD3 = (43.91, 45.44)
 
@@ -313,7 +314,10 @@ box("Metal5", csh["bottom"][0], 0.0, csh["bottom"][2], csh["bottom"][1])
 cd1_top = cin["bottom"][1] - 0.21
 cd1 = cmim(0.0, cd1_top - CD1[1] - 3.0, *CD1)
 box("Metal5", 0.0, cd1["bottom"][3], cd1["bottom"][2], cd1_top)
-cbus = cmim(cd1["bottom"][2] + 1.2, CAP_LOW, *CBUS)
+# the VCC1 damping capacitor beside Cd1, its top plate joined to Cd1's
+csn1 = cmim(cd1["bottom"][2] + 1.2, CAP_LOW, *CSN1)
+box("TopMetal1", cd1["top"][2] - 1.0, cd1["top"][1] + 1.0, csn1["top"][0] + 1.0, cd1["top"][3] - 1.0)
+cbus = cmim(csn1["bottom"][2] + 1.2, CAP_LOW, *CBUS)
 # Cd3 ends under the VCC strip, Cd2 right beside it
 cd3 = cmim(VCC_X + VCC_WIDTH - CD3[0] - 1.2, CAP_LOW, *CD3)
 cd2 = cmim(cd3["bottom"][0] - 1.2 - CD2[0] - 1.2, CAP_LOW, *CD2)
@@ -344,8 +348,8 @@ via_array("Via2", 0.19, 0.29, (xr + 2.55, IREF_BUS[0] + 0.05, xr + 3.45, IREF_BU
 pins["IREF"] = pin("IREF", "Metal3", 0.0, IREF_BUS[0], 1.0, IREF_BUS[1])
 
 # Cbus top plate up to a via stack on the bus, clear of the E1 pad
-tab_x1 = q1["bar"][1] + 1.8
-tab_x2 = tab_x1 + 4.0
+tab_x1 = cbus["top"][0] + 0.3
+tab_x2 = tab_x1 + 2.5
 box("TopMetal1", tab_x1, cbus["top"][3] - 1.0, tab_x2, IREF_BUS[1] + 0.4)
 stack((tab_x1, IREF_BUS[0], tab_x2, IREF_BUS[1]), "Metal2", "Metal5", draw=METALS[2:5])
 via_array("TopVia1", 0.42, 0.42, (tab_x1 + 0.42, IREF_BUS[0] + 0.1, tab_x2 - 0.42, IREF_BUS[1] - 0.1))
@@ -380,7 +384,14 @@ RISO1_X = 2.2
 isolation(RISO1_X, 30.0, cd1, "VCC1")
 RISO2_X = cd2["bottom"][0] + 0.5
 isolation(RISO2_X, 60.0, cd2, "VCC2")
-box("Metal5", RISO1_X + 30.0 + 0.4, 0.0, min(cbus["bottom"][2], RISO2_X - 0.4), cbus["bottom"][1])
+box("Metal5", cbus["bottom"][0], 0.0, min(cbus["bottom"][2], RISO2_X - 0.4), cbus["bottom"][1])
+
+# VCC1 damping resistor on the rail, between the Csn1 plate and the ground bus
+RSN1_X = RISO1_X + 30.0 + 1.5
+RSN1_WIDTH = 33.5
+sn_low, sn_high = rppd(RSN1_X, RAIL_TOP, RSN1_WIDTH, 0.5)
+stack((RSN1_X + 0.02, GND_TOP - 0.5, RSN1_X + RSN1_WIDTH - 0.02, sn_low[3]), "Metal1", "Metal5")
+stack((RSN1_X + 0.02, sn_high[1], min(RSN1_X + RSN1_WIDTH, csn1["bottom"][2] - 0.5), CAP_LOW + 0.5), "Metal1", "Metal5")
 box("TopMetal1", RISO1_X, 0.0, VCC_X + VCC_WIDTH, RAIL_TOP)
 
 # supply strips on TopMetal2 from the top edge down to their capacitors

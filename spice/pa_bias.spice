@@ -8,8 +8,8 @@ XQref IREF BREF GND GND npn13G2 Nx=1
 * (37 mA x Vt / IREF) offsets the stages' base current drawn from IREF
 XRref IREF BREF GND rppd w=0.5u l=10.35u
 
-* bias bus decoupling: 2 pF is 1.3 ohm at 60 GHz, far below the reference's 26 ohm
-XCbus IREF GND cap_cmim w=29.25u l=45.44u
+* bias bus decoupling: 1 pF is 2.7 ohm at 60 GHz, far below the reference's 26 ohm
+XCbus IREF GND cap_cmim w=14.6u l=45.44u
 
 * rail isolation for the input and driver feeds (about 11 and 5.5 ohm)
 XRiso1 VCC VCC1 GND rppd w=30u l=1u
@@ -19,6 +19,11 @@ XRiso2 VCC VCC2 GND rppd w=60u l=1u
 * 60 GHz) for the input feed, 3 pF for the driver and output feeds. At 1.5 pF the driver's
 * S21 moved by 1 dB when its decoupling was halved
 XCd1 VCC1 GND cap_cmim w=30.02u l=33.2u
+
+* VCC1 damping, 1.2 pF in series with 5.8 ohm: without it the input feed resonates near
+* 12 GHz and K falls to 0.04 at fast_cold when Cd1 is halved (crossing run)
+XCsn1 VCC1 SN1 cap_cmim w=17.5u l=45.44u
+XRsn1 SN1 GND GND rppd w=33.5u l=0.5u
 XCd2 VCC2 E2 cap_cmim w=43.91u l=45.44u
 XCd3 VCC E3 cap_cmim w=43.91u l=45.44u
 

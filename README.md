@@ -14,7 +14,8 @@ set the stage currents (6, 12 and 18 mA).
 ## Block diagram
 
 ```
-              VCC1 (11 ohm from VCC)   VCC2 (5.5 ohm from VCC)       VCC
+              VCC1 (11 ohm from VCC,   VCC2 (5.5 ohm from VCC)       VCC
+               damped by Csn1-Rsn1)
                |                        |                             |
               Lc1                      Lc2                           Lc3
                |                        |                             |
@@ -59,16 +60,16 @@ are each the worst with the emitter returns and the lines at half and twice thei
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Transient gain, -30 dBm input, tt | at least 14 dB | 21.7 dB | tt |
+| Transient gain, -30 dBm input, tt | at least 14 dB | 21.6 dB | tt |
 | Transient gain, -30 dBm input | at least 14 dB | 16.5 dB | slow_hot |
-| S21 at 60 GHz | at least 14 dB | 15.8 dB | slow_hot |
-| S21 at 60 GHz, 20 mismatch samples | at least 14 dB | 15.0 dB | slow_hot |
-| S11, 57 to 64 GHz | at most -7 dB | -15.2 dB | fast_cold |
-| S22, 57 to 64 GHz | at most -7 dB | -8.0 dB | fast_cold |
-| Rollett K, 1 to 120 GHz | above 1 | 1.24 | fast_cold |
+| S21 at 60 GHz | at least 14 dB | 15.7 dB | slow_hot |
+| S21 at 60 GHz, 20 mismatch samples | at least 14 dB | 14.95 dB | slow_hot |
+| S11, 57 to 64 GHz | at most -7 dB | -15.3 dB | fast_cold |
+| S22, 57 to 64 GHz | at most -7 dB | -7.9 dB | fast_cold |
+| Rollett K, 1 to 120 GHz | above 1 | 1.69 | fast_cold |
 | abs(delta), 1 to 120 GHz | below 1 | 0.90 | fast_cold |
-| Idle output power after a supply step | at most -40 dBm | -102 dBm | slow_cold |
-| OP1dB at 60 GHz | at least 3 dBm | 4.9 dBm | slow_hot |
+| Idle output power after a supply step | at most -40 dBm | -106 dBm | slow_cold |
+| OP1dB at 60 GHz | at least 3 dBm | 4.8 dBm | slow_hot |
 | Peak PAE (slow corners) | at least 8 % | 14.7 % | slow_hot |
 | DC power, undriven, tt | at most 70 mW | 43.8 mW | tt |
 | Model OP1dB error | at most 1 dB | not built yet | |
@@ -76,7 +77,8 @@ are each the worst with the emitter returns and the lines at half and twice thei
 | PAE at 6 dB back-off (stretch) | at least 3 % | 1.8 %, missed | slow_hot |
 | Output base current over the sweep (own row) | at least 0 | 5.8 uA | fast_cold |
 
-OP1dB is 7.7 dBm at tt and 9.6 dBm at fast_cold. The transients run at the idle junction
+OP1dB is 7.7 dBm at tt and 9.6 dBm at fast_cold. At tt the transient gain (21.64 dB) and
+S21 with the nominal returns and lines (21.71 dB) agree within 0.1 dB. The transients run at the idle junction
 temperature, because their 1.5 ns is short against the thermal time constant of the devices.
 The project's own rows also hold S21, S11, S22, K and delta with the emitter returns, and S21
 and K with the lines, at half and twice their estimate (every corner, all met).

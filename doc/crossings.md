@@ -45,48 +45,48 @@ spice/orapa60.spice. A run on the schematic would be named "Schematic of orapa60
 
 ## Results
 
-The 38 runs below were made on revision 6b04053 and took 77 s in all, at most 3 at once. The netlist simulated, as signoff names it, was Configured netlists. No run failed, and bound rows were missed in 6 cases (cd1_half at fast_cold, cd3_half at fast_cold, fast_slow_high, fast_slow_low, lr2_double at fast_cold, lr3_double at fast_cold). Each run's printed output is kept in its run folder as printed.txt.
+The 38 runs below were made on revision 961f7d5 with uncommitted changes and took 73 s in all, at most 3 at once. The netlist simulated, as signoff names it, was Configured netlists. No run failed, and bound rows were missed in 4 cases (cd1_half at fast_cold, cd3_half at fast_cold, lr2_double at fast_cold, lr3_double at fast_cold). Each run's printed output is kept in its run folder as printed.txt.
 
 | Case | Corner | Settings | Bench | Netlist | Figures | Rows | Command |
 |---|---|---|---|---|---|---|---|
-| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | sparam | Configured netlists | s21_db 18.868, s11_max_db -16.463, s22_max_db -10.453, k_min 3.0876, delta_max 0.89444 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.sparam` |
-| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | idle | Configured netlists | pdc_mw 40.65, pout_dbm -101.86, ic_input_ma 5.7252, ic_driver_ma 11.471, ic_output_ma 17.461 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.idle` |
-| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | compression | Configured netlists | op1db_dbm 6.6174, pae_peak_pct 16.755, ib_out_min_ua 17.107 | op1db met, pae_peak met, output_base_current met; stretch: psat met, pae_backoff missed, 2.653565 % (at least 3) | `signoff sim crossings/orapa60.toml compression --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.compression` |
-| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | sparam | Configured netlists | s21_db 22.872, s11_max_db -16.62, s22_max_db -10.31, k_min 2.1759, delta_max 0.89591 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.sparam` |
-| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | idle | Configured netlists | pdc_mw 42.125, pout_dbm -108.89, ic_input_ma 5.9199, ic_driver_ma 11.884, ic_output_ma 18.148 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.idle` |
-| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | compression | Configured netlists | op1db_dbm 8.2682, pae_peak_pct 19.888, ib_out_min_ua 11.617 | op1db met, output_base_current met; outside their corners: pae_peak met; stretch: psat met, pae_backoff met | `signoff sim crossings/orapa60.toml compression --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.compression` |
-| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | sparam | Configured netlists | s21_db 25.959, s11_max_db -15.01, s22_max_db -9.1469, k_min 0.9827, delta_max 0.89953 | s21 met, s11 met, s22 met, rollett_k missed, 0.9827003 (at least 1), delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k missed, 0.9827003 (at least 1), returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.sparam` |
-| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | idle | Configured netlists | pdc_mw 42.623, pout_dbm -103.77, ic_input_ma 5.9676, ic_driver_ma 11.984, ic_output_ma 18.437 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.idle` |
-| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | compression | Configured netlists | op1db_dbm 8.9701, pae_peak_pct 20.419, ib_out_min_ua 5.6099 | op1db met, output_base_current met; outside their corners: pae_peak met; stretch: psat met, pae_backoff met | `signoff sim crossings/orapa60.toml compression --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.compression` |
-| fast_slow_high | fast_slow_high | ff, hbt bcs, res wcs, cap wcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 26.226, s11_max_db -14.955, s22_max_db -9.1694, k_min 0.97111, delta_max 0.89932 | s21 met, s11 met, s22 met, rollett_k missed, 0.9711138 (at least 1), delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k missed, 0.9711138 (at least 1), returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_slow_high --samples 0 -j 1 --out build/crossings/runs/fast_slow_high.fast_slow_high.sparam` |
-| fast_slow_high | fast_slow_high | ff, hbt bcs, res wcs, cap wcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 48.334, pout_dbm -102.98, ic_input_ma 6.1182, ic_driver_ma 12.289, ic_output_ma 18.953 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_slow_high --samples 0 -j 1 --out build/crossings/runs/fast_slow_high.fast_slow_high.idle` |
-| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | sparam | Configured netlists | s21_db 15.641, s11_max_db -17.488, s22_max_db -11.914, k_min 5.7161, delta_max 0.88869 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.sparam` |
-| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | idle | Configured netlists | pdc_mw 38.291, pout_dbm -107.8, ic_input_ma 5.3961, ic_driver_ma 10.816, ic_output_ma 16.376 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.idle` |
-| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | compression | Configured netlists | op1db_dbm 4.9635, pae_peak_pct 14.89, ib_out_min_ua 33.596 | op1db met, output_base_current met; outside their corners: pae_peak met; stretch: psat met, pae_backoff missed, 1.877185 % (at least 3) | `signoff sim crossings/orapa60.toml compression --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.compression` |
-| slow_fast_high | slow_fast_high | ss, hbt wcs, res bcs, cap bcs, 1.26 V, 85 C | sparam | Configured netlists | s21_db 15.934, s11_max_db -17.533, s22_max_db -12.024, k_min 5.6112, delta_max 0.88837 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_fast_high --samples 0 -j 1 --out build/crossings/runs/slow_fast_high.slow_fast_high.sparam` |
-| slow_fast_high | slow_fast_high | ss, hbt wcs, res bcs, cap bcs, 1.26 V, 85 C | idle | Configured netlists | pdc_mw 42.715, pout_dbm -107.11, ic_input_ma 5.446, ic_driver_ma 10.916, ic_output_ma 16.539 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_fast_high --samples 0 -j 1 --out build/crossings/runs/slow_fast_high.slow_fast_high.idle` |
-| unchanged | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 21.009, s11_max_db -16.493, s22_max_db -10.456, k_min 2.59, delta_max 0.89446 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/crossings/runs/unchanged.tt.sparam` |
-| unchanged | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 43.777, pout_dbm -105.43, ic_input_ma 5.8497, ic_driver_ma 11.733, ic_output_ma 17.898 | idle_output met, pdc met | `signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/crossings/runs/unchanged.tt.idle` |
-| unchanged | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 26.066, s11_max_db -15.174, s22_max_db -8.0089, k_min 1.2417, delta_max 0.89819 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/unchanged.fast_cold.sparam` |
-| unchanged | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 48.199, pout_dbm -108.7, ic_input_ma 6.1049, ic_driver_ma 12.275, ic_output_ma 18.873 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/unchanged.fast_cold.idle` |
-| cd1_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 21.407, s11_max_db -16.277, s22_max_db -10.234, k_min 2.8562, delta_max 0.89479 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| cd1_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 43.777, pout_dbm -105.59, ic_input_ma 5.8497, ic_driver_ma 11.733, ic_output_ma 17.898 | idle_output met, pdc met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
-| cd1_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 26.388, s11_max_db -14.92, s22_max_db -6.2086, k_min 0.038951, delta_max 1.1284 | s21 met, s11 met, s22 missed, -6.208609 dB (at most -7), rollett_k missed, 0.03895083 (at least 1), delta missed, 1.128375 (at most 1), returns_s21 met, returns_match met, returns_output_match missed, -6.208609 dB (at most -7), returns_k missed, 0.03895083 (at least 1), returns_delta missed, 1.12061 (at most 1), wires_s21 met, wires_k missed, 0.07062904 (at least 1) | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
-| cd1_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 48.199, pout_dbm -75.449, ic_input_ma 6.1048, ic_driver_ma 12.275, ic_output_ma 18.873 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
-| cd2_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.84, s11_max_db -16.363, s22_max_db -10.449, k_min 2.9083, delta_max 0.89443 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| cd2_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 43.777, pout_dbm -105.69, ic_input_ma 5.8496, ic_driver_ma 11.733, ic_output_ma 17.898 | idle_output met, pdc met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
-| cd2_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.805, s11_max_db -15.087, s22_max_db -7.8676, k_min 1.4149, delta_max 0.89817 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
-| cd2_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 48.199, pout_dbm -108.84, ic_input_ma 6.1048, ic_driver_ma 12.275, ic_output_ma 18.873 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
-| cd3_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.934, s11_max_db -16.407, s22_max_db -10.428, k_min 1.1168, delta_max 0.89447 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| cd3_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 43.778, pout_dbm -105.45, ic_input_ma 5.8497, ic_driver_ma 11.733, ic_output_ma 17.898 | idle_output met, pdc met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
-| cd3_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.973, s11_max_db -15.175, s22_max_db -7.8593, k_min 0.39318, delta_max 0.8982 | s21 met, s11 met, s22 met, rollett_k missed, 0.3931816 (at least 1), delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k missed, 0.5633582 (at least 1), returns_delta met, wires_s21 met, wires_k missed, 0.3931816 (at least 1) | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
-| cd3_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 48.199, pout_dbm -108.72, ic_input_ma 6.1049, ic_driver_ma 12.275, ic_output_ma 18.873 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
-| lr1_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.466, s11_max_db -13.741, s22_max_db -10.536, k_min 3.0638, delta_max 0.89443; nominal run: s21_db 21.50271, s11_max_db -16.23293, s22_max_db -11.66723, k_min 4.861245, delta_max 0.894361 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr1_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| lr1_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.414, s11_max_db -12.851, s22_max_db -8.201, k_min 1.6712, delta_max 0.89815; nominal run: s21_db 26.32755, s11_max_db -15.41862, s22_max_db -9.493895, k_min 3.09085, delta_max 0.89806 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr1_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
-| lr2_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.507, s11_max_db -17.05, s22_max_db -9.859, k_min 2.1864, delta_max 0.89447; nominal run: s21_db 21.21442, s11_max_db -17.96439, s22_max_db -10.69682, k_min 2.895663, delta_max 0.8944383 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr2_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| lr2_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.495, s11_max_db -15.439, s22_max_db -6.3272, k_min -0.45717, delta_max 0.8982; nominal run: s21_db 26.05379, s11_max_db -16.69326, s22_max_db -8.024642, k_min 1.340112, delta_max 0.898164 | s21 met, s11 met, s22 missed, -6.327219 dB (at most -7), rollett_k missed, -0.457174 (at least 1), delta met, returns_s21 met, returns_match met, returns_output_match missed, -6.327219 dB (at most -7), returns_k missed, -0.457174 (at least 1), returns_delta met, wires_s21 met, wires_k missed, 0.8066572 (at least 1) | `cd build/crossings/lr2_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
-| lr3_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.807, s11_max_db -17.051, s22_max_db -11.221, k_min 1.1355, delta_max 0.89446; nominal run: s21_db 21.50796, s11_max_db -17.73438, s22_max_db -12.12899, k_min 4.438174, delta_max 0.8944331 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr3_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| lr3_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.951, s11_max_db -15.127, s22_max_db -8.8488, k_min -0.31787, delta_max 0.89819; nominal run: s21_db 26.52036, s11_max_db -16.17139, s22_max_db -10.00044, k_min 1.892366, delta_max 0.8981569 | s21 met, s11 met, s22 met, rollett_k missed, -0.3178699 (at least 1), delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k missed, -0.3178699 (at least 1), returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr3_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | sparam | Configured netlists | s21_db 18.827, s11_max_db -16.515, s22_max_db -10.349, k_min 3.8184, delta_max 0.89498 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.sparam` |
+| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | idle | Configured netlists | pdc_mw 40.643, pout_dbm -105.87, ic_input_ma 5.7236, ic_driver_ma 11.469, ic_output_ma 17.458 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.idle` |
+| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | compression | Configured netlists | op1db_dbm 6.609, pae_peak_pct 16.722, ib_out_min_ua 17.107 | op1db met, pae_peak met, output_base_current met; stretch: psat met, pae_backoff missed, 2.648057 % (at least 3) | `signoff sim crossings/orapa60.toml compression --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.compression` |
+| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | sparam | Configured netlists | s21_db 22.755, s11_max_db -16.771, s22_max_db -10.187, k_min 2.73, delta_max 0.89639 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.sparam` |
+| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | idle | Configured netlists | pdc_mw 42.122, pout_dbm -110.43, ic_input_ma 5.9189, ic_driver_ma 11.883, ic_output_ma 18.147 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.idle` |
+| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | compression | Configured netlists | op1db_dbm 8.2663, pae_peak_pct 19.859, ib_out_min_ua 11.617 | op1db met, output_base_current met; outside their corners: pae_peak met; stretch: psat met, pae_backoff met | `signoff sim crossings/orapa60.toml compression --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.compression` |
+| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | sparam | Configured netlists | s21_db 25.913, s11_max_db -15.054, s22_max_db -8.9881, k_min 1.549, delta_max 0.89935 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.sparam` |
+| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | idle | Configured netlists | pdc_mw 42.619, pout_dbm -106.33, ic_input_ma 5.9666, ic_driver_ma 11.983, ic_output_ma 18.435 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.idle` |
+| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | compression | Configured netlists | op1db_dbm 8.9685, pae_peak_pct 20.401, ib_out_min_ua 5.6098 | op1db met, output_base_current met; outside their corners: pae_peak met; stretch: psat met, pae_backoff met | `signoff sim crossings/orapa60.toml compression --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.compression` |
+| fast_slow_high | fast_slow_high | ff, hbt bcs, res wcs, cap wcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 26.179, s11_max_db -15.005, s22_max_db -9.0065, k_min 1.5413, delta_max 0.89914 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_slow_high --samples 0 -j 1 --out build/crossings/runs/fast_slow_high.fast_slow_high.sparam` |
+| fast_slow_high | fast_slow_high | ff, hbt bcs, res wcs, cap wcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 48.33, pout_dbm -105.55, ic_input_ma 6.117, ic_driver_ma 12.288, ic_output_ma 18.952 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_slow_high --samples 0 -j 1 --out build/crossings/runs/fast_slow_high.fast_slow_high.idle` |
+| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | sparam | Configured netlists | s21_db 15.551, s11_max_db -17.571, s22_max_db -11.785, k_min 6.7948, delta_max 0.88983 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.sparam` |
+| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | idle | Configured netlists | pdc_mw 38.286, pout_dbm -110.61, ic_input_ma 5.3949, ic_driver_ma 10.815, ic_output_ma 16.375 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.idle` |
+| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | compression | Configured netlists | op1db_dbm 4.9421, pae_peak_pct 14.795, ib_out_min_ua 33.596 | op1db met, output_base_current met; outside their corners: pae_peak met; stretch: psat met, pae_backoff missed, 1.866862 % (at least 3) | `signoff sim crossings/orapa60.toml compression --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.compression` |
+| slow_fast_high | slow_fast_high | ss, hbt wcs, res bcs, cap bcs, 1.26 V, 85 C | sparam | Configured netlists | s21_db 15.842, s11_max_db -17.618, s22_max_db -11.891, k_min 6.6884, delta_max 0.8895 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_fast_high --samples 0 -j 1 --out build/crossings/runs/slow_fast_high.slow_fast_high.sparam` |
+| slow_fast_high | slow_fast_high | ss, hbt wcs, res bcs, cap bcs, 1.26 V, 85 C | idle | Configured netlists | pdc_mw 42.71, pout_dbm -109.91, ic_input_ma 5.4447, ic_driver_ma 10.914, ic_output_ma 16.537 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_fast_high --samples 0 -j 1 --out build/crossings/runs/slow_fast_high.slow_fast_high.idle` |
+| unchanged | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.941, s11_max_db -16.58, s22_max_db -10.311, k_min 3.2534, delta_max 0.895 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/crossings/runs/unchanged.tt.sparam` |
+| unchanged | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 43.773, pout_dbm -107.96, ic_input_ma 5.8484, ic_driver_ma 11.732, ic_output_ma 17.897 | idle_output met, pdc met | `signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/crossings/runs/unchanged.tt.idle` |
+| unchanged | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.937, s11_max_db -15.273, s22_max_db -7.9273, k_min 1.6944, delta_max 0.89826 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/unchanged.fast_cold.sparam` |
+| unchanged | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 48.197, pout_dbm -109.65, ic_input_ma 6.104, ic_driver_ma 12.275, ic_output_ma 18.872 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/unchanged.fast_cold.idle` |
+| cd1_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 21.118, s11_max_db -16.557, s22_max_db -10.035, k_min 3.2512, delta_max 0.89535 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| cd1_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 43.772, pout_dbm -108.12, ic_input_ma 5.8484, ic_driver_ma 11.731, ic_output_ma 17.897 | idle_output met, pdc met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
+| cd1_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 26.052, s11_max_db -15.251, s22_max_db -6.9288, k_min 2.0421, delta_max 0.89858 | s21 met, s11 met, s22 missed, -6.928753 dB (at most -7), rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match missed, -6.928753 dB (at most -7), returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| cd1_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 48.196, pout_dbm -109.81, ic_input_ma 6.104, ic_driver_ma 12.275, ic_output_ma 18.872 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
+| cd2_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.774, s11_max_db -16.45, s22_max_db -10.309, k_min 3.568, delta_max 0.89497 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| cd2_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 43.772, pout_dbm -108.15, ic_input_ma 5.8483, ic_driver_ma 11.732, ic_output_ma 17.896 | idle_output met, pdc met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
+| cd2_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.676, s11_max_db -15.193, s22_max_db -7.758, k_min 1.853, delta_max 0.89824 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| cd2_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 48.197, pout_dbm -109.76, ic_input_ma 6.104, ic_driver_ma 12.275, ic_output_ma 18.872 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
+| cd3_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.865, s11_max_db -16.496, s22_max_db -10.32, k_min 1.7978, delta_max 0.89501 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| cd3_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 43.773, pout_dbm -107.98, ic_input_ma 5.8484, ic_driver_ma 11.732, ic_output_ma 17.897 | idle_output met, pdc met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
+| cd3_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.842, s11_max_db -15.36, s22_max_db -7.8349, k_min 0.98588, delta_max 0.89826 | s21 met, s11 met, s22 met, rollett_k missed, 0.9858794 (at least 1), delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k missed, 0.9858794 (at least 1) | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| cd3_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 48.197, pout_dbm -109.66, ic_input_ma 6.104, ic_driver_ma 12.275, ic_output_ma 18.872 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
+| lr1_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.393, s11_max_db -13.808, s22_max_db -10.389, k_min 3.8219, delta_max 0.89496; nominal run: s21_db 21.42954, s11_max_db -16.28871, s22_max_db -11.54906, k_min 6.150685, delta_max 0.8948942 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr1_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| lr1_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.269, s11_max_db -12.995, s22_max_db -8.1647, k_min 2.2133, delta_max 0.89821; nominal run: s21_db 26.21409, s11_max_db -15.52772, s22_max_db -9.499222, k_min 4.116764, delta_max 0.8981212 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr1_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| lr2_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.441, s11_max_db -17.128, s22_max_db -9.7385, k_min 2.7712, delta_max 0.895; nominal run: s21_db 21.14422, s11_max_db -18.03501, s22_max_db -10.60608, k_min 4.146114, delta_max 0.8949744 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr2_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| lr2_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.384, s11_max_db -15.531, s22_max_db -6.3966, k_min 0.46674, delta_max 0.89826; nominal run: s21_db 25.94933, s11_max_db -16.82161, s22_max_db -8.038297, k_min 2.301337, delta_max 0.8982275 | s21 met, s11 met, s22 missed, -6.396646 dB (at most -7), rollett_k missed, 0.4667424 (at least 1), delta met, returns_s21 met, returns_match met, returns_output_match missed, -6.396646 dB (at most -7), returns_k missed, 0.4667424 (at least 1), returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr2_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| lr3_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.788, s11_max_db -17.112, s22_max_db -11.011, k_min 2.025, delta_max 0.895; nominal run: s21_db 21.44425, s11_max_db -17.83222, s22_max_db -11.93842, k_min 5.68233, delta_max 0.894968 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr3_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| lr3_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.816, s11_max_db -15.255, s22_max_db -8.4194, k_min 0.45325, delta_max 0.89826; nominal run: s21_db 26.402, s11_max_db -16.36469, s22_max_db -9.735393, k_min 3.418865, delta_max 0.89822 | s21 met, s11 met, s22 met, rollett_k missed, 0.4532528 (at least 1), delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k missed, 0.4532528 (at least 1), returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr3_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
 
 ## Missed rows
 
@@ -94,27 +94,16 @@ These bound rows were missed. They are recorded here and are not mended.
 
 | Case | Corner | Bench | Row | Figure and limit | Netlist |
 |---|---|---|---|---|---|
-| fast_slow_low | fast_slow_low | sparam | rollett_k | 0.9827003 (at least 1) | Configured netlists |
-| fast_slow_low | fast_slow_low | sparam | returns_k | 0.9827003 (at least 1) | Configured netlists |
-| fast_slow_high | fast_slow_high | sparam | rollett_k | 0.9711138 (at least 1) | Configured netlists |
-| fast_slow_high | fast_slow_high | sparam | returns_k | 0.9711138 (at least 1) | Configured netlists |
-| cd1_half | fast_cold | sparam | s22 | -6.208609 dB (at most -7) | Configured netlists |
-| cd1_half | fast_cold | sparam | rollett_k | 0.03895083 (at least 1) | Configured netlists |
-| cd1_half | fast_cold | sparam | delta | 1.128375 (at most 1) | Configured netlists |
-| cd1_half | fast_cold | sparam | returns_output_match | -6.208609 dB (at most -7) | Configured netlists |
-| cd1_half | fast_cold | sparam | returns_k | 0.03895083 (at least 1) | Configured netlists |
-| cd1_half | fast_cold | sparam | returns_delta | 1.12061 (at most 1) | Configured netlists |
-| cd1_half | fast_cold | sparam | wires_k | 0.07062904 (at least 1) | Configured netlists |
-| cd3_half | fast_cold | sparam | rollett_k | 0.3931816 (at least 1) | Configured netlists |
-| cd3_half | fast_cold | sparam | returns_k | 0.5633582 (at least 1) | Configured netlists |
-| cd3_half | fast_cold | sparam | wires_k | 0.3931816 (at least 1) | Configured netlists |
-| lr2_double | fast_cold | sparam | s22 | -6.327219 dB (at most -7) | Configured netlists |
-| lr2_double | fast_cold | sparam | rollett_k | -0.457174 (at least 1) | Configured netlists |
-| lr2_double | fast_cold | sparam | returns_output_match | -6.327219 dB (at most -7) | Configured netlists |
-| lr2_double | fast_cold | sparam | returns_k | -0.457174 (at least 1) | Configured netlists |
-| lr2_double | fast_cold | sparam | wires_k | 0.8066572 (at least 1) | Configured netlists |
-| lr3_double | fast_cold | sparam | rollett_k | -0.3178699 (at least 1) | Configured netlists |
-| lr3_double | fast_cold | sparam | returns_k | -0.3178699 (at least 1) | Configured netlists |
+| cd1_half | fast_cold | sparam | s22 | -6.928753 dB (at most -7) | Configured netlists |
+| cd1_half | fast_cold | sparam | returns_output_match | -6.928753 dB (at most -7) | Configured netlists |
+| cd3_half | fast_cold | sparam | rollett_k | 0.9858794 (at least 1) | Configured netlists |
+| cd3_half | fast_cold | sparam | wires_k | 0.9858794 (at least 1) | Configured netlists |
+| lr2_double | fast_cold | sparam | s22 | -6.396646 dB (at most -7) | Configured netlists |
+| lr2_double | fast_cold | sparam | rollett_k | 0.4667424 (at least 1) | Configured netlists |
+| lr2_double | fast_cold | sparam | returns_output_match | -6.396646 dB (at most -7) | Configured netlists |
+| lr2_double | fast_cold | sparam | returns_k | 0.4667424 (at least 1) | Configured netlists |
+| lr3_double | fast_cold | sparam | rollett_k | 0.4532528 (at least 1) | Configured netlists |
+| lr3_double | fast_cold | sparam | returns_k | 0.4532528 (at least 1) | Configured netlists |
 
 ## Supply decoupling halved
 
@@ -122,12 +111,12 @@ S21 is the figure at 60 GHz, first from the nominal run and then the worst with 
 
 | Case | Edit | Corner | S21 nominal (dB) | Move (dB) | S21 worst (dB) | Move (dB) | Less than 0.5 dB at tt |
 |---|---|---|---|---|---|---|---|
-| cd1_half | `XCd1 VCC1 GND cap_cmim w=30.02u l=16.60u; CD1 = (30.02, 16.60)` | tt | 21.987 | +0.208 | 21.407 | +0.398 | yes |
-| cd1_half | `XCd1 VCC1 GND cap_cmim w=30.02u l=16.60u; CD1 = (30.02, 16.60)` | fast_cold | 26.979 | +0.306 | 26.388 | +0.322 |  |
-| cd2_half | `XCd2 VCC2 E2 cap_cmim w=43.91u l=22.72u; CD2 = (43.91, 22.72)` | tt | 21.718 | -0.061 | 20.840 | -0.169 | yes |
-| cd2_half | `XCd2 VCC2 E2 cap_cmim w=43.91u l=22.72u; CD2 = (43.91, 22.72)` | fast_cold | 26.567 | -0.106 | 25.805 | -0.261 |  |
-| cd3_half | `XCd3 VCC E3 cap_cmim w=43.91u l=22.72u; CD3 = (43.91, 22.72)` | tt | 21.800 | +0.021 | 20.934 | -0.075 | yes |
-| cd3_half | `XCd3 VCC E3 cap_cmim w=43.91u l=22.72u; CD3 = (43.91, 22.72)` | fast_cold | 26.717 | +0.044 | 25.973 | -0.093 |  |
+| cd1_half | `XCd1 VCC1 GND cap_cmim w=30.02u l=16.60u; CD1 = (30.02, 16.60)` | tt | 21.759 | +0.051 | 21.118 | +0.177 | yes |
+| cd1_half | `XCd1 VCC1 GND cap_cmim w=30.02u l=16.60u; CD1 = (30.02, 16.60)` | fast_cold | 26.644 | +0.078 | 26.052 | +0.115 |  |
+| cd2_half | `XCd2 VCC2 E2 cap_cmim w=43.91u l=22.72u; CD2 = (43.91, 22.72)` | tt | 21.648 | -0.060 | 20.774 | -0.167 | yes |
+| cd2_half | `XCd2 VCC2 E2 cap_cmim w=43.91u l=22.72u; CD2 = (43.91, 22.72)` | fast_cold | 26.461 | -0.105 | 25.676 | -0.261 |  |
+| cd3_half | `XCd3 VCC E3 cap_cmim w=43.91u l=22.72u; CD3 = (43.91, 22.72)` | tt | 21.736 | +0.028 | 20.865 | -0.076 | yes |
+| cd3_half | `XCd3 VCC E3 cap_cmim w=43.91u l=22.72u; CD3 = (43.91, 22.72)` | fast_cold | 26.624 | +0.058 | 25.842 | -0.095 |  |
 
 ## Emitter returns doubled
 
@@ -135,12 +124,12 @@ Figures of the nominal run alone (returns and wires at their estimate, bar the d
 
 | Case | Edit | Corner | S21 (dB) | Move (dB) | S11 max (dB) | S22 max (dB) | K min | delta max |
 |---|---|---|---|---|---|---|---|---|
-| lr1_double | `.param ret_l1=11.8 ret_l2=4.4 ret_l3=4.4 ret_r1=0.33 ret_r2=0.17 ret_r3=0.11` | tt | 21.50271 | -0.276 | -16.23293 | -11.66723 | 4.861245 | 0.894361 |
-| lr1_double | `.param ret_l1=11.8 ret_l2=4.4 ret_l3=4.4 ret_r1=0.33 ret_r2=0.17 ret_r3=0.11` | fast_cold | 26.32755 | -0.345 | -15.41862 | -9.493895 | 3.09085 | 0.89806 |
-| lr2_double | `.param ret_l1=5.9 ret_l2=8.8 ret_l3=4.4 ret_r1=0.33 ret_r2=0.17 ret_r3=0.11` | tt | 21.21442 | -0.565 | -17.96439 | -10.69682 | 2.895663 | 0.8944383 |
-| lr2_double | `.param ret_l1=5.9 ret_l2=8.8 ret_l3=4.4 ret_r1=0.33 ret_r2=0.17 ret_r3=0.11` | fast_cold | 26.05379 | -0.619 | -16.69326 | -8.024642 | 1.340112 | 0.898164 |
-| lr3_double | `.param ret_l1=5.9 ret_l2=4.4 ret_l3=8.8 ret_r1=0.33 ret_r2=0.17 ret_r3=0.11` | tt | 21.50796 | -0.271 | -17.73438 | -12.12899 | 4.438174 | 0.8944331 |
-| lr3_double | `.param ret_l1=5.9 ret_l2=4.4 ret_l3=8.8 ret_r1=0.33 ret_r2=0.17 ret_r3=0.11` | fast_cold | 26.52036 | -0.153 | -16.17139 | -10.00044 | 1.892366 | 0.8981569 |
+| lr1_double | `.param ret_l1=11.8 ret_l2=4.4 ret_l3=4.4 ret_r1=0.33 ret_r2=0.17 ret_r3=0.11` | tt | 21.42954 | -0.278 | -16.28871 | -11.54906 | 6.150685 | 0.8948942 |
+| lr1_double | `.param ret_l1=11.8 ret_l2=4.4 ret_l3=4.4 ret_r1=0.33 ret_r2=0.17 ret_r3=0.11` | fast_cold | 26.21409 | -0.352 | -15.52772 | -9.499222 | 4.116764 | 0.8981212 |
+| lr2_double | `.param ret_l1=5.9 ret_l2=8.8 ret_l3=4.4 ret_r1=0.33 ret_r2=0.17 ret_r3=0.11` | tt | 21.14422 | -0.564 | -18.03501 | -10.60608 | 4.146114 | 0.8949744 |
+| lr2_double | `.param ret_l1=5.9 ret_l2=8.8 ret_l3=4.4 ret_r1=0.33 ret_r2=0.17 ret_r3=0.11` | fast_cold | 25.94933 | -0.617 | -16.82161 | -8.038297 | 2.301337 | 0.8982275 |
+| lr3_double | `.param ret_l1=5.9 ret_l2=4.4 ret_l3=8.8 ret_r1=0.33 ret_r2=0.17 ret_r3=0.11` | tt | 21.44425 | -0.264 | -17.83222 | -11.93842 | 5.68233 | 0.894968 |
+| lr3_double | `.param ret_l1=5.9 ret_l2=4.4 ret_l3=8.8 ret_r1=0.33 ret_r2=0.17 ret_r3=0.11` | fast_cold | 26.402 | -0.164 | -16.36469 | -9.735393 | 3.418865 | 0.89822 |
 
 ## Failed runs
 

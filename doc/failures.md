@@ -108,13 +108,25 @@ which brought OP1dB to 4.9 dBm at slow_hot. Raising the driver's load to 22 ohm 
 
 ## Crossing cases that a retune could not mend
 
-On the extracted core, fast transistors with slow passives miss K with the emitter returns at
-half their estimate (0.98 at 1.14 V and 0.97 at 1.26 V, K 1.76 with the returns as drawn),
-and at fast_cold halving Cd1 drops K to 0.04 at 12.5 GHz (0.20 with the returns as drawn) and
-halving Cd3 to 0.39. Two retunes of the coils were tried, each over the five corners with the
-returns and lines at half and twice. With the two crossing corners and both halved capacitors
-added, the best reached K 0.81 and S22 -6.1 dB. With only the two crossing corners added, K rose
-to 1.28, but worst S21 fell to 14.85 dB, which leaves the 20-sample mismatch row at about
-14.1 dB against its 14 dB limit, so that tune was not taken. A low-frequency damping network on
-the feed tops (an rppd in series with a larger capacitor) is the next step; the cases stay
-listed in signoff/pending until then.
+On the extracted core, fast transistors with slow passives missed K with the emitter returns
+at half their estimate (0.98 at 1.14 V, 0.97 at 1.26 V), and at fast_cold halving Cd1 dropped
+K to 0.04 at 12.5 GHz and halving Cd3 to 0.39. Two retunes of the coils were tried over the
+five corners with the returns and lines at half and twice. With the two crossing corners and
+both halved capacitors added, the best reached K 0.81 and S22 -6.1 dB. With only the two
+crossing corners added, K rose to 1.28 but worst S21 fell to 14.85 dB, which would leave the
+mismatch row at about 14.1 dB, so neither was taken. The cause is the input feed, whose
+decoupling resonates with Lc1 near 12 GHz, where the input stage has far more gain than at
+60 GHz. A damping branch on VCC1 (Csn1, 1.2 pF, in series with Rsn1, 5.8 ohm of rppd) now
+holds that node at low frequency, and Cbus went from 2 to 1 pF to make room. K at fast_cold
+rose from 1.24 to 1.69, the fast-slow crossings pass, and worst S21 fell by 0.05 dB. With
+Cd1 or Cd3 halved at fast_cold, two cases still miss by a little when the returns or lines
+are also doubled (S22 -6.93 dB, K 0.986). They stay listed in signoff/pending.
+
+## Planted fault that the damped design no longer catches
+
+The first planted circuit fault left out the driver's series base resistor Rs2, which had
+been added for K at twice the emitter return. With the VCC1 damping in place the amplifier
+holds every row without Rs2 (K 1.49 at fast_cold against 1.69 with it), so that fault no
+longer failed rollett_k. Rs2 stays in the design for its margin, and the planted circuit
+fault is now the output feed coil typed in nH instead of pH, which the S22 row catches at
+every corner.

@@ -23,9 +23,10 @@ about their shared node. The reference Qref stands beside Cin at the stages' hei
 their orientation, at the far end from the output pair, with Rref under its base bar.
 
 The band below the row holds the bias resistors under their base bars, the IREF bus, the
-emitter pads and the four decoupling capacitors: Cd1 under Cin, Cbus under Q1 and C12, Cd2
-under the driver and Cd3 under the output pair. Riso1 and Riso2 lie along the bottom above a
-TopMetal1 VCC rail, which runs over the Metal5 ground bus. Six ptap1 tie the ground bus to the
+emitter pads and the decoupling capacitors: Cd1 under Cin, then the VCC1 damping capacitor
+Csn1 with its top plate joined to Cd1's, Cbus, Cd2 under the driver and Cd3 under the output
+pair. Riso1, the damping resistor Rsn1 and Riso2 lie along the bottom above a TopMetal1 VCC
+rail, which runs over the Metal5 ground bus. Six ptap1 tie the ground bus to the
 substrate, and nothing else taps it.
 
 Each collector is stacked straight up from its Metal1 bar to TopMetal1, and each emitter
@@ -50,8 +51,9 @@ fill the band. The schematic carries the same w and l.
 | C23 | 10.98 x 7.88 | 131 fF |
 | Csh | 3.7 x 3.7 | 21 fF |
 | Cblk | 25.77 x 25.77 | 1.0 pF |
-| Cbus | 29.25 x 45.44 | 2.0 pF |
+| Cbus | 14.6 x 45.44 | 1.0 pF |
 | Cd1 | 30.02 x 33.2 | 1.5 pF |
+| Csn1 | 17.5 x 45.44 | 1.2 pF, with Rsn1 (rppd 33.5 x 0.5 um, 5.8 ohm) |
 | Cd2, Cd3 | 43.91 x 45.44 | 3.0 pF |
 
 ## Pins
@@ -144,7 +146,7 @@ stages.
 | Reference collector (IREF) | 1 mA | Metal3 1.0 um | Via1 4, Via2 4 | 1.6 mA (vias) | 60 % |
 
 The output stage's current leaves the core at the VCC pin for Lc3, so it never flows in the
-rail. The npn13G2 allows 3.5 mA per emitter (same document, section 3.1), against at most
+rail. The damping branch Csn1 and Rsn1 carries no DC. The npn13G2 allows 3.5 mA per emitter (same document, section 3.1), against at most
 1.7 mA average under full drive.
 
 ## Verification
