@@ -45,7 +45,7 @@ spice/orapa60.spice. A run on the schematic would be named "Schematic of orapa60
 
 ## Results
 
-The 38 runs below were made on revision 961f7d5 with uncommitted changes and took 73 s in all, at most 3 at once. The netlist simulated, as signoff names it, was Configured netlists. No run failed, and bound rows were missed in 4 cases (cd1_half at fast_cold, cd3_half at fast_cold, lr2_double at fast_cold, lr3_double at fast_cold). Each run's printed output is kept in its run folder as printed.txt.
+The 38 runs below were made on revision abec107 and took 80 s in all, at most 3 at once. The netlist simulated, as signoff names it, was Configured netlists. No run failed, and bound rows were missed in 4 cases (cd1_half at fast_cold, cd3_half at fast_cold, lr2_double at fast_cold, lr3_double at fast_cold). Each run's printed output is kept in its run folder as printed.txt.
 
 | Case | Corner | Settings | Bench | Netlist | Figures | Rows | Command |
 |---|---|---|---|---|---|---|---|
