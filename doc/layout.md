@@ -157,6 +157,10 @@ core, every corner), and its planted fault: `tests/faults/layout_output_bases_jo
 joins B3A and B3B with a Metal1 strip, and LVS fails on it. Density and antenna rules are not
 run on this cell.
 
+In `signoff run signoff/orapa60.toml` every testbench simulates that extraction: each run
+folder's `cells.spice` is headed "orapa60_core, extracted by Magic" and holds 189 wiring
+capacitors, with the flat device names (`Xout_XQ3a`) that the testbenches probe.
+
 ## Open points
 
 - The supply strips to the decoupling capacitors are drawn and not modelled: VCC2 runs about
