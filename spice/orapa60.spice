@@ -21,8 +21,9 @@ XLe E1 E1R coil l=12.6p
 * match. Every coil and the four signal capacitors were retuned on the extracted core over
 * the five corners, with the returns and lines at half and twice their estimate. The driver
 * then sees about 10 ohm and the output collectors about 34 ohm (real part at 60 GHz,
-* slow_hot); a higher driver load cost more S21 than the 1 dB point needed. Lc3 drops about 14 mV of DC at 18 mA. Each feed pin sits on its
-* collector bar, and the coil reaches it over a lead from the core's top edge
+* slow_hot); a higher driver load cost more S21 than the 1 dB point needed. Lc3 drops
+* about 14 mV of DC at 18 mA. Each feed pin sits on its collector bar, and the coil
+* reaches it over a lead from the core's top edge
 XLd1 C1 C1F GND line len={lead_c1} scale={wire_scale}
 XLc1 VCC1 C1F coil l=119.4p
 XLd2 C2 C2F GND line len={lead_c2} scale={wire_scale}

@@ -19,12 +19,12 @@ XRiso2 VCC VCC2 GND rppd w=60u l=1u
 * 60 GHz) for the input feed, 3 pF for the driver and output feeds. At 1.5 pF the driver's
 * S21 moved by 1 dB when its decoupling was halved
 XCd1 VCC1 GND cap_cmim w=30.02u l=33.2u
+XCd2 VCC2 E2 cap_cmim w=43.91u l=45.44u
+XCd3 VCC E3 cap_cmim w=43.91u l=45.44u
 
 * VCC1 damping, 1.2 pF in series with 5.8 ohm: without it the input feed resonates near
 * 12 GHz and K falls to 0.04 at fast_cold when Cd1 is halved (crossing run)
 XCsn1 VCC1 SN1 cap_cmim w=17.5u l=45.44u
 XRsn1 SN1 GND GND rppd w=33.5u l=0.5u
-XCd2 VCC2 E2 cap_cmim w=43.91u l=45.44u
-XCd3 VCC E3 cap_cmim w=43.91u l=45.44u
 
 .ends pa_bias
