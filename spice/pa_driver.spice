@@ -11,8 +11,8 @@ XRs2 B2 BQ2 GND rppd w=42.40u l=0.5u
 XRb2a VBUS BQ2 GND rppd w=0.5u l=1.19u
 XRb2b VBUS BQ2 GND rppd w=0.5u l=1.19u
 
-* two devices of 6 emitters at 1 mA each (MSG 13.6 dB at 60 GHz at tt, sizing tables). 12 mA keeps the driver compressing after the
-* output stage (stage_driver against stage_output), which gains little in front of it
+* two devices of 6 emitters at 1 mA each (MSG 13.6 dB at 60 GHz at tt, sizing tables);
+* 12 mA gives the driver the current to swing its low load under drive
 XQ2a C2 BQ2 E2 GND npn13G2 Nx=6
 XQ2b C2 BQ2 E2 GND npn13G2 Nx=6
 

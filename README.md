@@ -78,16 +78,18 @@ are each the worst with the emitter returns and the lines at half and twice thei
 | Output base current over the sweep (own row) | at least 0 | 5.8 uA | fast_cold |
 
 OP1dB is 7.7 dBm at tt and 9.6 dBm at fast_cold. At tt the transient gain (21.64 dB) and
-S21 with the nominal returns and lines (21.71 dB) agree within 0.1 dB. The transients run at the idle junction
-temperature, because their 1.5 ns is short against the thermal time constant of the devices.
+S21 with the nominal returns and lines (21.71 dB) agree within 0.1 dB. The transients run at
+the idle junction temperature, because their 1.5 ns is short against the thermal time
+constant of the devices.
 The project's own rows also hold S21, S11, S22, K and delta with the emitter returns, and S21
 and K with the lines, at half and twice their estimate (every corner, all met).
 `signoff/orapa60_core.toml` passes DRC, LVS and extraction of the core and holds its
 undriven output on the extracted core at every corner.
 
 The crossings outside the sign-off corners (`make crossings`, recorded in
-`doc/crossings.md`) are run on the extracted core too. What is not met or not built yet is
-listed in `signoff/pending`, which CI prints.
+`doc/crossings.md`) are run on the extracted core too. Two fast_cold cases still miss there,
+each a halved decoupling capacitor together with a doubled estimate. They and everything not
+built yet are listed in `signoff/pending`, which CI prints.
 
 ## Tools
 

@@ -95,6 +95,23 @@ not be tuned past 14.9 dB worst S21, because the testbenches also run every line
 its length. The third floorplan puts the devices along the top edge and the decoupling below
 them, so the leads are 1.6 to 2.9 um and the longest line (C2 to C23T) 46.7 um.
 
+## Compression levels placed for the wrong 1 dB point
+
+On the extracted core the compression sweep at slow_hot stopped with "the 1 dB point lies
+between -40.02 and -11.88 dBm input": its levels were placed for an expected OP1dB of 7 dBm,
+and slow_hot compresses near 4.8 dBm, so level 1 was already past the knee. The expected
+point is now 6.5 dBm, which keeps slow_hot (4.8) within the five knee levels and fast_cold
+(9.6) within the 3 dB step to the first overdrive level. The driver's stage sweep, which reads
+the driver's collector into its low load, moved from 4.5 to -4 dBm for the same reason.
+
+## Reference emitter strap too wide to draw
+
+After the output return's resistance fell to 0.11 ohm, the layout script sized the
+reference's Metal2 strap for 18 times that, 1.94 ohm, with only 15 vias a level under it. The
+vias alone gave 1.8 ohm, so the strap came out 10.6 um wide and ran over the IREF bus, which
+LVS reported as IREF shorted to GND. The reference's landing now holds 30 vias a level, and
+the strap is 1.43 um wide.
+
 ## Small-signal retune left the output stages without a load line
 
 The first retune on the extracted core optimised S21, S11, S22 and K alone. It met them with
