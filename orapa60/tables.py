@@ -13,8 +13,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+import skrf
 from scipy.interpolate import PchipInterpolator
-from scipy.optimize import brentq
+
+from orapa60 import compression, sparam, tone
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT_DIR = ROOT / "doc" / "tables"
@@ -186,8 +188,9 @@ def unilateral_gain(y):
 
 
 def rollett_k(y):
-    (y11, y12), (y21, y22) = y
-    return (2 * y11.real * y22.real - (y12 * y21).real) / abs(y12 * y21)
+    network = skrf.Network(frequency=skrf.Frequency.from_f([F_RF], unit="Hz"),
+                           y=np.asarray(y, dtype=complex)[np.newaxis], z0=sparam.Z0)
+    return float(sparam.stability(network)[0][0])
 
 
 def max_gain(y):
@@ -223,64 +226,21 @@ def transducer_gain(y, source_ohm, load_admittance):
     return 4 * abs(y21) ** 2 / (source_ohm * load_ohm * abs(delta) ** 2)
 
 
-# large-signal helpers
-
-def fundamental(time_s, value, frequency, periods):
-    """Complex amplitude at frequency over the last whole periods of a transient."""
-    stop = time_s[-1]
-    start = stop - periods / frequency
-    if start < time_s[0]:
-        raise TablesError("transient is shorter than its DFT window")
-    inside = time_s > start
-    t = np.concatenate(([start], time_s[inside]))
-    v = np.concatenate(([np.interp(start, time_s, value)], value[inside]))
-    return 2 * np.trapezoid(v * np.exp(-2j * math.pi * frequency * t), t) / (stop - start)
-
-
-def window_mean(time_s, value, frequency, periods):
-    stop = time_s[-1]
-    start = stop - periods / frequency
-    inside = time_s > start
-    t = np.concatenate(([start], time_s[inside]))
-    v = np.concatenate(([np.interp(start, time_s, value)], value[inside]))
-    return np.trapezoid(v, t) / (stop - start)
-
+# large-signal figures
 
 def compression_point(pin_dbm, pout_dbm, idc_ma):
-    """Output 1 dB point from a sweep whose first level is small-signal.
-
-    Gain is interpolated with a PCHIP through every level, so the point is
-    read from a smooth curve and not a chord between the two nearest levels.
-    """
-    pin_dbm = np.asarray(pin_dbm, dtype=float)
-    gain_db = np.asarray(pout_dbm, dtype=float) - pin_dbm
-    if len(pin_dbm) < 4 or np.any(np.diff(pin_dbm) <= 0):
-        raise TablesError("compression sweep needs at least four rising input levels")
-    target = gain_db[0] - 1.0
-    below = np.nonzero(gain_db <= target)[0]
-    if len(below) == 0:
-        raise TablesError(
-            f"gain fell by only {gain_db[0] - gain_db.min():.2f} dB over the sweep, "
-            "so the 1 dB point is above the top level"
-        )
-    upper = below[0]
-    if upper == 0:
-        raise TablesError("the lowest level is already compressed")
-
-    gain = PchipInterpolator(pin_dbm, gain_db)
-    pin_1db = brentq(lambda p: gain(p) - target, pin_dbm[upper - 1], pin_dbm[upper])
-    idc = PchipInterpolator(pin_dbm, idc_ma)(pin_1db)
+    """Table figures of a level sweep whose first level is small-signal."""
+    try:
+        op1db, ip1db = compression.one_db_point(pin_dbm, pout_dbm)
+    except compression.CompressionError as exc:
+        raise TablesError(f"no 1 dB point in the sweep: {exc}") from exc
     return {
-        "gain_db": gain_db[0],
-        "ip1db_dbm": pin_1db,
-        "op1db_dbm": pin_1db + target,
-        "idc_op1db_ma": float(idc),
-        "psat_dbm": float(np.max(pout_dbm)),
+        "gain_db": compression.small_signal_gain(pin_dbm, pout_dbm),
+        "ip1db_dbm": ip1db,
+        "op1db_dbm": op1db,
+        "idc_op1db_ma": float(PchipInterpolator(pin_dbm, idc_ma)(ip1db)),
+        "psat_dbm": compression.saturated_power(pout_dbm),
     }
-
-
-def dbm(watts):
-    return 10 * math.log10(watts / 1e-3)
 
 
 # small-signal task
@@ -409,9 +369,14 @@ def compression_sweep(corner, point, r_load, l_res, pin_dbm, folder, name):
         time_s = data[:, 0]
         if time_s[-1] < SETTLE_S + (WINDOW_PERIODS - 0.01) / F_RF:
             raise TablesError(f"transient {output} ended early at {time_s[-1]:.4g} s ({corner})")
-        v_out = fundamental(time_s, data[:, 1], F_RF, WINDOW_PERIODS)
-        pout_dbm.append(dbm(abs(v_out) ** 2 / (2 * r_load)))
-        idc_ma.append(window_mean(time_s, data[:, 2], F_RF, WINDOW_PERIODS) * 1e3)
+        window = tone.last_periods(time_s, F_RF, WINDOW_PERIODS)
+        try:
+            v_out = tone.fundamental(time_s, data[:, 1], F_RF, WINDOW_PERIODS)
+            idc = tone.window_mean(time_s, data[:, 2], window, F_RF)
+        except tone.ToneError as exc:
+            raise TablesError(f"can't read the tone of {output} ({corner}): {exc}") from exc
+        pout_dbm.append(tone.load_dbm(v_out, r_load))
+        idc_ma.append(idc * 1e3)
     return pout_dbm, idc_ma
 
 
@@ -427,7 +392,7 @@ def compression_task(corner, point, folder):
     # ikf), so a coarse sweep around that estimate finds it first.
     load = 1 / r_load + 1 / (1j * omega * l_res)
     gain_db = 10 * math.log10(transducer_gain(point["y_60"], SOURCE_OHM, load))
-    knee_dbm = dbm(ic * SWING / 2) - gain_db
+    knee_dbm = tone.dbm(ic * SWING / 2) - gain_db
     pin_dbm = knee_dbm + np.arange(*LOCATE_SPAN_DB, LOCATE_STEP_DB)
     pout_dbm, idc_ma = compression_sweep(corner, point, r_load, l_res, pin_dbm, folder, "locate")
     located = compression_point(pin_dbm, pout_dbm, idc_ma)["ip1db_dbm"]

@@ -61,6 +61,13 @@ def test_fmax_and_gain_against_scikit_rf():
     assert figures["fmax_ghz"] == pytest.approx(estimate, rel=0.1)
 
 
+def test_k_matches_its_y_parameter_form():
+    for y in (hybrid_pi(F_RF), hybrid_pi(F_RF, r_b=5.0), pi_attenuator(3.0)):
+        (y11, y12), (y21, y22) = y
+        expected = (2 * y11.real * y22.real - (y12 * y21).real) / abs(y12 * y21)
+        assert tables.rollett_k(y) == pytest.approx(expected, rel=1e-9)
+
+
 def test_matched_attenuator_gives_its_loss_as_mag():
     gain, k = tables.max_gain(pi_attenuator(6.0))
     assert k > 1
@@ -85,16 +92,7 @@ def test_port_capacitances_and_input_resistance():
     assert figures["cout_60_ff"] == pytest.approx(25.0)
 
 
-# large-signal helpers
-
-def test_fundamental_on_uneven_time_steps():
-    rng = np.random.default_rng(1)
-    time_s = np.cumsum(rng.uniform(0.1e-12, 0.4e-12, 2500))
-    value = 0.7 + 0.3 * np.cos(2 * math.pi * F_RF * time_s + 0.4) + 0.1 * np.cos(4 * math.pi * F_RF * time_s)
-    amplitude = tables.fundamental(time_s, value, F_RF, 20)
-    assert abs(amplitude) == pytest.approx(0.3, rel=2e-3)
-    assert tables.window_mean(time_s, value, F_RF, 20) == pytest.approx(0.7, rel=1e-3)
-
+# large-signal figures
 
 def test_compression_point_of_rapp_amplifier():
     gain_db, saturation_dbm, smoothness = 10.0, 8.0, 2.0
@@ -109,7 +107,7 @@ def test_compression_point_of_rapp_amplifier():
 
 
 def test_compression_point_needs_a_compressed_level():
-    with pytest.raises(tables.TablesError, match="above the top level"):
+    with pytest.raises(tables.TablesError, match="never reaches 1 dB"):
         tables.compression_point(np.arange(-20.0, 0.0), np.arange(-10.0, 10.0), np.ones(20))
 
 
