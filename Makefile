@@ -5,7 +5,7 @@ CORNER ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test signoff sim tables layout picture crossings
+.PHONY: test signoff sim tables layout picture crossings datasheet touchstone records
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -27,3 +27,13 @@ picture: layout
 
 crossings:
 	$(PYTHON) crossings/run.py
+
+datasheet:
+	$(PYTHON) -m orapa60.datasheet
+
+touchstone:
+	$(PYTHON) -m orapa60.touchstone
+
+records:
+	signoff sim signoff/orapa60.toml model --corner tt,slow_hot --samples 0
+	$(PYTHON) -m orapa60.records

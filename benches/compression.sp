@@ -6,7 +6,7 @@ orapa60 compression: eight-level transient sweep at 60 GHz for OP1dB, Psat and P
 set expected = 6.5
 set vinx = "v(src)"
 set voutx = "v(rfout)"
-set istagex = "i(l.xdut.xlc3.lmain)"
+set istagex = "i(l.xdut.xoutput.xlc3.lmain)"
 .endc
 .include benches/sweep.spice
 .end

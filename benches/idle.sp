@@ -14,16 +14,16 @@ Xdut rfin rfout vcc iref 0 orapa60
 * stage currents from their feed coils, because the extracted core merges the two
 * driver devices and loses their names
 .save v(rfout) v(vdd) i(vdd)
-.save i(l.xdut.xlc1.lmain) i(l.xdut.xlc2.lmain) i(l.xdut.xlc3.lmain)
+.save i(l.xdut.xinput.xlc1.lmain) i(l.xdut.xdriver.xlc2.lmain) i(l.xdut.xoutput.xlc3.lmain)
 
 .control
 tran 0.4p 3.2n 0 0.4p
 let vout = v(rfout)
 let isup = -i(vdd)
 let vdd = v(vdd)
-let ic1 = i(l.xdut.xlc1.lmain)
-let ic2 = i(l.xdut.xlc2.lmain)
-let ic3 = i(l.xdut.xlc3.lmain)
+let ic1 = i(l.xdut.xinput.xlc1.lmain)
+let ic2 = i(l.xdut.xdriver.xlc2.lmain)
+let ic3 = i(l.xdut.xoutput.xlc3.lmain)
 write idle.raw vout isup vdd ic1 ic2 ic3
 .endc
 .end

@@ -105,10 +105,10 @@ def double_return(stage):
     def change(text):
         match = re.search(rf"\bret_l{stage}=([0-9.]+)", text)
         if not match:
-            raise ValueError(f"ret_l{stage} is not in spice/orapa60.spice")
+            raise ValueError(f"ret_l{stage} is not in spice/orapa60_top.spice")
         return text.replace(match[0], f"ret_l{stage}={2 * float(match[1]):g}")
 
-    return Edit([("spice/orapa60.spice", change)], "run.sp", rf"\bret_l{stage}=")
+    return Edit([("spice/orapa60_top.spice", change)], "run.sp", rf"\bret_l{stage}=")
 
 
 def cases():
@@ -372,7 +372,7 @@ decoupling (Cd1, Cd2 or Cd3, with l halved), in the schematic and in the layout
 script alike, and rebuild the layout in the copy, so the extracted core carries the smaller
 capacitor. R7 asks that S21 at tt moves by less than 0.5 dB from the unchanged amplifier.
 lr1_double to lr3_double double one emitter return (ret_l1, ret_l2 or ret_l3 in
-spice/orapa60.spice). Both sets run at tt and fast_cold, and the unchanged amplifier is run
+spice/orapa60_top.spice). Both sets run at tt and fast_cold, and the unchanged amplifier is run
 there too as the reference. Each run checks that the simulated netlist carries the edited value.
 The sparam bench repeats every run with all returns and all signal wires at half and twice their
 estimate and prints the worst, so a doubled return is doubled again in its ret_double run. The
@@ -389,7 +389,7 @@ listed here and not mended.
 
 The runs simulate the drawn core's C-only extraction, which signoff names "Configured
 netlists" (the layout key of signoff/orapa60.toml), with the coils, lines and returns of
-spice/orapa60.spice. A run on the schematic would be named "Schematic of orapa60_core".
+spice/orapa60_top.spice. A run on the schematic would be named "Schematic of orapa60_core".
 """
 
 

@@ -92,7 +92,7 @@ run that now covers it. A finding whose part is not built yet says so.
        could add their return inductance, and a shared ground lead couples the output
        current back to the input.
      - high
-     - Core pins E2 and E3; ``spice/orapa60.spice`` returns E1 to E3 through their own
+     - Core pins E2 and E3; ``spice/orapa60_top.spice`` returns E1 to E3 through their own
        estimated inductance. Decoupling returns to the stage's own emitter pin.
      - ``sparam`` and ``compression`` with the returns in place; case C2 below.
    * - R11
@@ -127,7 +127,7 @@ run that now covers it. A finding whose part is not built yet says so.
      - high
      - The C12 to driver, C23 to each output base, and each output collector wire leave the
        core on pins (C12B and B2, C23B with B3A and B3B, C3A and C3B), and
-       ``spice/orapa60.spice`` models them as lines of the drawn length (R15).
+       ``spice/orapa60_top.spice`` models them as lines of the drawn length (R15).
      - ``sparam`` with the wires at half and twice their estimate: project rows
        ``wires_s21`` and ``wires_k``, and the locked rows judge the worst of all runs.
    * - C2
@@ -144,7 +144,7 @@ run that now covers it. A finding whose part is not built yet says so.
      - The split signal-wire pins can't be drawn and LVS clean at once: drawn, each split
        group merges into one net, and left out, its estimated wire load is lost.
      - high
-     - The lines between split pins are not drawn. ``spice/orapa60.spice`` models each one
+     - The lines between split pins are not drawn. ``spice/orapa60_top.spice`` models each one
        (``spice/line.spice``: 0.5 pH and 0.1 fF per um, half the capacitance at each end)
        with the pin-to-pin length that ``layout/orapa60_core.py`` prints. The driver's
        output to C23 is split the same way (C2 and C23T).

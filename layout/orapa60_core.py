@@ -144,9 +144,9 @@ STRIP = 4.0                         # VCC1 and VCC2 strips on TopMetal2
 # capacitor shapes (w along x, l along y), the same as in the schematic; the signal
 # capacitors keep the height of the row and grow along x
 CIN = (21.3, 21.3)
-C12 = (11.89, 5.52)
-C23 = (10.98, 7.88)
-CSH = (3.7, 3.7)
+C12 = (15.33, 5.52)
+C23 = (11.45, 7.88)
+CSH = (4.4, 4.4)
 CD1 = (30.02, 33.2)
 CBUS = (14.6, 45.44)
 CSN1 = (17.5, 45.44)
@@ -247,15 +247,15 @@ pins["C1"] = pin("C1", "TopMetal2", q1["bar"][1] - 4.0, COLLECTOR[0], q1["bar"][
 VCC2_X = c12["bottom"][2] + 0.3
 
 # driver pair about X_DRIVER, 2 um apart, one Rs2 under both base bars
-SPREAD = 8.975
-X_DRIVER = VCC2_X + STRIP + 2.0 + 0.925 + 4.625 + SPREAD
-q2a = npn(X_DRIVER - SPREAD - 4.625, Y, 6)
-q2b = npn(X_DRIVER + SPREAD - 4.625, Y, 6)
+SPREAD = 11.75
+X_DRIVER = VCC2_X + STRIP + 2.0 + 0.925 + 7.4 + SPREAD
+q2a = npn(X_DRIVER - SPREAD - 7.4, Y, 9)
+q2b = npn(X_DRIVER + SPREAD - 7.4, Y, 9)
 rs2_low, rs2_high = rppd(X_DRIVER - 21.2, Y - 4.95, 42.4, 0.5)
 base_feed(q2a, rs2_high)
 base_feed(q2b, rs2_high)
-rb2a_low, rb2a_high = rppd(X_DRIVER - 21.2 - 1.6, Y - 4.95 - 0.69, 0.5, 1.19)
-rb2b_low, rb2b_high = rppd(X_DRIVER + 21.2 + 1.1, Y - 4.95 - 0.69, 0.5, 1.19)
+rb2a_low, rb2a_high = rppd(X_DRIVER - 21.2 - 1.6, Y - 4.95 - 0.2, 0.5, 0.70)
+rb2b_low, rb2b_high = rppd(X_DRIVER + 21.2 + 1.1, Y - 4.95 - 0.2, 0.5, 0.70)
 box("Metal1", rb2a_high[0], rs2_high[1], rs2_high[0] + 0.5, rs2_high[3])
 box("Metal1", rs2_high[2] - 0.5, rs2_high[1], rb2b_high[2], rs2_high[3])
 to_iref(rb2a_low)
@@ -296,7 +296,7 @@ c23 = cmim(X_OUTPUT - C23[0] / 2 - 0.6, HEIGHT - C23[1] - 1.2, *C23)
 base_y = (q3a["base"][1] + q3a["base"][3]) / 2
 pins["C23B"] = pin("C23B", "Metal5", X_OUTPUT - 0.5, base_y - 0.5, X_OUTPUT + 0.5, base_y + 0.5)
 pins["C23T"] = pin("C23T", "TopMetal1", c23["top"][0], c23["top"][3] - 1.0, c23["top"][0] + 1.0, c23["top"][3])
-VCC_X = q3b["bar"][1] + 0.3
+VCC_X = max(q3b["bar"][1], q3b["centre"] + 3.0) + 0.3
 VCC_WIDTH = 6.0
 
 # output network on the right edge: Csh right under Cblk, their top plates joined over

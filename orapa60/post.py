@@ -108,9 +108,13 @@ def run_amplify(args, folder):
 # compression
 
 def run_compression(args, folder):
-    bases = [f"ib{device}" for device in range(1, args.devices + 1)]
-    pavail, pout, pdc_mw, base_ua, stage_ma = [], [], [], [], []
-    for plot in load_levels(folder, "vsrc", "vout", "isup", "vdd", "istage", *bases):
+    devices = range(1, args.devices + 1)
+    bases = [f"ib{device}" for device in devices]
+    collectors = [f"vc{device}" for device in devices]
+    rises = [f"rise{device}" for device in devices]
+    pavail, pout, pdc_mw, base_ua, stage_ma, peak_v, rise_k = [], [], [], [], [], [], []
+    for plot in load_levels(folder, "vsrc", "vout", "isup", "vdd", "istage", *bases,
+                            *collectors, *rises):
         time = plot["time"]
         window = tone.last_periods(time, args.f0, args.periods)
         pavail.append(tone.available_dbm(
@@ -121,6 +125,9 @@ def run_compression(args, folder):
         base_ua.append([1e6 * tone.window_mean(time, plot[name], window, args.f0)
                         for name in bases])
         stage_ma.append(1e3 * tone.window_mean(time, plot["istage"], window, args.f0))
+        inside = (time >= window[0]) & (time <= window[1])
+        peak_v.append(max(np.max(plot[name][inside]) for name in collectors))
+        rise_k.append(max(tone.window_mean(time, plot[name], window, args.f0) for name in rises))
     pavail, pout, pdc_mw = np.array(pavail), np.array(pout), np.array(pdc_mw)
     check_reference(pavail[0])
 
@@ -146,6 +153,8 @@ def run_compression(args, folder):
         figure("pdc_max_mw", np.max(pdc_mw)),
         figure("ib_out_min_ua", np.min(base_ua)),
         figure("ic_stage_max_ma", np.max(stage_ma)),
+        figure("vc_peak_v", np.max(peak_v)),
+        figure("tj_rise_k", np.max(rise_k)),
         "level  pavail_dbm  pout_dbm  gain_db  pdc_mw  pae_pct  ib_min_ua  ic_stage_ma",
     ]
     for level in range(LEVELS):
@@ -248,7 +257,7 @@ def parser():
     sweep = kinds.add_parser("compression", parents=[common])
     sweep.add_argument("--expected-op1db", type=float, required=True)
     sweep.add_argument("--devices", type=int, default=2,
-                       help="output transistors, each written as ib1, ib2, ...")
+                       help="output transistors, each written as ib1, vc1, rise1, ib2, ...")
     sweep.set_defaults(run=run_compression)
 
     stage = kinds.add_parser("stage", parents=[common])

@@ -120,6 +120,8 @@ def level_files(folder, amplifier, pin_dbm, skip=None):
                    "isup": supply_a, "vdd": 1.2 + 0 * time, "istage": stage_a}
         for device in range(1, 5):
             vectors[f"ib{device}"] = (50e-6 + device * 1e-6 + level * 2e-6) + 0 * time
+            vectors[f"vc{device}"] = 1.2 + (0.1 * level + 0.01 * device) * np.sin(phase)
+            vectors[f"rise{device}"] = 10.0 + level + device + 0 * time
         write_raw(folder / f"level{level}.raw", vectors)
 
 
@@ -146,6 +148,9 @@ def test_compression_command(tmp_path):
     assert figures["ib_out_min_ua"] == pytest.approx(51, abs=0.01)
     out_max = np.sqrt(2 * 50 * 1e-3 * 10 ** (amplifier(pin[-1]) / 10))
     assert figures["ic_stage_max_ma"] == pytest.approx(18 + 50 * out_max, rel=2e-3)
+    # the last level swings 0.72 V at its second device, whose rise is also the largest, 19 K
+    assert figures["vc_peak_v"] == pytest.approx(1.2 + 0.72, abs=2e-3)
+    assert figures["tj_rise_k"] == pytest.approx(19.0, abs=1e-6)
     assert len([line for line in stdout.splitlines() if "=" not in line]) == 9
 
 

@@ -82,7 +82,7 @@ The first layout strapped every collector 50 um up to feed pins on the top edge,
 driver's output 50 um on TopMetal1 to C23, and ran each output emitter 21.5 um sideways to
 one E3 pin. A C-only extraction keeps none of that inductance, and the driver wire was in
 the signal path. The feed pins now sit on the collector bars, C23's top plate is its own pin
-(C23T) with the C2 line modelled in `spice/orapa60.spice`, and each device's emitter drops
+(C23T) with the C2 line modelled in `spice/orapa60_top.spice`, and each device's emitter drops
 straight onto its stage's pad.
 
 ## Long lines in the second floorplan

@@ -3,7 +3,7 @@
 The core is drawn by `layout/orapa60_core.py`, which places the kit's PCells (npn13G2, rppd,
 cmim, ptap1) and joins them with straight metal. `make layout` writes
 `build/gds/orapa60_core.gds` in about two seconds and prints every length and resistance that
-`spice/orapa60.spice` takes from it. `make picture` draws `doc/orapa60_core.png`.
+`spice/orapa60_top.spice` takes from it. `make picture` draws `doc/orapa60_core.png`.
 
 ![orapa60_core](orapa60_core.png)
 
@@ -79,7 +79,7 @@ fill the band. The schematic carries the same w and l.
 
 The pin pairs C12B-B2, C2-C23T, C23B-B3A/B3B and C3A-C3B are separate nets in the core. The
 line between each pair, and the lead from C1, C2 and OUTM up to the top edge, is modelled in
-`spice/orapa60.spice` (`spice/line.spice`: a 10 um TopMetal2 line about 14 um over the Metal1
+`spice/orapa60_top.spice` (`spice/line.spice`: a 10 um TopMetal2 line about 14 um over the Metal1
 ground, 0.5 pH and 0.1 fF per um). The lengths below are printed by `make layout`, and the
 sparam testbench also runs every line at half and twice its inductance.
 
@@ -100,7 +100,7 @@ unmodelled RF wire longer than a plate edge.
 ## Emitter returns
 
 The extraction has no resistance and no inductance, so each return keeps its lumped model in
-`spice/orapa60.spice`: the strap at 0.5 pH/um (straps of a pair in parallel) plus 3 pH for the
+`spice/orapa60_top.spice`: the strap at 0.5 pH/um (straps of a pair in parallel) plus 3 pH for the
 ground via, and the DC resistance of the drawn stack. The resistance counts the via arrays and
 the strap, with the kit's typical figures (parasitics file of the kit): 9 ohm per Via2 to
 Via4, 2.2 ohm per TopVia1 and 0.018 ohm/sq for TopMetal1. The via counts are those that the
