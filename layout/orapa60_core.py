@@ -145,8 +145,8 @@ STRIP = 4.0                         # VCC1 and VCC2 strips on TopMetal2
 # capacitors keep the height of the row and grow along x
 CIN = (21.3, 21.3)
 C12 = (15.33, 5.52)
-C23 = (11.45, 7.88)
-CSH = (4.4, 4.4)
+C23 = (10.98, 7.88)
+CSH = (4.6, 4.6)
 CD1 = (30.02, 33.2)
 CBUS = (14.6, 45.44)
 CSN1 = (17.5, 45.44)

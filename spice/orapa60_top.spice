@@ -10,7 +10,7 @@
 * split signal wires, with the pin-to-pin lengths that layout/orapa60_core.py prints. Each
 * output collector runs up to the top edge and then half the C3A-C3B distance to C3, where
 * Ls and Lc3 attach
-.param len_c12=27.4 len_c2=51.6 len_c23=21.5 len_c3=23.1 lead_c1=1.6 lead_c2=1.6 lead_outm=2.9
+.param len_c12=27.4 len_c2=52.2 len_c23=21.5 len_c3=23.1 lead_c1=1.6 lead_c2=1.6 lead_outm=2.9
 
 * emitter ground returns: the drawn strap (its length at 0.5 pH/um, its via stack's DC
 * resistance, both printed by the layout script) and 3 pH more for the via to the ground
@@ -18,21 +18,21 @@
 .param ret_l1=5.9 ret_l2=4.4 ret_l3=4.4 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11
 
 * Every coil and the signal capacitors were tuned on the extracted core over the five
-* corners and the four passive-against-transistor crossings, with the returns and lines at
-* half and twice their estimate, and with S21 at its peak (near 35 GHz) held within 5.5 dB
-* of S21 at 60 GHz. Each feed pin sits on its collector bar, and the coil reaches it over a
+* corners, the four passive-against-transistor crossings and each feed decoupling halved at
+* fast_cold, with the returns and lines at half and twice their estimate, and with S21 at
+* its peak (near 35 GHz) held within 6 dB of S21 at 60 GHz. Each feed pin sits on its collector bar, and the coil reaches it over a
 * lead from the core's top edge.
 
 .subckt input_network B1A B1 E1 C1 VCC1 GND
 
 * input match: Lb with Cin tunes out the input stage's capacitance at 60 GHz, and Le with
-* its return (18.5 pH in all) gives the input a real part of about wT x 18.5 pH = 36 ohm
-XLb B1A B1 coil l=115.4p
-XLe E1 E1R coil l=13p
+* its return (19.1 pH in all) gives the input a real part of about wT x 19.1 pH = 37 ohm
+XLb B1A B1 coil l=112.6p
+XLe E1 E1R coil l=13.2p
 
 * Lc1 resonates the input stage's collector node
 XLd1 C1 C1F GND line len={lead_c1} scale={wire_scale}
-XLc1 VCC1 C1F coil l=65.5p
+XLc1 VCC1 C1F coil l=71p
 
 XLr1 E1R E1G coil l={ret_scale*ret_l1*1p} q=30
 Rr1 E1G GND {ret_r1}
@@ -42,9 +42,9 @@ Rr1 E1G GND {ret_r1}
 .subckt driver_network E2 C2 VCC2 GND
 
 * Lc2 with C23 matches the output stage's few-ohm input to the driver, which then sees
-* about 11 ohm (slow_hot); a higher driver load cost more S21 than the 1 dB point needed
+* about 10 ohm (slow_hot); a higher driver load cost more S21 than the 1 dB point needed
 XLd2 C2 C2F GND line len={lead_c2} scale={wire_scale}
-XLc2 VCC2 C2F coil l=154.2p
+XLc2 VCC2 C2F coil l=188.6p
 
 XLr2 E2 E2G coil l={ret_scale*ret_l2*1p} q=30
 Rr2 E2G GND {ret_r2}
@@ -58,11 +58,11 @@ XLw3a C23B B3A GND line len={len_c23} scale={wire_scale}
 XLw3b C23B B3B GND line len={len_c23} scale={wire_scale}
 
 * Lc3 with Ls and Csh is the whole output match, holding the collectors' load near
-* 32 ohm at 60 GHz (slow_hot). Lc3 drops about 16 mV of DC at 18 mA
+* 31 ohm at 60 GHz (slow_hot). Lc3 drops about 13 mV of DC at 18 mA
 XLc3a C3A C3 GND line len={len_c3} scale={wire_scale}
 XLc3b C3B C3 GND line len={len_c3} scale={wire_scale}
-XLc3 VCC C3 coil l=138p
-XLs C3 OUTMF coil l=35.9p
+XLc3 VCC C3 coil l=118.3p
+XLs C3 OUTMF coil l=35.8p
 XLd3 OUTMF OUTM GND line len={lead_outm} scale={wire_scale}
 
 XLr3 E3 E3G coil l={ret_scale*ret_l3*1p} q=30

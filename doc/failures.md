@@ -147,3 +147,76 @@ holds every row without Rs2 (K 1.49 at fast_cold against 1.69 with it), so that 
 longer failed rollett_k. Rs2 stays in the design for its margin, and the planted circuit
 fault is now the output feed coil typed in nH instead of pH, which the S22 row catches at
 every corner.
+
+## Stage testbenches that agreed with the amplifier by construction
+
+The first stage testbenches read each stage's input and output at inner nodes of the whole
+amplifier. Their gains multiplied to the whole gain (13.28 + 5.03 + 4.30 = 22.61 dB at tt)
+and their curves composed to the whole sweep (8.33 against 8.21 dBm), so a model built on
+them could never disagree with the transistors, whatever the circuit. They are replaced by
+block testbenches (`benches/block_*.sp`), each of which drives one stage alone from the source
+impedance that it sees in the amplifier and loads it with the next block.
+
+## Input block loaded by a default impedance
+
+In the first model run the input block's driver ended in the deck's default 5 ohm, because
+the model testbench set only the source impedance of each block and not this load. The
+model's gain came out at 19.24 dB against 21.65 dB on the transistors, and the input block
+read 4.05 dB of gain where an AC analysis of the amplifier gives 6.39 dB. The output cut's
+forward impedance is now passed as that load, and the model's gain came to 21.50 dB.
+
+## Bleed resistor that starved the driver
+
+A 100 kohm resistor from each block's source node to ground was added to give a DC path to
+cut nodes between two capacitors. At B2 that node is the driver's base, and the resistor drew
+about 9 uA through the base feed, which lowered the driver's current from 11.8 to 11.1 mA
+and its gain by 0.3 dB. The resistor now sits only in the input and output blocks, whose cut
+nodes carry no DC.
+
+## Driver at its class-A limit at the amplifier's 1 dB point
+
+With the driver at 12 mA (two Nx = 6 devices) the model predicted 8.95 dBm against the
+transistors' 7.73 dBm at tt, an error of 1.2 dB against the 1 dB allowed. The driver block
+showed why. It lost 0.27 dB of gain already at -2.9 dBm delivered, because its 60 GHz load
+(about 10 ohm) needs a current swing near its 11.8 mA of DC to carry that power, and the
+amplifier's 1 dB point drives it there. Its soft early compression is also a shape that a
+Rapp curve does not follow (the fitted driver OP1dB was 3.94 dBm against 3.05 dBm read from its
+levels). Two cheaper remedies were tried first and recorded. A fit restricted to levels below
+3 dB of compression gave an error of 0.87 dB. With the Rapp gain pinned to the measured
+small-signal gain the error was 1.02 dB. Neither changes the circuit, and both leave the
+driver at its limit. The driver is now two Nx = 9 devices at 18 mA, with the base feeds sized
+for nine emitters, and the networks were tuned again. The transistors' OP1dB rose to 7.97 dBm
+at tt and 5.19 dBm at slow_hot (from 4.8), and the model's error at tt fell to 0.52 dB in the
+whole signoff run. DC power at tt rose from 43.8 to 50.3 mW.
+
+## Rapp gain fitted away from the measured small-signal gain
+
+With all three Rapp parameters fitted over the eight levels, each stage's gain settled up to
+0.17 dB away from its own small-signal level, and the model's gain came out 0.38 dB under the
+transistors' at tt. The gain is now the measured small-signal gain of the lowest level, and
+only P_sat and p are fitted.
+
+## Gain peak far below the band
+
+S21 peaked between 33 and 37 GHz, 12 dB above S21 at 60 GHz (34.3 dB at 33.5 GHz at tt), because
+each interstage resonance had been tuned for the band edges' S11 and S22 and for S21 at 60 GHz
+alone. Such a peak amplifies whatever reaches the input below the band, and it leaves the
+stability margin at the low frequencies to the damping alone. The retune with the larger driver
+also holds the peak within 5.5 dB of S21 at 60 GHz at every corner (coils and the four signal
+capacitors in `spice/orapa60_top.spice` and the block files). Least K rose from 1.69 to 3.68.
+
+## Model testbench that failed where the transistors' knee moved
+
+Under the planted model fault (both output devices with one emitter) the whole compression
+sweep, placed for 6.5 dBm, could not resolve the transistors' 1 dB point, and the model
+testbench exited with an error before it printed the model's own figures. The fault was then
+reported as a crash rather than a catch. The testbench now prints the model's figures first
+and leaves out only the comparison when the transistors' 1 dB point is not resolved, so the
+comparison rows fail as not measured and the model's own row is judged.
+
+## Layout script that shorted the supply with a narrow output device
+
+Drawing the output pair with one emitter each shorted C3B to VCC, because the VCC strip was
+placed 0.3 um right of the output device's collector bar while the collector pad stays 6 um
+wide. The strip now clears the wider of the two, so the planted fault's layout is LVS clean
+and the model sees the faulty devices.
