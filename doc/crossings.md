@@ -24,7 +24,7 @@ decoupling (Cd1, Cd2 or Cd3, with l halved), in the schematic and in the layout
 script alike, and rebuild the layout in the copy, so the extracted core carries the smaller
 capacitor. R7 asks that S21 at tt moves by less than 0.5 dB from the unchanged amplifier.
 lr1_double to lr3_double double one emitter return (ret_l1, ret_l2 or ret_l3 in
-spice/orapa60.spice). Both sets run at tt and fast_cold, and the unchanged amplifier is run
+spice/orapa60_top.spice). Both sets run at tt and fast_cold, and the unchanged amplifier is run
 there too as the reference. Each run checks that the simulated netlist carries the edited value.
 The sparam bench repeats every run with all returns and all signal wires at half and twice their
 estimate and prints the worst, so a doubled return is doubled again in its ret_double run. The
@@ -41,69 +41,56 @@ listed here and not mended.
 
 The runs simulate the drawn core's C-only extraction, which signoff names "Configured
 netlists" (the layout key of signoff/orapa60.toml), with the coils, lines and returns of
-spice/orapa60.spice. A run on the schematic would be named "Schematic of orapa60_core".
+spice/orapa60_top.spice. A run on the schematic would be named "Schematic of orapa60_core".
 
 ## Results
 
-The 38 runs below were made on revision abec107 and took 80 s in all, at most 3 at once. The netlist simulated, as signoff names it, was Configured netlists. No run failed, and bound rows were missed in 4 cases (cd1_half at fast_cold, cd3_half at fast_cold, lr2_double at fast_cold, lr3_double at fast_cold). Each run's printed output is kept in its run folder as printed.txt.
+The 38 runs below were made on revision de9d7c2 with uncommitted changes and took 90 s in all, at most 3 at once. The netlist simulated, as signoff names it, was Configured netlists. No run failed, and bound rows were missed in 0 cases. Each run's printed output is kept in its run folder as printed.txt.
 
 | Case | Corner | Settings | Bench | Netlist | Figures | Rows | Command |
 |---|---|---|---|---|---|---|---|
-| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | sparam | Configured netlists | s21_db 18.827, s11_max_db -16.515, s22_max_db -10.349, k_min 3.8184, delta_max 0.89498 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.sparam` |
-| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | idle | Configured netlists | pdc_mw 40.643, pout_dbm -105.87, ic_input_ma 5.7236, ic_driver_ma 11.469, ic_output_ma 17.458 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.idle` |
-| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | compression | Configured netlists | op1db_dbm 6.609, pae_peak_pct 16.722, ib_out_min_ua 17.107 | op1db met, pae_peak met, output_base_current met; stretch: psat met, pae_backoff missed, 2.648057 % (at least 3) | `signoff sim crossings/orapa60.toml compression --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.compression` |
-| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | sparam | Configured netlists | s21_db 22.755, s11_max_db -16.771, s22_max_db -10.187, k_min 2.73, delta_max 0.89639 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.sparam` |
-| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | idle | Configured netlists | pdc_mw 42.122, pout_dbm -110.43, ic_input_ma 5.9189, ic_driver_ma 11.883, ic_output_ma 18.147 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.idle` |
-| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | compression | Configured netlists | op1db_dbm 8.2663, pae_peak_pct 19.859, ib_out_min_ua 11.617 | op1db met, output_base_current met; outside their corners: pae_peak met; stretch: psat met, pae_backoff met | `signoff sim crossings/orapa60.toml compression --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.compression` |
-| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | sparam | Configured netlists | s21_db 25.913, s11_max_db -15.054, s22_max_db -8.9881, k_min 1.549, delta_max 0.89935 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.sparam` |
-| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | idle | Configured netlists | pdc_mw 42.619, pout_dbm -106.33, ic_input_ma 5.9666, ic_driver_ma 11.983, ic_output_ma 18.435 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.idle` |
-| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | compression | Configured netlists | op1db_dbm 8.9685, pae_peak_pct 20.401, ib_out_min_ua 5.6098 | op1db met, output_base_current met; outside their corners: pae_peak met; stretch: psat met, pae_backoff met | `signoff sim crossings/orapa60.toml compression --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.compression` |
-| fast_slow_high | fast_slow_high | ff, hbt bcs, res wcs, cap wcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 26.179, s11_max_db -15.005, s22_max_db -9.0065, k_min 1.5413, delta_max 0.89914 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_slow_high --samples 0 -j 1 --out build/crossings/runs/fast_slow_high.fast_slow_high.sparam` |
-| fast_slow_high | fast_slow_high | ff, hbt bcs, res wcs, cap wcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 48.33, pout_dbm -105.55, ic_input_ma 6.117, ic_driver_ma 12.288, ic_output_ma 18.952 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_slow_high --samples 0 -j 1 --out build/crossings/runs/fast_slow_high.fast_slow_high.idle` |
-| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | sparam | Configured netlists | s21_db 15.551, s11_max_db -17.571, s22_max_db -11.785, k_min 6.7948, delta_max 0.88983 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.sparam` |
-| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | idle | Configured netlists | pdc_mw 38.286, pout_dbm -110.61, ic_input_ma 5.3949, ic_driver_ma 10.815, ic_output_ma 16.375 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.idle` |
-| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | compression | Configured netlists | op1db_dbm 4.9421, pae_peak_pct 14.795, ib_out_min_ua 33.596 | op1db met, output_base_current met; outside their corners: pae_peak met; stretch: psat met, pae_backoff missed, 1.866862 % (at least 3) | `signoff sim crossings/orapa60.toml compression --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.compression` |
-| slow_fast_high | slow_fast_high | ss, hbt wcs, res bcs, cap bcs, 1.26 V, 85 C | sparam | Configured netlists | s21_db 15.842, s11_max_db -17.618, s22_max_db -11.891, k_min 6.6884, delta_max 0.8895 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_fast_high --samples 0 -j 1 --out build/crossings/runs/slow_fast_high.slow_fast_high.sparam` |
-| slow_fast_high | slow_fast_high | ss, hbt wcs, res bcs, cap bcs, 1.26 V, 85 C | idle | Configured netlists | pdc_mw 42.71, pout_dbm -109.91, ic_input_ma 5.4447, ic_driver_ma 10.914, ic_output_ma 16.537 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_fast_high --samples 0 -j 1 --out build/crossings/runs/slow_fast_high.slow_fast_high.idle` |
-| unchanged | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.941, s11_max_db -16.58, s22_max_db -10.311, k_min 3.2534, delta_max 0.895 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/crossings/runs/unchanged.tt.sparam` |
-| unchanged | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 43.773, pout_dbm -107.96, ic_input_ma 5.8484, ic_driver_ma 11.732, ic_output_ma 17.897 | idle_output met, pdc met | `signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/crossings/runs/unchanged.tt.idle` |
-| unchanged | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.937, s11_max_db -15.273, s22_max_db -7.9273, k_min 1.6944, delta_max 0.89826 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/unchanged.fast_cold.sparam` |
-| unchanged | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 48.197, pout_dbm -109.65, ic_input_ma 6.104, ic_driver_ma 12.275, ic_output_ma 18.872 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/unchanged.fast_cold.idle` |
-| cd1_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 21.118, s11_max_db -16.557, s22_max_db -10.035, k_min 3.2512, delta_max 0.89535 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| cd1_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 43.772, pout_dbm -108.12, ic_input_ma 5.8484, ic_driver_ma 11.731, ic_output_ma 17.897 | idle_output met, pdc met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
-| cd1_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 26.052, s11_max_db -15.251, s22_max_db -6.9288, k_min 2.0421, delta_max 0.89858 | s21 met, s11 met, s22 missed, -6.928753 dB (at most -7), rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match missed, -6.928753 dB (at most -7), returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
-| cd1_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 48.196, pout_dbm -109.81, ic_input_ma 6.104, ic_driver_ma 12.275, ic_output_ma 18.872 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
-| cd2_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.774, s11_max_db -16.45, s22_max_db -10.309, k_min 3.568, delta_max 0.89497 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| cd2_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 43.772, pout_dbm -108.15, ic_input_ma 5.8483, ic_driver_ma 11.732, ic_output_ma 17.896 | idle_output met, pdc met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
-| cd2_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.676, s11_max_db -15.193, s22_max_db -7.758, k_min 1.853, delta_max 0.89824 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
-| cd2_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 48.197, pout_dbm -109.76, ic_input_ma 6.104, ic_driver_ma 12.275, ic_output_ma 18.872 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
-| cd3_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.865, s11_max_db -16.496, s22_max_db -10.32, k_min 1.7978, delta_max 0.89501 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| cd3_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 43.773, pout_dbm -107.98, ic_input_ma 5.8484, ic_driver_ma 11.732, ic_output_ma 17.897 | idle_output met, pdc met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
-| cd3_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.842, s11_max_db -15.36, s22_max_db -7.8349, k_min 0.98588, delta_max 0.89826 | s21 met, s11 met, s22 met, rollett_k missed, 0.9858794 (at least 1), delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k missed, 0.9858794 (at least 1) | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
-| cd3_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 48.197, pout_dbm -109.66, ic_input_ma 6.104, ic_driver_ma 12.275, ic_output_ma 18.872 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
-| lr1_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.393, s11_max_db -13.808, s22_max_db -10.389, k_min 3.8219, delta_max 0.89496; nominal run: s21_db 21.42954, s11_max_db -16.28871, s22_max_db -11.54906, k_min 6.150685, delta_max 0.8948942 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr1_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| lr1_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.269, s11_max_db -12.995, s22_max_db -8.1647, k_min 2.2133, delta_max 0.89821; nominal run: s21_db 26.21409, s11_max_db -15.52772, s22_max_db -9.499222, k_min 4.116764, delta_max 0.8981212 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr1_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
-| lr2_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.441, s11_max_db -17.128, s22_max_db -9.7385, k_min 2.7712, delta_max 0.895; nominal run: s21_db 21.14422, s11_max_db -18.03501, s22_max_db -10.60608, k_min 4.146114, delta_max 0.8949744 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr2_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| lr2_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.384, s11_max_db -15.531, s22_max_db -6.3966, k_min 0.46674, delta_max 0.89826; nominal run: s21_db 25.94933, s11_max_db -16.82161, s22_max_db -8.038297, k_min 2.301337, delta_max 0.8982275 | s21 met, s11 met, s22 missed, -6.396646 dB (at most -7), rollett_k missed, 0.4667424 (at least 1), delta met, returns_s21 met, returns_match met, returns_output_match missed, -6.396646 dB (at most -7), returns_k missed, 0.4667424 (at least 1), returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr2_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
-| lr3_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.788, s11_max_db -17.112, s22_max_db -11.011, k_min 2.025, delta_max 0.895; nominal run: s21_db 21.44425, s11_max_db -17.83222, s22_max_db -11.93842, k_min 5.68233, delta_max 0.894968 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr3_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| lr3_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.816, s11_max_db -15.255, s22_max_db -8.4194, k_min 0.45325, delta_max 0.89826; nominal run: s21_db 26.402, s11_max_db -16.36469, s22_max_db -9.735393, k_min 3.418865, delta_max 0.89822 | s21 met, s11 met, s22 met, rollett_k missed, 0.4532528 (at least 1), delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k missed, 0.4532528 (at least 1), returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr3_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | sparam | Configured netlists | s21_db 18.681, s11_max_db -20.044, s22_max_db -8.5672, k_min 9.2966, delta_max 0.89433 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.sparam` |
+| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | idle | Configured netlists | pdc_mw 46.688, pout_dbm -102.74, ic_input_ma 5.664, ic_driver_ma 17.017, ic_output_ma 17.272 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.idle` |
+| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | compression | Configured netlists | op1db_dbm 6.9307, pae_peak_pct 15.036, ib_out_min_ua 16.865 | op1db met, pae_peak met, output_base_current met, collector_peak met, junction_rise met; stretch: psat met, pae_backoff missed, 2.492524 % (at least 3) | `signoff sim crossings/orapa60.toml compression --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.compression` |
+| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | sparam | Configured netlists | s21_db 22.491, s11_max_db -16.153, s22_max_db -9.6797, k_min 6.7358, delta_max 0.8958 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.sparam` |
+| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | idle | Configured netlists | pdc_mw 48.521, pout_dbm -108.33, ic_input_ma 5.8748, ic_driver_ma 17.68, ic_output_ma 18.008 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.idle` |
+| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | compression | Configured netlists | op1db_dbm 8.3603, pae_peak_pct 17.796, ib_out_min_ua 11.5 | op1db met, output_base_current met, collector_peak met, junction_rise met; outside their corners: pae_peak met; stretch: psat met, pae_backoff met | `signoff sim crossings/orapa60.toml compression --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.compression` |
+| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | sparam | Configured netlists | s21_db 25.823, s11_max_db -17.756, s22_max_db -8.018, k_min 4.3297, delta_max 0.89863 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.sparam` |
+| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | idle | Configured netlists | pdc_mw 49.229, pout_dbm -102.57, ic_input_ma 5.9448, ic_driver_ma 17.876, ic_output_ma 18.362 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.idle` |
+| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | compression | Configured netlists | op1db_dbm 8.9547, pae_peak_pct 18.412, ib_out_min_ua 5.5813 | op1db met, output_base_current met, collector_peak met, junction_rise met; outside their corners: pae_peak met; stretch: psat met, pae_backoff met | `signoff sim crossings/orapa60.toml compression --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.compression` |
+| fast_slow_high | fast_slow_high | ff, hbt bcs, res wcs, cap wcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 26.083, s11_max_db -17.64, s22_max_db -8.075, k_min 4.2153, delta_max 0.89842 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_slow_high --samples 0 -j 1 --out build/crossings/runs/fast_slow_high.fast_slow_high.sparam` |
+| fast_slow_high | fast_slow_high | ff, hbt bcs, res wcs, cap wcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 55.823, pout_dbm -101.78, ic_input_ma 6.0936, ic_driver_ma 18.337, ic_output_ma 18.872 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_slow_high --samples 0 -j 1 --out build/crossings/runs/fast_slow_high.fast_slow_high.idle` |
+| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | sparam | Configured netlists | s21_db 15.319, s11_max_db -17.895, s22_max_db -10.115, k_min 14.699, delta_max 0.88946 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.sparam` |
+| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | idle | Configured netlists | pdc_mw 43.555, pout_dbm -108.71, ic_input_ma 5.2844, ic_driver_ma 15.885, ic_output_ma 16.036 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.idle` |
+| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | compression | Configured netlists | op1db_dbm 5.3006, pae_peak_pct 13.192, ib_out_min_ua 32.69 | op1db met, output_base_current met, collector_peak met, junction_rise met; outside their corners: pae_peak met; stretch: psat met, pae_backoff missed, 1.793327 % (at least 3) | `signoff sim crossings/orapa60.toml compression --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.compression` |
+| slow_fast_high | slow_fast_high | ss, hbt wcs, res bcs, cap bcs, 1.26 V, 85 C | sparam | Configured netlists | s21_db 15.604, s11_max_db -17.757, s22_max_db -10.172, k_min 14.457, delta_max 0.88915 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_fast_high --samples 0 -j 1 --out build/crossings/runs/slow_fast_high.slow_fast_high.sparam` |
+| slow_fast_high | slow_fast_high | ss, hbt wcs, res bcs, cap bcs, 1.26 V, 85 C | idle | Configured netlists | pdc_mw 48.575, pout_dbm -108.03, ic_input_ma 5.331, ic_driver_ma 16.031, ic_output_ma 16.189 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_fast_high --samples 0 -j 1 --out build/crossings/runs/slow_fast_high.slow_fast_high.idle` |
+| unchanged | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.855, s11_max_db -18.431, s22_max_db -9.0695, k_min 7.9838, delta_max 0.89435 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/crossings/runs/unchanged.tt.sparam` |
+| unchanged | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 50.334, pout_dbm -105.54, ic_input_ma 5.7938, ic_driver_ma 17.426, ic_output_ma 17.725 | idle_output met, pdc met | `signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/crossings/runs/unchanged.tt.idle` |
+| unchanged | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.579, s11_max_db -16.712, s22_max_db -8.9689, k_min 3.9533, delta_max 0.8976 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/unchanged.fast_cold.sparam` |
+| unchanged | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 55.685, pout_dbm -107.47, ic_input_ma 6.0794, ic_driver_ma 18.323, ic_output_ma 18.792 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/unchanged.fast_cold.idle` |
+| cd1_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.686, s11_max_db -17.64, s22_max_db -9.341, k_min 9.8928, delta_max 0.89471 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| cd1_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 50.333, pout_dbm -105.71, ic_input_ma 5.7937, ic_driver_ma 17.426, ic_output_ma 17.725 | idle_output met, pdc met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
+| cd1_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.382, s11_max_db -15.929, s22_max_db -7.2301, k_min 2.3865, delta_max 0.89793 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| cd1_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 55.685, pout_dbm -100.21, ic_input_ma 6.0793, ic_driver_ma 18.323, ic_output_ma 18.792 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
+| cd2_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.699, s11_max_db -18.334, s22_max_db -8.9716, k_min 7.8903, delta_max 0.8943 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| cd2_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 50.334, pout_dbm -105.8, ic_input_ma 5.7937, ic_driver_ma 17.426, ic_output_ma 17.725 | idle_output met, pdc met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
+| cd2_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.478, s11_max_db -16.54, s22_max_db -8.783, k_min 3.9515, delta_max 0.89757 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| cd2_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 55.685, pout_dbm -107.59, ic_input_ma 6.0793, ic_driver_ma 18.323, ic_output_ma 18.792 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
+| cd3_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.75, s11_max_db -18.474, s22_max_db -8.7453, k_min 6.0147, delta_max 0.89436 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| cd3_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 50.334, pout_dbm -105.56, ic_input_ma 5.7938, ic_driver_ma 17.426, ic_output_ma 17.725 | idle_output met, pdc met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
+| cd3_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.621, s11_max_db -16.924, s22_max_db -8.221, k_min 3.648, delta_max 0.89761 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| cd3_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 55.685, pout_dbm -107.45, ic_input_ma 6.0793, ic_driver_ma 18.323, ic_output_ma 18.792 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
+| lr1_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.097, s11_max_db -16.657, s22_max_db -9.0453, k_min 8.2219, delta_max 0.89432; nominal run: s21_db 21.39768, s11_max_db -20.60026, s22_max_db -11.03974, k_min 16.84068, delta_max 0.8942535 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr1_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| lr1_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.041, s11_max_db -15.565, s22_max_db -9.0373, k_min 4.0985, delta_max 0.89755; nominal run: s21_db 26.14789, s11_max_db -18.4658, s22_max_db -10.66993, k_min 9.653385, delta_max 0.8974736 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr1_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| lr2_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.106, s11_max_db -17.211, s22_max_db -10.322, k_min 6.4212, delta_max 0.89436; nominal run: s21_db 21.08411, s11_max_db -18.13699, s22_max_db -12.06367, k_min 13.0569, delta_max 0.8943401 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr2_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| lr2_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 24.757, s11_max_db -15.549, s22_max_db -7.4771, k_min 2.4441, delta_max 0.89761; nominal run: s21_db 25.87312, s11_max_db -16.15872, s22_max_db -9.38312, k_min 8.123757, delta_max 0.8975899 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr2_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| lr3_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.46, s11_max_db -19.098, s22_max_db -8.9654, k_min 4.3934, delta_max 0.89435; nominal run: s21_db 21.58024, s11_max_db -21.37529, s22_max_db -10.69661, k_min 10.23579, delta_max 0.8943256 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr3_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| lr3_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.632, s11_max_db -16.881, s22_max_db -9.6112, k_min 1.0935, delta_max 0.8976; nominal run: s21_db 26.7183, s11_max_db -19.19324, s22_max_db -11.49743, k_min 5.786025, delta_max 0.8975709 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr3_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
 
 ## Missed rows
 
-These bound rows were missed. They are recorded here and are not mended.
-
-| Case | Corner | Bench | Row | Figure and limit | Netlist |
-|---|---|---|---|---|---|
-| cd1_half | fast_cold | sparam | s22 | -6.928753 dB (at most -7) | Configured netlists |
-| cd1_half | fast_cold | sparam | returns_output_match | -6.928753 dB (at most -7) | Configured netlists |
-| cd3_half | fast_cold | sparam | rollett_k | 0.9858794 (at least 1) | Configured netlists |
-| cd3_half | fast_cold | sparam | wires_k | 0.9858794 (at least 1) | Configured netlists |
-| lr2_double | fast_cold | sparam | s22 | -6.396646 dB (at most -7) | Configured netlists |
-| lr2_double | fast_cold | sparam | rollett_k | 0.4667424 (at least 1) | Configured netlists |
-| lr2_double | fast_cold | sparam | returns_output_match | -6.396646 dB (at most -7) | Configured netlists |
-| lr2_double | fast_cold | sparam | returns_k | 0.4667424 (at least 1) | Configured netlists |
-| lr3_double | fast_cold | sparam | rollett_k | 0.4532528 (at least 1) | Configured netlists |
-| lr3_double | fast_cold | sparam | returns_k | 0.4532528 (at least 1) | Configured netlists |
+No bound row was missed.
 
 ## Supply decoupling halved
 
@@ -111,12 +98,12 @@ S21 is the figure at 60 GHz, first from the nominal run and then the worst with 
 
 | Case | Edit | Corner | S21 nominal (dB) | Move (dB) | S21 worst (dB) | Move (dB) | Less than 0.5 dB at tt |
 |---|---|---|---|---|---|---|---|
-| cd1_half | `XCd1 VCC1 GND cap_cmim w=30.02u l=16.60u; CD1 = (30.02, 16.60)` | tt | 21.759 | +0.051 | 21.118 | +0.177 | yes |
-| cd1_half | `XCd1 VCC1 GND cap_cmim w=30.02u l=16.60u; CD1 = (30.02, 16.60)` | fast_cold | 26.644 | +0.078 | 26.052 | +0.115 |  |
-| cd2_half | `XCd2 VCC2 E2 cap_cmim w=43.91u l=22.72u; CD2 = (43.91, 22.72)` | tt | 21.648 | -0.060 | 20.774 | -0.167 | yes |
-| cd2_half | `XCd2 VCC2 E2 cap_cmim w=43.91u l=22.72u; CD2 = (43.91, 22.72)` | fast_cold | 26.461 | -0.105 | 25.676 | -0.261 |  |
-| cd3_half | `XCd3 VCC E3 cap_cmim w=43.91u l=22.72u; CD3 = (43.91, 22.72)` | tt | 21.736 | +0.028 | 20.865 | -0.076 | yes |
-| cd3_half | `XCd3 VCC E3 cap_cmim w=43.91u l=22.72u; CD3 = (43.91, 22.72)` | fast_cold | 26.624 | +0.058 | 25.842 | -0.095 |  |
+| cd1_half | `XCd1 VCC1 GND cap_cmim w=30.02u l=16.60u; CD1 = (30.02, 16.60)` | tt | 21.708 | -0.099 | 20.686 | -0.169 | yes |
+| cd1_half | `XCd1 VCC1 GND cap_cmim w=30.02u l=16.60u; CD1 = (30.02, 16.60)` | fast_cold | 26.571 | -0.103 | 25.382 | -0.197 |  |
+| cd2_half | `XCd2 VCC2 E2 cap_cmim w=43.91u l=22.72u; CD2 = (43.91, 22.72)` | tt | 21.737 | -0.070 | 20.699 | -0.156 | yes |
+| cd2_half | `XCd2 VCC2 E2 cap_cmim w=43.91u l=22.72u; CD2 = (43.91, 22.72)` | fast_cold | 26.546 | -0.128 | 25.478 | -0.101 |  |
+| cd3_half | `XCd3 VCC E3 cap_cmim w=43.91u l=22.72u; CD3 = (43.91, 22.72)` | tt | 21.805 | -0.002 | 20.750 | -0.105 | yes |
+| cd3_half | `XCd3 VCC E3 cap_cmim w=43.91u l=22.72u; CD3 = (43.91, 22.72)` | fast_cold | 26.687 | +0.013 | 25.621 | +0.042 |  |
 
 ## Emitter returns doubled
 
@@ -124,12 +111,12 @@ Figures of the nominal run alone (returns and wires at their estimate, bar the d
 
 | Case | Edit | Corner | S21 (dB) | Move (dB) | S11 max (dB) | S22 max (dB) | K min | delta max |
 |---|---|---|---|---|---|---|---|---|
-| lr1_double | `.param ret_l1=11.8 ret_l2=4.4 ret_l3=4.4 ret_r1=0.33 ret_r2=0.17 ret_r3=0.11` | tt | 21.42954 | -0.278 | -16.28871 | -11.54906 | 6.150685 | 0.8948942 |
-| lr1_double | `.param ret_l1=11.8 ret_l2=4.4 ret_l3=4.4 ret_r1=0.33 ret_r2=0.17 ret_r3=0.11` | fast_cold | 26.21409 | -0.352 | -15.52772 | -9.499222 | 4.116764 | 0.8981212 |
-| lr2_double | `.param ret_l1=5.9 ret_l2=8.8 ret_l3=4.4 ret_r1=0.33 ret_r2=0.17 ret_r3=0.11` | tt | 21.14422 | -0.564 | -18.03501 | -10.60608 | 4.146114 | 0.8949744 |
-| lr2_double | `.param ret_l1=5.9 ret_l2=8.8 ret_l3=4.4 ret_r1=0.33 ret_r2=0.17 ret_r3=0.11` | fast_cold | 25.94933 | -0.617 | -16.82161 | -8.038297 | 2.301337 | 0.8982275 |
-| lr3_double | `.param ret_l1=5.9 ret_l2=4.4 ret_l3=8.8 ret_r1=0.33 ret_r2=0.17 ret_r3=0.11` | tt | 21.44425 | -0.264 | -17.83222 | -11.93842 | 5.68233 | 0.894968 |
-| lr3_double | `.param ret_l1=5.9 ret_l2=4.4 ret_l3=8.8 ret_r1=0.33 ret_r2=0.17 ret_r3=0.11` | fast_cold | 26.402 | -0.164 | -16.36469 | -9.735393 | 3.418865 | 0.89822 |
+| lr1_double | `.param ret_l1=11.8 ret_l2=4.4 ret_l3=4.4 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | tt | 21.39768 | -0.409 | -20.60026 | -11.03974 | 16.84068 | 0.8942535 |
+| lr1_double | `.param ret_l1=11.8 ret_l2=4.4 ret_l3=4.4 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | fast_cold | 26.14789 | -0.526 | -18.4658 | -10.66993 | 9.653385 | 0.8974736 |
+| lr2_double | `.param ret_l1=5.9 ret_l2=8.8 ret_l3=4.4 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | tt | 21.08411 | -0.723 | -18.13699 | -12.06367 | 13.0569 | 0.8943401 |
+| lr2_double | `.param ret_l1=5.9 ret_l2=8.8 ret_l3=4.4 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | fast_cold | 25.87312 | -0.801 | -16.15872 | -9.38312 | 8.123757 | 0.8975899 |
+| lr3_double | `.param ret_l1=5.9 ret_l2=4.4 ret_l3=8.8 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | tt | 21.58024 | -0.227 | -21.37529 | -10.69661 | 10.23579 | 0.8943256 |
+| lr3_double | `.param ret_l1=5.9 ret_l2=4.4 ret_l3=8.8 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | fast_cold | 26.7183 | +0.044 | -19.19324 | -11.49743 | 5.786025 | 0.8975709 |
 
 ## Failed runs
 
