@@ -30,6 +30,7 @@ crossings:
 
 datasheet:
 	$(PYTHON) -m orapa60.datasheet
+	$(PYTHON) -m orapa60.characteristics
 
 touchstone:
 	$(PYTHON) -m orapa60.touchstone

@@ -4,7 +4,6 @@ orapa60 compression: eight-level transient sweep at 60 GHz for OP1dB, Psat and P
 
 .control
 set expected = 6.5
-set vinx = "v(src)"
 set voutx = "v(rfout)"
 set istagex = "i(l.xdut.xoutput.xlc3.lmain)"
 .endc

@@ -13,7 +13,7 @@ Xdut rfin rfout vcc iref 0 orapa60
 
 * stage currents from their feed coils, because the extracted core merges the two
 * driver devices and loses their names
-.save v(rfout) v(vdd) i(vdd)
+.save v(rfout) v(vdd) i(vdd) v(iref)
 .save i(l.xdut.xinput.xlc1.lmain) i(l.xdut.xdriver.xlc2.lmain) i(l.xdut.xoutput.xlc3.lmain)
 
 .control
@@ -24,6 +24,7 @@ let vdd = v(vdd)
 let ic1 = i(l.xdut.xinput.xlc1.lmain)
 let ic2 = i(l.xdut.xdriver.xlc2.lmain)
 let ic3 = i(l.xdut.xoutput.xlc3.lmain)
-write idle.raw vout isup vdd ic1 ic2 ic3
+let viref = v(iref)
+write idle.raw vout isup vdd ic1 ic2 ic3 viref
 .endc
 .end

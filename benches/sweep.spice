@@ -1,11 +1,11 @@
-* eight-level 60 GHz sweep shared by the compression and stage testbenches. Level 0 is at
-* -40 dBm and gives the small-signal gain to the observed output; the other seven sit at
-* -2, -1, 0, +1, +2, +5 and +8 dB from the input 1 dB point that this gain and the deck's
-* expected output 1 dB point predict. The deck sets expected, vinx, voutx and istagex.
+* eight-level 60 GHz sweep of the compression testbench. Level 0 is at -40 dBm and gives
+* the small-signal gain to the observed output; the other seven sit at -2, -1, 0, +1, +2, +5
+* and +8 dB from the input 1 dB point that this gain and the deck's expected output 1 dB
+* point predict. The deck sets expected, voutx and istagex.
 .param pin_dbm=-40
 * stage currents come from the feed coils; the output devices keep their names in the
 * extracted core (xout_xq3a), the two merged driver devices do not
-.save v(src) v(rfout) v(vdd) i(vdd) v(xdut.c1) v(xdut.c2) v(xdut.xoutput.c3)
+.save v(src) v(rfout) v(vdd) i(vdd) v(xdut.xoutput.c3)
 .save i(l.xdut.xinput.xlc1.lmain) i(l.xdut.xdriver.xlc2.lmain) i(l.xdut.xoutput.xlc3.lmain)
 .save @q.xdut.xcore.xout_xq3a.qnpn13g2[ib] @q.xdut.xcore.xout_xq3b.qnpn13g2[ib]
 * output collectors and the output devices' thermal nodes (kelvin above ambient)
@@ -31,7 +31,6 @@ foreach level 0 1 2 3 4 5 6 7
   * step of 1/42 period, so the 20-period window holds whole samples
   tran 0.396825p 1.5n 0 0.396825p
   let vsrc = v(src)
-  let vin = $vinx
   let vout = $voutx
   let istage = $istagex
   let isup = -i(vdd)
@@ -43,7 +42,7 @@ foreach level 0 1 2 3 4 5 6 7
   let vc2 = v(xdut.c3b)
   let rise1 = v(xdut.xcore.xout_xq3a.t)
   let rise2 = v(xdut.xcore.xout_xq3b.t)
-  write level{$level}.raw vsrc vin vout istage isup vdd vcdc ib1 ib2 vc1 vc2 rise1 rise2
+  write level{$level}.raw vsrc vout istage isup vdd vcdc ib1 ib2 vc1 vc2 rise1 rise2
 
   * gain from the available input to vout (dBm in 50 ohm) by DFT over the last 20 periods
   if $level = 0

@@ -5,7 +5,7 @@ The plan of orapa60 was read by reviewers who had only the specification and the
 a fourth reading ran short simulations of stand-in stages. A second reading of the plan
 added the cases C1 and C2, and a reading before the layout added R15 to R19. Each finding
 below is kept with its failing case, its severity, what was changed, and the testbench or
-run that now covers it. A finding whose part is not built yet says so.
+run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -174,11 +174,22 @@ run that now covers it. A finding whose part is not built yet says so.
      - Stage testbenches that observe internal nodes of the whole amplifier make the model
        agree with the transistors by construction.
      - high
-     - Not built yet: block testbenches and the model come with the gain and compression
-       model.
-     - Not covered yet (``signoff/pending``, rows model and model_op1db).
+     - Block testbenches (``benches/block_input.sp``, ``block_driver.sp``,
+       ``block_output.sp``) run one stage at a time on the extracted core, driven through the
+       source impedance that it sees in the amplifier (``benches/interfaces.sp``) and loaded by
+       the next block, biased and undriven. The model's own OP1dB is held at 3 dBm or more by
+       the project row model_own_op1db, and the planted fault with one-emitter output devices
+       moves it to -4.3 dBm. The block testbenches showed the driver at its class-A limit at
+       the amplifier's 1 dB point, and the driver went from 12 to 18 mA.
+     - Model testbench at tt in the whole signoff run (model_op1db 0.57 dB,
+       model_own_op1db 8.5 dBm), the fault ``output_pair_one_emitter``, and the model tests
+       (a three-stage cascade worked by hand, a synthetic stage recovered from eight levels,
+       the 3.66 dBm closed-form case, missing, truncated and garbled block results).
    * - R19
      - A model fed only at 60 GHz can't give compression against frequency.
      - medium
-     - Not built yet: comes with the model's records.
-     - Not covered yet (``signoff/pending``, row model).
+     - The block testbenches and the transistors' level sweep also run at 57 and 64 GHz in
+       ``make records``, whose results are committed in ``doc/records/`` with the command
+       that made them.
+     - ``doc/records/frequency_tt.csv`` and the fine level sweeps ``fine_tt.csv`` and
+       ``fine_slow_hot.csv``, made by ``make records`` on the extracted core.

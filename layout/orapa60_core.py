@@ -297,7 +297,7 @@ base_y = (q3a["base"][1] + q3a["base"][3]) / 2
 pins["C23B"] = pin("C23B", "Metal5", X_OUTPUT - 0.5, base_y - 0.5, X_OUTPUT + 0.5, base_y + 0.5)
 pins["C23T"] = pin("C23T", "TopMetal1", c23["top"][0], c23["top"][3] - 1.0, c23["top"][0] + 1.0, c23["top"][3])
 VCC_X = max(q3b["bar"][1], q3b["centre"] + 3.0) + 0.3
-VCC_WIDTH = 6.0
+VCC_WIDTH = 8.0
 
 # output network on the right edge: Csh right under Cblk, their top plates joined over
 # 2 um and OUTM on the Cblk plate, so no wire on OUTM is longer than the plates themselves

@@ -165,53 +165,11 @@ def run_compression(args, folder):
     return lines
 
 
-# stage
-
-def run_stage(args, folder):
-    if "=" in args.name:
-        raise PostError("a stage name must not contain '='")
-    plots = load_levels(folder, "vsrc", "vin", "vout", "istage")
-    pin, pout, idc_ma = [], [], []
-    for plot in plots:
-        time = plot["time"]
-        window = tone.last_periods(time, args.f0, args.periods)
-        if args.from_source:
-            pin.append(tone.available_dbm(
-                tone.fundamental(time, plot["vsrc"], args.f0, args.periods), R0))
-        else:
-            pin.append(tone.load_dbm(
-                tone.fundamental(time, plot["vin"], args.f0, args.periods), R0))
-        pout.append(tone.load_dbm(
-            tone.fundamental(time, plot["vout"], args.f0, args.periods), R0))
-        idc_ma.append(1e3 * tone.window_mean(time, plot["istage"], window, args.f0))
-    pin, pout, idc_ma = np.array(pin), np.array(pout), np.array(idc_ma)
-
-    op1db, ip1db = compression.one_db_point(pin, pout)
-    order = np.argsort(pin)
-    lines = [
-        figure("gain_db", compression.small_signal_gain(pin, pout)),
-        figure("op1db_dbm", op1db),
-        figure("idc_idle_ma", idc_ma[0]),
-        figure("idc_op1db_ma", np.interp(ip1db, pin[order], idc_ma[order])),
-    ]
-    if "vcdc" in plots[0]:
-        time = plots[0]["time"]
-        window = tone.last_periods(time, args.f0, args.periods)
-        lines.append(figure("vcdc_v", tone.window_mean(time, plots[0]["vcdc"], window, args.f0)))
-
-    source = "available power of the source" if args.from_source else "power at vin"
-    lines.append(f"stage {args.name}, input taken as the {source}")
-    lines.append("level  pin_dbm  pout_dbm  gain_db  idc_ma")
-    for level in range(LEVELS):
-        lines.append(f"{level:5d}  {pin[level]:7.2f}  {pout[level]:8.2f}  "
-                     f"{pout[level] - pin[level]:7.2f}  {idc_ma[level]:6.3f}")
-    return lines
-
-
 # idle
 
 def run_idle(args, folder):
-    plot = rawfile.load(folder / "idle.raw", "time", "vout", "isup", "vdd", "ic1", "ic2", "ic3")
+    plot = rawfile.load(folder / "idle.raw", "time", "vout", "isup", "vdd", "ic1", "ic2", "ic3",
+                        "viref")
     time = plot["time"]
     window = tone.last_seconds(time, args.window_ns * 1e-9)
     line_hz, line_dbm = tone.strongest_line(time, plot["vout"], window, R0, args.f0)
@@ -227,6 +185,7 @@ def run_idle(args, folder):
         figure("ic_input_ma", 1e3 * mean(plot["ic1"])),
         figure("ic_driver_ma", 1e3 * mean(plot["ic2"])),
         figure("ic_output_ma", 1e3 * mean(plot["ic3"])),
+        figure("viref_v", mean(plot["viref"])),
     ]
 
 
@@ -259,11 +218,6 @@ def parser():
     sweep.add_argument("--devices", type=int, default=2,
                        help="output transistors, each written as ib1, vc1, rise1, ib2, ...")
     sweep.set_defaults(run=run_compression)
-
-    stage = kinds.add_parser("stage", parents=[common])
-    stage.add_argument("--name", required=True)
-    stage.add_argument("--from-source", action="store_true")
-    stage.set_defaults(run=run_stage)
 
     idle = kinds.add_parser("idle", parents=[common])
     idle.add_argument("--window-ns", type=float, default=2.0)

@@ -169,31 +169,3 @@ def test_compression_command_checks_the_placement(tmp_path):
     level_files(tmp_path, amplifier, pin)
     status, _, _, stderr = run_post(tmp_path, "compression", "--expected-op1db", op1db + 1)
     assert status == 1 and "placement" in stderr
-
-
-def test_stage_command(tmp_path):
-    amplifier, op1db = rapp_amplifier(4)
-    pin = np.array([-40.0] + compression.placement(GAIN_DB, op1db))
-    for level, power in enumerate(pin):
-        time = uneven_time(0.5e-9, seed=level)
-        phase = 2 * np.pi * 60e9 * time
-        vin = np.sqrt(2 * 50 * 1e-3 * 10 ** (power / 10))
-        out = np.sqrt(2 * 50 * 1e-3 * 10 ** (amplifier(power) / 10))
-        write_raw(tmp_path / f"level{level}.raw", {
-            "time": time, "vsrc": 2 * vin * np.cos(phase), "vin": vin * np.cos(phase),
-            "vout": out * np.cos(phase + 2), "istage": 0.010 + 0.02 * out + 0 * time,
-            "vcdc": 1.2 + 0 * time})
-
-    status, figures, stdout, stderr = run_post(tmp_path, "stage", "--name", "driver")
-    assert status == 0, stderr
-    assert figures["gain_db"] == pytest.approx(GAIN_DB, abs=0.02)
-    assert figures["op1db_dbm"] == pytest.approx(op1db, abs=0.1)
-    assert figures["idc_idle_ma"] == pytest.approx(10 + 20 * 10 ** ((-25 - 10) / 20), rel=1e-3)
-    out_at_op1db = np.sqrt(2 * 50 * 1e-3 * 10 ** (op1db / 10))
-    assert figures["idc_op1db_ma"] == pytest.approx(10 + 20 * out_at_op1db, rel=0.02)
-    assert figures["vcdc_v"] == pytest.approx(1.2)
-    assert "stage driver" in stdout
-
-    status, source, _, stderr = run_post(tmp_path, "stage", "--name", "driver", "--from-source")
-    assert status == 0, stderr
-    assert source["op1db_dbm"] == pytest.approx(figures["op1db_dbm"], abs=0.01)

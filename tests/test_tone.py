@@ -47,7 +47,8 @@ def idle_folder(folder, wave):
     time = uneven_time(3e-9)
     write_raw(folder / "idle.raw", {
         "time": time, "vout": wave(time), "isup": 0.05 + 0 * time, "vdd": 1.2 + 0 * time,
-        "ic1": 0.004 + 0 * time, "ic2": 0.012 + 0 * time, "ic3": 0.030 + 0 * time})
+        "ic1": 0.004 + 0 * time, "ic2": 0.012 + 0 * time, "ic3": 0.030 + 0 * time,
+        "viref": 0.88 + 0 * time})
     return run_post(folder, "idle", "--window-ns", 2)
 
 
@@ -64,6 +65,7 @@ def test_idle_reports_a_tone(tmp_path, frequency):
     assert figures["ic_input_ma"] == pytest.approx(4)
     assert figures["ic_driver_ma"] == pytest.approx(12)
     assert figures["ic_output_ma"] == pytest.approx(30)
+    assert figures["viref_v"] == pytest.approx(0.88)
 
 
 def test_idle_quiet_output_stays_finite(tmp_path):

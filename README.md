@@ -8,8 +8,10 @@ Three common-emitter npn13G2 stages are biased from one diode-connected referenc
 stage is sized from its load line, P = I_DC (VCC - Vsat) / 2, and its base is driven from a low
 impedance, so its optimum load sits near 50 ohm and the output match is only the collector feed
 coil, one series coil, one shunt cap_cmim and a DC block. Every stage runs at 1 mA per emitter,
-the density set by one reference emitter at IREF = 1 mA, so the emitter counts (6, 12 and 18)
-set the stage currents (6, 12 and 18 mA).
+the density set by one reference emitter at IREF = 1 mA, so the emitter counts (6, 18 and 18)
+set the stage currents (6, 18 and 18 mA). The driver carries as much current as the output
+stage, because it drives the output stage's few-ohm input and its output power is set by its
+current. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -20,7 +22,7 @@ set the stage currents (6, 12 and 18 mA).
               Lc1                      Lc2                           Lc3
                |                        |                             |
 RFIN -Cin-Lb-Rst-Q1(c)--C12-~-Rs2-Q2(c)-~-C23-~-+-Q3a(c)-~-+--Ls--+--Cblk-- RFOUT
-              |  (e)         |    (e)           +-Q3b(c)-~-+      |
+              |  (e)         |  Q2a,Q2b         +-Q3b(c)-~-+      |
              Rb1  Le        Rb2   E2 ret.       Rb3a/b  E3 ret.   Csh
               |   |          |                   |                 |
             IREF  E1 ret.  IREF                IREF               GND
@@ -31,7 +33,8 @@ IREF (1 mA) --> Qref (1 emitter, diode-connected through Rref); its collector is
 
 The drawn core (`orapa60_core`) holds the transistors, rppd resistors and cap_cmim
 capacitors. The coils, the lines between split core pins and the emitter ground returns are
-lumped models in `spice/orapa60.spice`, which is the amplifier as a user instantiates it.
+lumped models in `spice/orapa60_top.spice`, and `spice/orapa60.spice` (the core and these
+parts) is the amplifier as a user instantiates it.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -45,7 +48,7 @@ lumped models in `spice/orapa60.spice`, which is the amplifier as a user instant
 
 ![orapa60_core](doc/orapa60_core.png)
 
-The core is 189.2 x 68.0 um (12,866 um2, coils excluded), drawn by `layout/orapa60_core.py`
+The core is 205.75 x 68.0 um (13,991 um2, coils excluded), drawn by `layout/orapa60_core.py`
 from the kit's PCells. The signal devices stand in a row along the top edge, where the coils
 attach, and the decoupling capacitors fill the band below. `doc/layout.md` gives the pins,
 every line length, the emitter returns and the current-density table.
@@ -53,43 +56,46 @@ every line length, the emitter returns and the current-density table.
 ## Results
 
 Every figure below is from the extracted layout: the core's C-only extraction with the
-coils, lines and returns of `spice/orapa60.spice`, from the run `make signoff` of this
+coils, lines and returns of `spice/orapa60_top.spice`, from the run `make signoff` of this
 revision, whose `build/signoff/orapa60/spec/table.md` lists them. Worst is the worst of the
 five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), and S21, S11, S22, K and delta
 are each the worst with the emitter returns and the lines at half and twice their estimate.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Transient gain, -30 dBm input, tt | at least 14 dB | 21.6 dB | tt |
+| Transient gain, -30 dBm input, tt | at least 14 dB | 21.7 dB | tt |
 | Transient gain, -30 dBm input | at least 14 dB | 16.5 dB | slow_hot |
-| S21 at 60 GHz | at least 14 dB | 15.7 dB | slow_hot |
-| S21 at 60 GHz, 20 mismatch samples | at least 14 dB | 14.95 dB | slow_hot |
-| S11, 57 to 64 GHz | at most -7 dB | -15.3 dB | fast_cold |
-| S22, 57 to 64 GHz | at most -7 dB | -7.9 dB | fast_cold |
-| Rollett K, 1 to 120 GHz | above 1 | 1.69 | fast_cold |
+| S21 at 60 GHz | at least 14 dB | 15.5 dB | slow_hot |
+| S21 at 60 GHz, 20 mismatch samples | at least 14 dB | 14.49 dB | slow_hot |
+| S11, 57 to 64 GHz | at most -7 dB | -16.1 dB | fast_hot |
+| S22, 57 to 64 GHz | at most -7 dB | -8.6 dB | slow_cold |
+| Rollett K, 1 to 120 GHz | above 1 | 3.95 | fast_cold |
 | abs(delta), 1 to 120 GHz | below 1 | 0.90 | fast_cold |
-| Idle output power after a supply step | at most -40 dBm | -106 dBm | slow_cold |
-| OP1dB at 60 GHz | at least 3 dBm | 4.8 dBm | slow_hot |
-| Peak PAE (slow corners) | at least 8 % | 14.7 % | slow_hot |
-| DC power, undriven, tt | at most 70 mW | 43.8 mW | tt |
-| Model OP1dB error | at most 1 dB | not built yet | |
+| Idle output power after a supply step | at most -40 dBm | -103 dBm | slow_cold |
+| OP1dB at 60 GHz | at least 3 dBm | 5.1 dBm | slow_hot |
+| Peak PAE (slow corners) | at least 8 % | 13.1 % | slow_hot |
+| DC power, undriven, tt | at most 70 mW | 50.3 mW | tt |
+| Model OP1dB error, tt | at most 1 dB | 0.57 dB | tt |
+| Model's own OP1dB, tt (own row) | at least 3 dBm | 8.5 dBm | tt |
 | Psat, tt (stretch) | at least 8 dBm | 10.9 dBm | tt |
-| PAE at 6 dB back-off (stretch) | at least 3 % | 1.8 %, missed | slow_hot |
+| PAE at 6 dB back-off (stretch) | at least 3 % | 1.7 %, missed | slow_hot |
 | Output base current over the sweep (own row) | at least 0 | 5.8 uA | fast_cold |
+| Output collector peak (own row, BVcbo) | at most 3.8 V | 2.22 V | fast_cold |
+| Output junction rise (own row) | at most 20 K | 18.2 K | fast_cold |
 
-OP1dB is 7.7 dBm at tt and 9.6 dBm at fast_cold. At tt the transient gain (21.64 dB) and
-S21 with the nominal returns and lines (21.71 dB) agree within 0.1 dB. The transients run at
-the idle junction temperature, because their 1.5 ns is short against the thermal time
-constant of the devices.
+OP1dB is 7.9 dBm at tt and 9.6 dBm at fast_cold. At tt the transient gain (21.75 dB) and S21
+with the nominal returns and lines agree within 0.1 dB. The transients run at the idle
+junction temperature, because their 1.5 ns is short against the thermal time constant of the
+devices. The model's error is 0.42 to 0.78 dB over the five corners, reported and not bound
+away from tt.
 The project's own rows also hold S21, S11, S22, K and delta with the emitter returns, and S21
 and K with the lines, at half and twice their estimate (every corner, all met).
 `signoff/orapa60_core.toml` passes DRC, LVS and extraction of the core and holds its
 undriven output on the extracted core at every corner.
 
 The crossings outside the sign-off corners (`make crossings`, recorded in
-`doc/crossings.md`) are run on the extracted core too. Two fast_cold cases still miss there,
-each a halved decoupling capacitor together with a doubled estimate. They and everything not
-built yet are listed in `signoff/pending`, which CI prints.
+`doc/crossings.md`) are run on the extracted core too, and every bound row is met there.
+What is not done yet is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -105,7 +111,7 @@ The main job, the whole sign-off on every configuration in `signoff/`, which dra
 
     make signoff
 
-The tests (measurement code, coil model and sizing tables):
+The tests (measurement code, the model, coil model, sizing tables and datasheet scripts):
 
     make test
 
@@ -113,15 +119,21 @@ While designing, `make sim BENCH=compression CORNER=slow_hot` runs one testbench
 `make crossings` runs the crossing cases and writes `doc/crossings.md`, `make picture` draws
 the layout picture, and `make tables` writes the npn13G2 sizing tables to `doc/tables/`.
 
+After a whole sign-off run, `make datasheet` draws the datasheet's curves into
+`doc/datasheet/` and writes its table of electrical characteristics, and `make touchstone`
+writes each corner's S-parameters to `build/touchstone/`. `make records` runs the model's long
+records (compression at 57, 60 and 64 GHz, and fine level sweeps at tt and slow_hot) into
+`doc/records/`, in about 8 minutes on 3 cores.
+
 ## Files
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit a file: pa_input, pa_driver, pa_output, pa_bias, orapa60_core, orapa60, coil, line |
+| `spice/` | one subcircuit a file: pa_input, pa_driver, pa_output, pa_bias, orapa60_core, coil, line; orapa60_top (the parts around the core, by stage) and orapa60 (core and parts) |
 | `layout/` | the core's KLayout script and the script that draws its picture |
-| `benches/` | ngspice testbenches: sparam, amplify, compression, idle, stage_input, stage_driver, stage_output |
-| `orapa60/` | measurement code called by the testbenches (`python3 -m orapa60.post`), and the sizing tables |
+| `benches/` | ngspice testbenches: sparam, amplify, compression, idle; the model's block testbenches (block_input, block_driver, block_output), interfaces and levels |
+| `orapa60/` | measurement code called by the testbenches (`python3 -m orapa60.post`), the model and its testbench (`model`, `modelbench`), its records, the datasheet's plots and table, and the sizing tables |
 | `crossings/` | the crossing configuration and the script behind `make crossings` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, and the planted faults in `tests/faults/` |
-| `doc/` | layout notes and picture, crossing runs, design review findings, design failures, sizing tables |
+| `doc/` | datasheet and its curves, layout notes and picture, crossing runs, the model's records, design review findings, design failures, sizing tables |

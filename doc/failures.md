@@ -220,3 +220,11 @@ Drawing the output pair with one emitter each shorted C3B to VCC, because the VC
 placed 0.3 um right of the output device's collector bar while the collector pad stays 6 um
 wide. The strip now clears the wider of the two, so the planted fault's layout is LVS clean
 and the model sees the faulty devices.
+
+## Supply vias short of the larger driver's current
+
+With the driver at 18 mA, the row of three TopVia2 that drops the VCC strip onto the rail of
+Riso1 and Riso2 carried up to 31.6 mA under full drive at fast_hot (supply current less the
+output feed and IREF, compression testbench of the whole signoff run), against 30 mA for three
+vias. The strip is now 8 um wide instead of 6 um and holds four TopVia2 (40 mA), and the core
+grew by 2 um to 205.75 um.
