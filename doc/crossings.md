@@ -45,7 +45,7 @@ spice/orapa60_top.spice. A run on the schematic would be named "Schematic of ora
 
 ## Results
 
-The 38 runs below were made on revision de9d7c2 with uncommitted changes and took 90 s in all, at most 3 at once. The netlist simulated, as signoff names it, was Configured netlists. No run failed, and bound rows were missed in 0 cases. Each run's printed output is kept in its run folder as printed.txt.
+The 38 runs below were made on revision c562175 and took 77 s in all, at most 3 at once. The netlist simulated, as signoff names it, was Configured netlists. No run failed, and bound rows were missed in 0 cases. Each run's printed output is kept in its run folder as printed.txt.
 
 | Case | Corner | Settings | Bench | Netlist | Figures | Rows | Command |
 |---|---|---|---|---|---|---|---|

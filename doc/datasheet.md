@@ -1,0 +1,237 @@
+# orapa60 datasheet
+
+orapa60 is a 60 GHz power amplifier IP for the transmitter of a presence and vital-sign radar
+chip on IHP SG13G2. It takes a 50 ohm input, delivers at least 3 dBm at 1 dB compression into a
+50 ohm antenna port at every corner, and runs from one 1.2 V rail. Three common-emitter
+npn13G2 stages share one diode-connected reference. The output stage is sized from its load
+line and driven from a low impedance, so its optimum load sits near 50 ohm and the output match
+is one feed coil, one series coil, one shunt capacitor and a DC block.
+
+The IP is delivered as the drawn core `orapa60_core` (transistors, rppd resistors and cap_cmim
+capacitors, 205.75 x 68.0 um) and the netlist of the parts around it that the user supplies
+(`spice/orapa60_top.spice`): seven coils, six lines between split core pins, and the three
+emitter ground returns. Every figure in this datasheet is from the extracted layout, the core's
+C-only extraction with those parts, unless it says otherwise.
+
+## Block diagram
+
+```
+              VCC1 (11 ohm from VCC,   VCC2 (5.5 ohm from VCC)       VCC
+               damped by Csn1-Rsn1)
+               |                        |                             |
+              Lc1                      Lc2                           Lc3
+               |                        |                             |
+RFIN -Cin-Lb-Rst-Q1(c)--C12-~-Rs2-Q2(c)-~-C23-~-+-Q3a(c)-~-+--Ls--+--Cblk-- RFOUT
+              |  (e)         |  Q2a,Q2b         +-Q3b(c)-~-+      |
+             Rb1  Le        Rb2   E2 ret.       Rb3a/b  E3 ret.   Csh
+              |   |          |                   |                 |
+            IREF  E1 ret.  IREF                IREF               GND
+
+IREF (1 mA) --> Qref (1 emitter, diode-connected through Rref); its collector is the bias bus.
+~ : a line between two core pins, outside the core.
+```
+
+| Stage | Devices | Idle current (tt) | Role |
+|---|---|---|---|
+| Input | one npn13G2, Nx = 6 | 5.8 mA | 50 ohm input match with Lb, Le and Cin, stabilised by Rst |
+| Driver | two npn13G2, Nx = 9 | 17.4 mA | drives the output stage's few-ohm input through C23 |
+| Output | two npn13G2, Nx = 9 | 17.7 mA | load-line stage into 50 ohm through Ls, Csh and Cblk |
+| Reference | one npn13G2, Nx = 1 | 1 mA (IREF) | sets 1 mA per emitter in every stage |
+
+The idle currents are from the idle testbench at tt in the whole sign-off run named under
+Electrical characteristics.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| RFIN | in | 60 GHz input, 50 ohm, DC blocked on chip |
+| RFOUT | out | 60 GHz output into the 50 ohm antenna port, DC blocked on chip |
+| VCC | supply | 1.2 V nominal |
+| IREF | in | bias reference current, sunk by the reference device |
+| GND | supply | ground and substrate |
+
+The core has 24 pins, because the coils, lines and returns attach to it. `spice/orapa60_top.spice`
+shows where each one goes, and `doc/layout.md` where each pin lies on the core's edge.
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VCC | 1.14 | 1.2 | 1.26 | V |
+| Ambient temperature | -20 | 27 | 85 | C |
+| Reference current IREF | | 1.0 | | mA |
+| Frequency | 57 | 60 | 64 | GHz |
+| Source and load impedance | | 50 | | ohm |
+
+The corners combine process, supply and temperature as follows: tt (typical, 1.2 V, 27 C),
+slow_cold and slow_hot (ss devices, worst-case passives, 1.14 V, -20 and 85 C), fast_cold and
+fast_hot (ff devices, best-case passives, 1.26 V, -20 and 85 C). The testbenches feed VCC
+through 50 pH and 0.5 ohm, which stand for the package and board. A supply path with more
+inductance has not been simulated.
+
+## Electrical characteristics
+
+<!-- characteristics: written by `make datasheet` from the sign-off run; edit orapa60/characteristics.py -->
+From the `make signoff` run of revision ef12c2a (verdict PASS), on the extracted core. Min and max are over the five corners, or over the mismatch samples where the condition says so, and typ is tt.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Specification |
+|---|---|---|---|---|---|---|
+| Power gain | 60 GHz, -30 dBm available, transient | 16.5 | 21.7 | 26.6 | dB | at least 14 |
+| S21 | 60 GHz, returns and lines at half and twice | 15.5 | 20.9 | 25.6 | dB | at least 14 |
+| S21 over mismatch | 20 samples each at tt and slow_hot | 14.5 |  | 21.5 | dB | at least 14 |
+| S11 | 57 to 64 GHz, worst | -20.8 | -18.4 | -16.1 | dB | at most -7 |
+| S22 | 57 to 64 GHz, worst | -9.76 | -9.07 | -8.56 | dB | at most -7 |
+| Rollett K | 1 to 120 GHz, least | 3.95 | 7.98 | 14.0 |  | above 1 |
+| abs(delta) | 1 to 120 GHz, largest | 0.887 | 0.894 | 0.898 |  | below 1 |
+| OP1dB | 60 GHz, eight-level sweep | 5.14 | 7.94 | 9.64 | dBm | at least 3 |
+| Psat | largest output of the sweep | 9.48 | 10.9 | 11.8 | dBm | at least 8 at tt (stretch) |
+| Peak PAE | same sweep | 13.1 | 16.7 | 18.6 | % | at least 8 at the slow corners |
+| PAE at 6 dB back-off | same sweep | 1.72 | 2.91 | 3.91 | % | at least 3 (stretch) |
+| DC power | undriven | 44.0 | 50.3 | 55.7 | mW | at most 70 at tt |
+| Output power, undriven | after a supply step | -107.6 | -105.5 | -102.7 | dBm | at most -40 |
+| Collector peak | output devices, over the sweep | 1.85 | 2.05 | 2.22 | V | at most 3.8 (BVcbo, least) |
+| Junction rise | output devices, over the sweep | 14.2 | 16.3 | 18.2 | K | at most 20 |
+| Output base current | least over the sweep | 5.82 | 14.9 | 33.2 | uA | at least 0 |
+| Model OP1dB less the transistors' | block testbenches at each corner | 0.426 | 0.571 | 0.783 | dB | within 1 at tt |
+<!-- end of characteristics -->
+
+Every figure of the table is judged by the sign-off command against the specification's limit,
+except Psat and PAE at back-off, which are stretch figures, and the model's error away from tt,
+which is reported only. PAE at 6 dB back-off misses its stretch goal of 3 % at the slow and typical
+corners.
+
+## Bias and supply
+
+IREF must be a current source of 1 mA into the IREF pin, which sits at about 0.88 V (idle
+testbench, tt, `viref_v`). The pin is the reference's collector and also the bias bus of all
+three stages, decoupled on chip by 1 pF (Cbus). Each stage copies the reference at 1 mA per emitter
+through base feeds whose resistance times the emitter count is 4.5 kohm, so the stage currents
+follow IREF in proportion. The copy sits about 3 % under the ratio on the extracted core, because
+the emitter returns' via-stack resistance is modelled on the stages and not on the reference's
+drawn strap (see `doc/layout.md`).
+
+VCC feeds the output stage directly through Lc3, and the input and driver stages through on-chip
+rppd isolation resistors (about 11 and 5.5 ohm) to their own feed pins VCC1 and VCC2. Each feed is
+decoupled on chip to its own stage's emitter (Cd1 1.5 pF with a damping branch of 1.2 pF and
+5.8 ohm, Cd2 and Cd3 3 pF each). The undriven DC power is listed in the table. Under full drive
+the supply current rises with the output stage's, up to the `pdc_max_mw` printed by the
+compression testbench at each corner (at most 81 mW, at fast_cold).
+
+## Parts the user supplies
+
+The coils are lumped models of Q = 15 at 60 GHz, with a quarter of their loss as series
+resistance (`spice/coil.spice`). Each must be drawn by the user to this inductance and Q, with
+its ends on the named pins.
+
+| Part | L | Between | Role |
+|---|---|---|---|
+| Lb | 112.6 pH | B1A and B1 | input match, with Cin |
+| Le | 13.2 pH | E1 and the E1 return | input stage degeneration |
+| Lc1 | 71 pH | VCC1 and C1 (over a 1.6 um lead) | input stage collector feed |
+| Lc2 | 188.6 pH | VCC2 and C2 (over a 1.6 um lead) | driver feed, with C23 the interstage match |
+| Lc3 | 118.3 pH | VCC and C3, where the two output collector lines meet | output feed |
+| Ls | 35.8 pH | C3 and OUTM (over a 2.9 um lead) | output match, with Csh |
+
+The lines between split pins are 10 um TopMetal2 lines about 14 um over the Metal1 ground,
+modelled at 0.5 pH and 0.1 fF per um with Q = 30 (`spice/line.spice`). Their lengths are the
+pin-to-pin distances that the layout script prints.
+
+| Line | Pins | Length |
+|---|---|---|
+| Driver base | C12B to B2 | 27.4 um |
+| Driver output | C2 to C23T | 52.2 um |
+| Output bases | C23B to B3A and to B3B | 21.5 um each |
+| Output collectors | C3A and C3B to C3 | 23.1 um each |
+
+Each emitter pin (E1, E2, E3) returns to the ground plane under the core through its own via,
+modelled as 5.9, 4.4 and 4.4 pH with 0.33, 0.11 and 0.11 ohm. S21, S11, S22, K and delta are held
+with the returns and the lines at half and twice these values.
+
+## Absolute limits the design relies on
+
+| Limit | Kit figure | Design figure | Shown by |
+|---|---|---|---|
+| Output collector peak | BVcbo 3.8 V least, 4.8 V typical | at most 2.22 V (fast_cold) | row collector_peak |
+| Base current under drive | must stay positive (no avalanche reversal) | at least 5.8 uA (fast_cold) | row output_base_current |
+| Current per emitter | 3.5 mA DC | 1 mA idle, at most 1.8 mA average under full drive (32.3 mA in 18 emitters, fast_cold) | idle and compression testbenches |
+| Junction temperature | 105 C, where the wire limits are given | rise 17.8 K at fast_hot at the operating point, about 18.7 K under full drive, so about 104 C at 85 C ambient | row junction_rise, and the estimate below |
+| Wire and via current | SG13G2 Process Specification, section 2.15 | each high-current net sized with margin | `doc/layout.md`, current density |
+
+The collector swings above BVceo (1.6 V typical) by design. That is safe because each output
+base is fed from 500 ohm at DC, well under the 1 kohm above which the avalanche current at a
+2.2 V peak would reverse the base current. The output base current row shows that it never
+reverses. The
+junction rise is the thermal node of the output devices' model at the operating point. The
+1.5 ns transients are too short for it to follow the drive, and the dissipation under full drive
+is within a few percent of the idle one, because the extra DC power goes out as RF.
+
+Figures are from the compression testbench of the whole sign-off run, extracted core, at every
+corner.
+
+## Model
+
+`orapa60/model.py` describes each stage by a Rapp AM/AM curve with its small-signal gain, its
+saturated output and its smoothness p, and cascades the three through the two interstage cuts.
+The parameters come from block testbenches (`benches/block_input.sp`, `block_driver.sp`,
+`block_output.sp`) that run one stage at a time on the same extracted core and corner. Each
+block is driven through a source with the impedance that it sees in the amplifier (from a
+small-signal analysis of the whole amplifier, `benches/interfaces.sp`), and it is loaded by the
+next block, biased and undriven. Its curve maps the source's available power to the power
+delivered into the next block, so its gain is a transducer gain, and the cascade divides by
+each cut's mismatch factor to return to available power. The closed-form budget
+1/OP1dB = 1/OP1dB3 + 1/(OP1dB2 G3) + 1/(OP1dB1 G2 G3) is printed beside the model's own answer
+from the same stage figures.
+
+The model's OP1dB is within 0.57 dB of the transistors' at tt (row model_op1db, limit 1 dB),
+and within 0.42 to 0.78 dB at the five corners. The model reads high at every corner, because
+the three stages interact under drive in ways that a cascade of separate curves does not hold
+(the bias bus and the interstage impedances move with the drive). Its own OP1dB at tt is 8.51 dBm
+(row model_own_op1db, which a planted fault with one-emitter output devices must and does fail).
+
+The model also writes the records that CI does not run, with `make records`, each a CSV file in
+`doc/records/` that names the command and run that made it:
+- `frequency_tt.csv`: gain, OP1dB and top-level output of the model and of the transistors at
+  57, 60 and 64 GHz, with the block testbenches run at each tone;
+- `fine_tt.csv` and `fine_slow_hot.csv`: the transistors' output against available input at
+  0.25 dB steps beside the model's.
+
+RECORDS_SUMMARY
+
+## Curves
+
+![S-parameters](datasheet/sparameters.png)
+
+S11, S21 and S22 at the five corners, with the returns and lines at their estimate. S21 peaks
+between 34 and 40 GHz, 4.1 to 5.8 dB above its 60 GHz value, and falls by 2.4 to 2.8 dB from
+57 to 64 GHz.
+
+![Compression](datasheet/compression.png)
+
+Output power, gain and PAE against available input power, from the eight-level compression
+sweep at the five corners.
+
+![Model](datasheet/model.png)
+
+The model's compression curve against the transistors' eight levels at tt.
+
+![Layout](orapa60_core.png)
+
+The drawn core (`doc/layout.md`).
+
+Every curve is drawn by `make datasheet` from the whole sign-off run on the extracted core,
+which also writes the table of electrical characteristics above. `make touchstone` writes
+each corner's S-parameters to `build/touchstone/orapa60_<corner>.s2p` for system simulation.
+
+## What is not covered
+
+- Noise, harmonics and spurious output, and ruggedness into a mismatched antenna (VSWR) are
+  not simulated.
+- The coils and lines are lumped models. Their drawn versions, the package and the board are
+  the user's, and the S-parameters hold only for parts that match these models.
+- Self-heating is at the operating point. Thermal transients, long bursts and the coupling
+  between the output devices under drive are not simulated.
+- ESD protection is not part of the core.
+- The power-down mode with its wake-up, and the phased-array tile, are later work.
+- The model is compared with the transistors at 60 GHz in CI, and at 57 and 64 GHz only in the
+  records.
