@@ -86,7 +86,7 @@ are each the worst with the emitter returns and the lines at half and twice thei
 OP1dB is 7.9 dBm at tt and 9.6 dBm at fast_cold. At tt the transient gain (21.75 dB) and S21
 with the nominal returns and lines agree within 0.1 dB. The transients run at the idle
 junction temperature, because their 1.5 ns is short against the thermal time constant of the
-devices. The model's error is 0.42 to 0.78 dB over the five corners, reported and not bound
+devices. The model's error is 0.43 to 0.78 dB over the five corners, reported and not bound
 away from tt.
 The project's own rows also hold S21, S11, S22, K and delta with the emitter returns, and S21
 and K with the lines, at half and twice their estimate (every corner, all met).

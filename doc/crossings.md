@@ -45,48 +45,48 @@ spice/orapa60_top.spice. A run on the schematic would be named "Schematic of ora
 
 ## Results
 
-The 38 runs below were made on revision c562175 and took 77 s in all, at most 3 at once. The netlist simulated, as signoff names it, was Configured netlists. No run failed, and bound rows were missed in 0 cases. Each run's printed output is kept in its run folder as printed.txt.
+The 38 runs below were made on revision e66466c and took 88 s in all, at most 3 at once. The netlist simulated, as signoff names it, was Configured netlists. No run failed, and bound rows were missed in 0 cases. Each run's printed output is kept in its run folder as printed.txt.
 
 | Case | Corner | Settings | Bench | Netlist | Figures | Rows | Command |
 |---|---|---|---|---|---|---|---|
-| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | sparam | Configured netlists | s21_db 18.681, s11_max_db -20.044, s22_max_db -8.5672, k_min 9.2966, delta_max 0.89433 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.sparam` |
+| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | sparam | Configured netlists | s21_db 18.68, s11_max_db -20.045, s22_max_db -8.5636, k_min 9.2905, delta_max 0.89433 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.sparam` |
 | slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | idle | Configured netlists | pdc_mw 46.688, pout_dbm -102.74, ic_input_ma 5.664, ic_driver_ma 17.017, ic_output_ma 17.272 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.idle` |
-| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | compression | Configured netlists | op1db_dbm 6.9307, pae_peak_pct 15.036, ib_out_min_ua 16.865 | op1db met, pae_peak met, output_base_current met, collector_peak met, junction_rise met; stretch: psat met, pae_backoff missed, 2.492524 % (at least 3) | `signoff sim crossings/orapa60.toml compression --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.compression` |
-| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | sparam | Configured netlists | s21_db 22.491, s11_max_db -16.153, s22_max_db -9.6797, k_min 6.7358, delta_max 0.8958 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.sparam` |
+| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | compression | Configured netlists | op1db_dbm 6.9269, pae_peak_pct 15.032, ib_out_min_ua 16.865 | op1db met, pae_peak met, output_base_current met, collector_peak met, junction_rise met; stretch: psat met, pae_backoff missed, 2.490231 % (at least 3) | `signoff sim crossings/orapa60.toml compression --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.compression` |
+| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | sparam | Configured netlists | s21_db 22.491, s11_max_db -16.153, s22_max_db -9.6749, k_min 6.7293, delta_max 0.8958 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.sparam` |
 | fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | idle | Configured netlists | pdc_mw 48.521, pout_dbm -108.33, ic_input_ma 5.8748, ic_driver_ma 17.68, ic_output_ma 18.008 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.idle` |
-| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | compression | Configured netlists | op1db_dbm 8.3603, pae_peak_pct 17.796, ib_out_min_ua 11.5 | op1db met, output_base_current met, collector_peak met, junction_rise met; outside their corners: pae_peak met; stretch: psat met, pae_backoff met | `signoff sim crossings/orapa60.toml compression --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.compression` |
-| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | sparam | Configured netlists | s21_db 25.823, s11_max_db -17.756, s22_max_db -8.018, k_min 4.3297, delta_max 0.89863 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.sparam` |
+| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | compression | Configured netlists | op1db_dbm 8.3589, pae_peak_pct 17.792, ib_out_min_ua 11.5 | op1db met, output_base_current met, collector_peak met, junction_rise met; outside their corners: pae_peak met; stretch: psat met, pae_backoff met | `signoff sim crossings/orapa60.toml compression --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.compression` |
+| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | sparam | Configured netlists | s21_db 25.823, s11_max_db -17.755, s22_max_db -8.0158, k_min 4.3258, delta_max 0.89863 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.sparam` |
 | fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | idle | Configured netlists | pdc_mw 49.229, pout_dbm -102.57, ic_input_ma 5.9448, ic_driver_ma 17.876, ic_output_ma 18.362 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.idle` |
-| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | compression | Configured netlists | op1db_dbm 8.9547, pae_peak_pct 18.412, ib_out_min_ua 5.5813 | op1db met, output_base_current met, collector_peak met, junction_rise met; outside their corners: pae_peak met; stretch: psat met, pae_backoff met | `signoff sim crossings/orapa60.toml compression --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.compression` |
-| fast_slow_high | fast_slow_high | ff, hbt bcs, res wcs, cap wcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 26.083, s11_max_db -17.64, s22_max_db -8.075, k_min 4.2153, delta_max 0.89842 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_slow_high --samples 0 -j 1 --out build/crossings/runs/fast_slow_high.fast_slow_high.sparam` |
+| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | compression | Configured netlists | op1db_dbm 8.953, pae_peak_pct 18.409, ib_out_min_ua 5.5814 | op1db met, output_base_current met, collector_peak met, junction_rise met; outside their corners: pae_peak met; stretch: psat met, pae_backoff met | `signoff sim crossings/orapa60.toml compression --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.compression` |
+| fast_slow_high | fast_slow_high | ff, hbt bcs, res wcs, cap wcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 26.082, s11_max_db -17.639, s22_max_db -8.0728, k_min 4.2114, delta_max 0.89842 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_slow_high --samples 0 -j 1 --out build/crossings/runs/fast_slow_high.fast_slow_high.sparam` |
 | fast_slow_high | fast_slow_high | ff, hbt bcs, res wcs, cap wcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 55.823, pout_dbm -101.78, ic_input_ma 6.0936, ic_driver_ma 18.337, ic_output_ma 18.872 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_slow_high --samples 0 -j 1 --out build/crossings/runs/fast_slow_high.fast_slow_high.idle` |
-| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | sparam | Configured netlists | s21_db 15.319, s11_max_db -17.895, s22_max_db -10.115, k_min 14.699, delta_max 0.88946 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.sparam` |
+| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | sparam | Configured netlists | s21_db 15.319, s11_max_db -17.895, s22_max_db -10.108, k_min 14.688, delta_max 0.88946 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.sparam` |
 | slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | idle | Configured netlists | pdc_mw 43.555, pout_dbm -108.71, ic_input_ma 5.2844, ic_driver_ma 15.885, ic_output_ma 16.036 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.idle` |
-| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | compression | Configured netlists | op1db_dbm 5.3006, pae_peak_pct 13.192, ib_out_min_ua 32.69 | op1db met, output_base_current met, collector_peak met, junction_rise met; outside their corners: pae_peak met; stretch: psat met, pae_backoff missed, 1.793327 % (at least 3) | `signoff sim crossings/orapa60.toml compression --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.compression` |
-| slow_fast_high | slow_fast_high | ss, hbt wcs, res bcs, cap bcs, 1.26 V, 85 C | sparam | Configured netlists | s21_db 15.604, s11_max_db -17.757, s22_max_db -10.172, k_min 14.457, delta_max 0.88915 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_fast_high --samples 0 -j 1 --out build/crossings/runs/slow_fast_high.slow_fast_high.sparam` |
+| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | compression | Configured netlists | op1db_dbm 5.298, pae_peak_pct 13.187, ib_out_min_ua 32.69 | op1db met, output_base_current met, collector_peak met, junction_rise met; outside their corners: pae_peak met; stretch: psat met, pae_backoff missed, 1.792153 % (at least 3) | `signoff sim crossings/orapa60.toml compression --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.compression` |
+| slow_fast_high | slow_fast_high | ss, hbt wcs, res bcs, cap bcs, 1.26 V, 85 C | sparam | Configured netlists | s21_db 15.603, s11_max_db -17.757, s22_max_db -10.165, k_min 14.446, delta_max 0.88915 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_fast_high --samples 0 -j 1 --out build/crossings/runs/slow_fast_high.slow_fast_high.sparam` |
 | slow_fast_high | slow_fast_high | ss, hbt wcs, res bcs, cap bcs, 1.26 V, 85 C | idle | Configured netlists | pdc_mw 48.575, pout_dbm -108.03, ic_input_ma 5.331, ic_driver_ma 16.031, ic_output_ma 16.189 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_fast_high --samples 0 -j 1 --out build/crossings/runs/slow_fast_high.slow_fast_high.idle` |
-| unchanged | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.855, s11_max_db -18.431, s22_max_db -9.0695, k_min 7.9838, delta_max 0.89435 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/crossings/runs/unchanged.tt.sparam` |
+| unchanged | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.854, s11_max_db -18.432, s22_max_db -9.0652, k_min 7.9774, delta_max 0.89435 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/crossings/runs/unchanged.tt.sparam` |
 | unchanged | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 50.334, pout_dbm -105.54, ic_input_ma 5.7938, ic_driver_ma 17.426, ic_output_ma 17.725 | idle_output met, pdc met | `signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/crossings/runs/unchanged.tt.idle` |
-| unchanged | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.579, s11_max_db -16.712, s22_max_db -8.9689, k_min 3.9533, delta_max 0.8976 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/unchanged.fast_cold.sparam` |
+| unchanged | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.579, s11_max_db -16.711, s22_max_db -8.9673, k_min 3.9492, delta_max 0.8976 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/unchanged.fast_cold.sparam` |
 | unchanged | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 55.685, pout_dbm -107.47, ic_input_ma 6.0794, ic_driver_ma 18.323, ic_output_ma 18.792 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/unchanged.fast_cold.idle` |
-| cd1_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.686, s11_max_db -17.64, s22_max_db -9.341, k_min 9.8928, delta_max 0.89471 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| cd1_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.685, s11_max_db -17.64, s22_max_db -9.3377, k_min 9.8834, delta_max 0.89471 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
 | cd1_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 50.333, pout_dbm -105.71, ic_input_ma 5.7937, ic_driver_ma 17.426, ic_output_ma 17.725 | idle_output met, pdc met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
-| cd1_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.382, s11_max_db -15.929, s22_max_db -7.2301, k_min 2.3865, delta_max 0.89793 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
-| cd1_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 55.685, pout_dbm -100.21, ic_input_ma 6.0793, ic_driver_ma 18.323, ic_output_ma 18.792 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
-| cd2_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.699, s11_max_db -18.334, s22_max_db -8.9716, k_min 7.8903, delta_max 0.8943 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| cd1_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.381, s11_max_db -15.928, s22_max_db -7.2312, k_min 2.386, delta_max 0.89793 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| cd1_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 55.685, pout_dbm -100.19, ic_input_ma 6.0793, ic_driver_ma 18.323, ic_output_ma 18.792 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
+| cd2_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.699, s11_max_db -18.335, s22_max_db -8.9672, k_min 7.8864, delta_max 0.8943 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
 | cd2_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 50.334, pout_dbm -105.8, ic_input_ma 5.7937, ic_driver_ma 17.426, ic_output_ma 17.725 | idle_output met, pdc met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
-| cd2_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.478, s11_max_db -16.54, s22_max_db -8.783, k_min 3.9515, delta_max 0.89757 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| cd2_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.478, s11_max_db -16.54, s22_max_db -8.7813, k_min 3.9495, delta_max 0.89757 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
 | cd2_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 55.685, pout_dbm -107.59, ic_input_ma 6.0793, ic_driver_ma 18.323, ic_output_ma 18.792 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
-| cd3_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.75, s11_max_db -18.474, s22_max_db -8.7453, k_min 6.0147, delta_max 0.89436 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| cd3_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.749, s11_max_db -18.475, s22_max_db -8.7397, k_min 6.0188, delta_max 0.89436 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
 | cd3_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 50.334, pout_dbm -105.56, ic_input_ma 5.7938, ic_driver_ma 17.426, ic_output_ma 17.725 | idle_output met, pdc met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
-| cd3_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.621, s11_max_db -16.924, s22_max_db -8.221, k_min 3.648, delta_max 0.89761 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| cd3_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.619, s11_max_db -16.922, s22_max_db -8.2204, k_min 3.6522, delta_max 0.89761 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
 | cd3_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 55.685, pout_dbm -107.45, ic_input_ma 6.0793, ic_driver_ma 18.323, ic_output_ma 18.792 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
-| lr1_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.097, s11_max_db -16.657, s22_max_db -9.0453, k_min 8.2219, delta_max 0.89432; nominal run: s21_db 21.39768, s11_max_db -20.60026, s22_max_db -11.03974, k_min 16.84068, delta_max 0.8942535 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr1_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| lr1_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.041, s11_max_db -15.565, s22_max_db -9.0373, k_min 4.0985, delta_max 0.89755; nominal run: s21_db 26.14789, s11_max_db -18.4658, s22_max_db -10.66993, k_min 9.653385, delta_max 0.8974736 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr1_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
-| lr2_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.106, s11_max_db -17.211, s22_max_db -10.322, k_min 6.4212, delta_max 0.89436; nominal run: s21_db 21.08411, s11_max_db -18.13699, s22_max_db -12.06367, k_min 13.0569, delta_max 0.8943401 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr2_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| lr2_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 24.757, s11_max_db -15.549, s22_max_db -7.4771, k_min 2.4441, delta_max 0.89761; nominal run: s21_db 25.87312, s11_max_db -16.15872, s22_max_db -9.38312, k_min 8.123757, delta_max 0.8975899 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr2_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
-| lr3_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.46, s11_max_db -19.098, s22_max_db -8.9654, k_min 4.3934, delta_max 0.89435; nominal run: s21_db 21.58024, s11_max_db -21.37529, s22_max_db -10.69661, k_min 10.23579, delta_max 0.8943256 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr3_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| lr3_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.632, s11_max_db -16.881, s22_max_db -9.6112, k_min 1.0935, delta_max 0.8976; nominal run: s21_db 26.7183, s11_max_db -19.19324, s22_max_db -11.49743, k_min 5.786025, delta_max 0.8975709 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr3_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| lr1_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.097, s11_max_db -16.653, s22_max_db -9.041, k_min 8.2151, delta_max 0.89432; nominal run: s21_db 21.39683, s11_max_db -20.60178, s22_max_db -11.02911, k_min 16.83313, delta_max 0.8942537 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr1_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| lr1_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.041, s11_max_db -15.558, s22_max_db -9.0356, k_min 4.0938, delta_max 0.89755; nominal run: s21_db 26.14755, s11_max_db -18.46728, s22_max_db -10.66885, k_min 9.652661, delta_max 0.8974737 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr1_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| lr2_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.106, s11_max_db -17.212, s22_max_db -10.32, k_min 6.4141, delta_max 0.89436; nominal run: s21_db 21.08377, s11_max_db -18.13874, s22_max_db -12.05592, k_min 13.04915, delta_max 0.8943403 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr2_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| lr2_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 24.758, s11_max_db -15.549, s22_max_db -7.4803, k_min 2.4393, delta_max 0.89761; nominal run: s21_db 25.87353, s11_max_db -16.16006, s22_max_db -9.384147, k_min 8.117721, delta_max 0.89759 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr2_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| lr3_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.459, s11_max_db -19.098, s22_max_db -8.9577, k_min 4.3889, delta_max 0.89435; nominal run: s21_db 21.57856, s11_max_db -21.38018, s22_max_db -10.68193, k_min 10.22924, delta_max 0.8943257 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr3_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| lr3_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.631, s11_max_db -16.881, s22_max_db -9.6055, k_min 1.0909, delta_max 0.8976; nominal run: s21_db 26.7176, s11_max_db -19.1967, s22_max_db -11.49719, k_min 5.781915, delta_max 0.897571 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr3_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
 
 ## Missed rows
 
@@ -98,12 +98,12 @@ S21 is the figure at 60 GHz, first from the nominal run and then the worst with 
 
 | Case | Edit | Corner | S21 nominal (dB) | Move (dB) | S21 worst (dB) | Move (dB) | Less than 0.5 dB at tt |
 |---|---|---|---|---|---|---|---|
-| cd1_half | `XCd1 VCC1 GND cap_cmim w=30.02u l=16.60u; CD1 = (30.02, 16.60)` | tt | 21.708 | -0.099 | 20.686 | -0.169 | yes |
-| cd1_half | `XCd1 VCC1 GND cap_cmim w=30.02u l=16.60u; CD1 = (30.02, 16.60)` | fast_cold | 26.571 | -0.103 | 25.382 | -0.197 |  |
-| cd2_half | `XCd2 VCC2 E2 cap_cmim w=43.91u l=22.72u; CD2 = (43.91, 22.72)` | tt | 21.737 | -0.070 | 20.699 | -0.156 | yes |
+| cd1_half | `XCd1 VCC1 GND cap_cmim w=30.02u l=16.60u; CD1 = (30.02, 16.60)` | tt | 21.707 | -0.099 | 20.685 | -0.169 | yes |
+| cd1_half | `XCd1 VCC1 GND cap_cmim w=30.02u l=16.60u; CD1 = (30.02, 16.60)` | fast_cold | 26.570 | -0.104 | 25.381 | -0.198 |  |
+| cd2_half | `XCd2 VCC2 E2 cap_cmim w=43.91u l=22.72u; CD2 = (43.91, 22.72)` | tt | 21.736 | -0.070 | 20.699 | -0.155 | yes |
 | cd2_half | `XCd2 VCC2 E2 cap_cmim w=43.91u l=22.72u; CD2 = (43.91, 22.72)` | fast_cold | 26.546 | -0.128 | 25.478 | -0.101 |  |
-| cd3_half | `XCd3 VCC E3 cap_cmim w=43.91u l=22.72u; CD3 = (43.91, 22.72)` | tt | 21.805 | -0.002 | 20.750 | -0.105 | yes |
-| cd3_half | `XCd3 VCC E3 cap_cmim w=43.91u l=22.72u; CD3 = (43.91, 22.72)` | fast_cold | 26.687 | +0.013 | 25.621 | +0.042 |  |
+| cd3_half | `XCd3 VCC E3 cap_cmim w=43.91u l=22.72u; CD3 = (43.91, 22.72)` | tt | 21.803 | -0.003 | 20.749 | -0.105 | yes |
+| cd3_half | `XCd3 VCC E3 cap_cmim w=43.91u l=22.72u; CD3 = (43.91, 22.72)` | fast_cold | 26.686 | +0.012 | 25.619 | +0.040 |  |
 
 ## Emitter returns doubled
 
@@ -111,12 +111,12 @@ Figures of the nominal run alone (returns and wires at their estimate, bar the d
 
 | Case | Edit | Corner | S21 (dB) | Move (dB) | S11 max (dB) | S22 max (dB) | K min | delta max |
 |---|---|---|---|---|---|---|---|---|
-| lr1_double | `.param ret_l1=11.8 ret_l2=4.4 ret_l3=4.4 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | tt | 21.39768 | -0.409 | -20.60026 | -11.03974 | 16.84068 | 0.8942535 |
-| lr1_double | `.param ret_l1=11.8 ret_l2=4.4 ret_l3=4.4 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | fast_cold | 26.14789 | -0.526 | -18.4658 | -10.66993 | 9.653385 | 0.8974736 |
-| lr2_double | `.param ret_l1=5.9 ret_l2=8.8 ret_l3=4.4 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | tt | 21.08411 | -0.723 | -18.13699 | -12.06367 | 13.0569 | 0.8943401 |
-| lr2_double | `.param ret_l1=5.9 ret_l2=8.8 ret_l3=4.4 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | fast_cold | 25.87312 | -0.801 | -16.15872 | -9.38312 | 8.123757 | 0.8975899 |
-| lr3_double | `.param ret_l1=5.9 ret_l2=4.4 ret_l3=8.8 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | tt | 21.58024 | -0.227 | -21.37529 | -10.69661 | 10.23579 | 0.8943256 |
-| lr3_double | `.param ret_l1=5.9 ret_l2=4.4 ret_l3=8.8 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | fast_cold | 26.7183 | +0.044 | -19.19324 | -11.49743 | 5.786025 | 0.8975709 |
+| lr1_double | `.param ret_l1=11.8 ret_l2=4.4 ret_l3=4.4 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | tt | 21.39683 | -0.409 | -20.60178 | -11.02911 | 16.83313 | 0.8942537 |
+| lr1_double | `.param ret_l1=11.8 ret_l2=4.4 ret_l3=4.4 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | fast_cold | 26.14755 | -0.526 | -18.46728 | -10.66885 | 9.652661 | 0.8974737 |
+| lr2_double | `.param ret_l1=5.9 ret_l2=8.8 ret_l3=4.4 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | tt | 21.08377 | -0.722 | -18.13874 | -12.05592 | 13.04915 | 0.8943403 |
+| lr2_double | `.param ret_l1=5.9 ret_l2=8.8 ret_l3=4.4 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | fast_cold | 25.87353 | -0.800 | -16.16006 | -9.384147 | 8.117721 | 0.89759 |
+| lr3_double | `.param ret_l1=5.9 ret_l2=4.4 ret_l3=8.8 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | tt | 21.57856 | -0.227 | -21.38018 | -10.68193 | 10.22924 | 0.8943257 |
+| lr3_double | `.param ret_l1=5.9 ret_l2=4.4 ret_l3=8.8 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | fast_cold | 26.7176 | +0.044 | -19.1967 | -11.49719 | 5.781915 | 0.897571 |
 
 ## Failed runs
 

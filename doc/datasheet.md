@@ -103,12 +103,13 @@ corners.
 
 ## Bias and supply
 
-IREF must be a current source of 1 mA into the IREF pin, which sits at about 0.88 V (idle
-testbench, tt, `viref_v`). The pin is the reference's collector and also the bias bus of all
-three stages, decoupled on chip by 1 pF (Cbus). Each stage copies the reference at 1 mA per emitter
-through base feeds whose resistance times the emitter count is 4.5 kohm, so the stage currents
-follow IREF in proportion. The copy sits about 3 % under the ratio on the extracted core, because
-the emitter returns' via-stack resistance is modelled on the stages and not on the reference's
+IREF must be a current source of 1 mA into the IREF pin, which sits at 0.88 V at tt and
+between 0.82 V (fast_hot) and 0.93 V (slow_cold) over the corners (idle testbench, `viref_v`).
+The pin is the reference's collector and also the bias bus of all three stages, decoupled on
+chip by 1 pF (Cbus). Each stage copies the reference at 1 mA per emitter through base feeds
+whose resistance times the emitter count is 4.5 kohm, so the stage currents follow IREF in
+proportion. The copy sits 1.5 to 3.5 % under the ratio on the extracted core, because the
+emitter returns' via-stack resistance is modelled on the stages and not on the reference's
 drawn strap (see `doc/layout.md`).
 
 VCC feeds the output stage directly through Lc3, and the input and driver stages through on-chip
@@ -161,10 +162,14 @@ with the returns and the lines at half and twice these values.
 The collector swings above BVceo (1.6 V typical) by design. That is safe because each output
 base is fed from 500 ohm at DC, well under the 1 kohm above which the avalanche current at a
 2.2 V peak would reverse the base current. The output base current row shows that it never
-reverses. The
-junction rise is the thermal node of the output devices' model at the operating point. The
-1.5 ns transients are too short for it to follow the drive, and the dissipation under full drive
-is within a few percent of the idle one, because the extra DC power goes out as RF.
+reverses.
+
+The junction rise is the thermal node of the output devices' model at the operating point,
+because the 1.5 ns transients are too short for it to follow the drive. Under full drive the
+output stage's dissipation (its DC power less the RF output) is estimated from the compression
+testbench's top level as about 5 % above the idle one at fast_hot (38.9 mW drawn less 14.6 mW
+delivered, against 23.2 mW idle) and 8 % at fast_cold, and the rise scales with it. This
+estimate is not a simulation of the thermal node under drive.
 
 Figures are from the compression testbench of the whole sign-off run, extracted core, at every
 corner.
@@ -184,9 +189,10 @@ each cut's mismatch factor to return to available power. The closed-form budget
 from the same stage figures.
 
 The model's OP1dB is within 0.57 dB of the transistors' at tt (row model_op1db, limit 1 dB),
-and within 0.42 to 0.78 dB at the five corners. The model reads high at every corner, because
-the three stages interact under drive in ways that a cascade of separate curves does not hold
-(the bias bus and the interstage impedances move with the drive). Its own OP1dB at tt is 8.51 dBm
+and within 0.43 to 0.78 dB at the five corners. The model reads high at every corner. A
+cascade of separate curves leaves out how the stages interact under drive (each block's source
+and load impedances are its small-signal ones), and a Rapp curve has one knee, while the
+driver compresses gradually from well below its 1 dB point. Its own OP1dB at tt is 8.51 dBm
 (row model_own_op1db, which a planted fault with one-emitter output devices must and does fail).
 
 The model also writes the records that CI does not run, with `make records`, each a CSV file in
@@ -196,7 +202,13 @@ The model also writes the records that CI does not run, with `make records`, eac
 - `fine_tt.csv` and `fine_slow_hot.csv`: the transistors' output against available input at
   0.25 dB steps beside the model's.
 
-RECORDS_SUMMARY
+The records in the repository were made by `make records` on revision e66466c, whose design
+files are those of the sign-off run above. At tt the model's OP1dB reads 0.45, 0.56 and
+0.69 dB above the transistors' at 57, 60 and 64 GHz, and the small-signal gains agree within
+0.18 dB at every tone, both falling by about 2.5 dB across the band. Over the fine sweeps from
+-30 to 0 dBm of available input, the model's output lies between 0.12 dB under and 0.30 dB
+over the transistors' at tt, and between 0.03 dB under and 0.47 dB over at slow_hot, where
+the transistors' OP1dB is 5.14 dBm and the model's 5.92 dBm.
 
 ## Curves
 

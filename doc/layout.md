@@ -183,8 +183,8 @@ joins B3A and B3B with a Metal1 strip, and LVS fails on it. Density and antenna 
 run on this cell.
 
 In `signoff run signoff/orapa60.toml` every testbench simulates that extraction: each run
-folder's `cells.spice` is headed "orapa60_core, extracted by Magic" and holds 183 wiring
-capacitors (451.5 fF in all), with the flat device names (`Xout_XQ3a`) that the testbenches
+folder's `cells.spice` is headed "orapa60_core, extracted by Magic" and holds 182 wiring
+capacitors (452.1 fF in all), with the flat device names (`Xout_XQ3a`) that the testbenches
 probe.
 
 ## Open points
@@ -193,5 +193,5 @@ probe.
   49 um on TopMetal2 to Cd2, VCC1 about 22 um to Cd1 and VCC about 15 um to Cd3. They sit in
   the decoupling loops, not in the signal path.
 - The VCC rail and the supply side of Riso1 and Riso2 lie over and beside the Metal5 ground
-  bus, and the extraction puts 83 fF of wiring capacitance between VCC and GND, which only
+  bus, and the extraction puts 84 fF of wiring capacitance between VCC and GND, which only
   helps the decoupling.
