@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Crossing runs of orapa60 outside CI, recorded in doc/crossings.md."""
 
-import math
 import os
 import re
 import shutil

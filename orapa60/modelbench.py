@@ -23,7 +23,7 @@ R0 = 50.0
 
 # Placement of a block's levels. Level 1 drives the stage 6 dB past the class-A limit
 # (half its DC power) to find its saturation, and levels 2 to 7 sit below the input at
-# which the linear gain would reach that saturation, where every knee from p = 0.7 up
+# which the linear gain would reach that saturation, where every knee from p = 0.8 up
 # to a hard one has its 1 dB point.
 PROBE_OVER_CLASS_A_DB = 6.0
 KNEE_OFFSETS_DB = (-10.0, -6.0, -4.0, -2.5, -1.0, 1.5)

@@ -185,9 +185,9 @@ levels). Two cheaper remedies were tried first and recorded. A fit restricted to
 3 dB of compression gave an error of 0.87 dB. With the Rapp gain pinned to the measured
 small-signal gain the error was 1.02 dB. Neither changes the circuit, and both leave the
 driver at its limit. The driver is now two Nx = 9 devices at 18 mA, with the base feeds sized
-for nine emitters, and the networks were tuned again. The transistors' OP1dB rose to 7.97 dBm
-at tt and 5.19 dBm at slow_hot (from 4.8), and the model's error at tt fell to 0.52 dB in the
-whole signoff run. DC power at tt rose from 43.8 to 50.3 mW.
+for nine emitters, and the networks were tuned again. In the whole signoff run of the final
+tune the transistors' OP1dB is 7.94 dBm at tt and 5.14 dBm at slow_hot (from 4.8), and the
+model's error at tt is 0.57 dB. DC power at tt rose from 43.8 to 50.3 mW.
 
 ## Rapp gain fitted away from the measured small-signal gain
 
@@ -202,8 +202,11 @@ S21 peaked between 33 and 37 GHz, 12 dB above S21 at 60 GHz (34.3 dB at 33.5 GHz
 each interstage resonance had been tuned for the band edges' S11 and S22 and for S21 at 60 GHz
 alone. Such a peak amplifies whatever reaches the input below the band, and it leaves the
 stability margin at the low frequencies to the damping alone. The retune with the larger driver
-also holds the peak within 5.5 dB of S21 at 60 GHz at every corner (coils and the four signal
-capacitors in `spice/orapa60_top.spice` and the block files). Least K rose from 1.69 to 3.68.
+also holds the peak within 6 dB of S21 at 60 GHz at every corner, and it now sits 4.1 to 5.8 dB
+above (coils in `spice/orapa60_top.spice`, capacitors in the block files). The cases of the
+retune also hold each feed decoupling halved at fast_cold, which had missed S22 by up to
+1.5 dB with the first retune. Least K rose from 1.69 to 3.95, and the crossing runs now meet
+every bound row.
 
 ## Model testbench that failed where the transistors' knee moved
 

@@ -21,8 +21,8 @@ output devices are alike, npn13G2 with Nx = 9, and the input device has Nx = 6. 
 transistor is drawn in the same orientation, collector up against the top edge and base down.
 The driver devices are 2 um apart, and so are the driver and output pairs. The output devices
 are 43 um apart centre to centre, so the gap between them is one device width (21.5 um),
-because the pair heats by about 16 K under full drive at tt (compression testbench of the
-signoff run). Both pairs are mirrored about their shared node. The reference Qref stands beside
+because each output device's junction sits about 16 K above ambient at tt (junction_rise row
+of the signoff run, the model's thermal node at the operating point). Both pairs are mirrored about their shared node. The reference Qref stands beside
 Cin at the stages' height and in their orientation, at the far end from the output pair, with
 Rref under its base bar.
 
