@@ -42,7 +42,7 @@ Rr1 E1G GND {ret_r1}
 .subckt driver_network E2 C2 VCC2 GND
 
 * Lc2 with C23 matches the output stage's few-ohm input to the driver, which then sees
-* about 10 ohm (slow_hot); a higher driver load cost more S21 than the 1 dB point needed
+* about 10 ohm (slow_hot)
 XLd2 C2 C2F GND line len={lead_c2} scale={wire_scale}
 XLc2 VCC2 C2F coil l=188.6p
 
