@@ -117,7 +117,10 @@ The tests (measurement code, the model, coil model, sizing tables and datasheet 
 
 While designing, `make sim BENCH=compression CORNER=slow_hot` runs one testbench at one corner,
 `make crossings` runs the crossing cases and writes `doc/crossings.md`, `make picture` draws
-the layout picture, and `make tables` writes the npn13G2 sizing tables to `doc/tables/`.
+the layout picture, and `make tables` writes the npn13G2 sizing tables to `doc/tables/`. The
+tables measure with the testbenches' own tone, stability and 1 dB point code, so their gain,
+OP1dB and Psat columns read 0.007 dB under the tables' earlier private DFT, whose trapezoid
+ran on the simulator's own time points while the shared code resamples onto a uniform grid.
 
 After a whole sign-off run, `make datasheet` draws the datasheet's curves into
 `doc/datasheet/` and writes its table of electrical characteristics, and `make touchstone`
