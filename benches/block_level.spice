@@ -11,9 +11,7 @@ foreach pavs $levels
   let vdel = $vdelx
   let idel = $idelx
   let istage = $istagex
-  let isup = -i(vdd)
-  let vdd = v(vdd)
-  write level{$&index}.raw vsrc vdel idel istage isup vdd
+  write level{$&index}.raw vsrc vdel idel istage
   let index = index + 1
 end
 .endc

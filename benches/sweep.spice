@@ -3,10 +3,9 @@
 * and +8 dB from the input 1 dB point that this gain and the deck's expected output 1 dB
 * point predict. The deck sets expected, voutx and istagex.
 .param pin_dbm=-40
-* stage currents come from the feed coils; the output devices keep their names in the
-* extracted core (xout_xq3a), the two merged driver devices do not
-.save v(src) v(rfout) v(vdd) i(vdd) v(xdut.xoutput.c3)
-.save i(l.xdut.xinput.xlc1.lmain) i(l.xdut.xdriver.xlc2.lmain) i(l.xdut.xoutput.xlc3.lmain)
+* the stage current comes from its feed coil; the output devices keep their names in the
+* extracted core (xout_xq3a)
+.save v(src) v(rfout) v(vdd) i(vdd) i(l.xdut.xoutput.xlc3.lmain)
 .save @q.xdut.xcore.xout_xq3a.qnpn13g2[ib] @q.xdut.xcore.xout_xq3b.qnpn13g2[ib]
 * output collectors and the output devices' thermal nodes (kelvin above ambient)
 .save v(xdut.c3a) v(xdut.c3b) v(xdut.xcore.xout_xq3a.t) v(xdut.xcore.xout_xq3b.t)
@@ -35,14 +34,13 @@ foreach level 0 1 2 3 4 5 6 7
   let istage = $istagex
   let isup = -i(vdd)
   let vdd = v(vdd)
-  let vcdc = v(xdut.xoutput.c3)
   let ib1 = @q.xdut.xcore.xout_xq3a.qnpn13g2[ib]
   let ib2 = @q.xdut.xcore.xout_xq3b.qnpn13g2[ib]
   let vc1 = v(xdut.c3a)
   let vc2 = v(xdut.c3b)
   let rise1 = v(xdut.xcore.xout_xq3a.t)
   let rise2 = v(xdut.xcore.xout_xq3b.t)
-  write level{$level}.raw vsrc vout istage isup vdd vcdc ib1 ib2 vc1 vc2 rise1 rise2
+  write level{$level}.raw vsrc vout istage isup vdd ib1 ib2 vc1 vc2 rise1 rise2
 
   * gain from the available input to vout (dBm in 50 ohm) by DFT over the last 20 periods
   if $level = 0

@@ -12,14 +12,13 @@ from pathlib import Path
 import numpy as np
 
 from orapa60 import compression, model, rawfile, tone
+from orapa60.post import LEVELS, R0, PostError, figure
 
 ROOT = Path(__file__).resolve().parent.parent
 PROJECT_NETLIST = ".include spice/orapa60.spice"
 SIMULATION_TIMEOUT_S = 900
 STEPS_PER_PERIOD = 42
 PERIODS = 20
-REFERENCE_DBM = -40.0
-R0 = 50.0
 
 # Placement of a block's levels. Level 1 drives the stage 6 dB past the class-A limit
 # (half its DC power) to find its saturation, and levels 2 to 7 sit below the input at
@@ -213,7 +212,7 @@ def run_block(deck, netlist, folder, f0, impedances):
             (folder / f"pass{first}" / name).replace(folder / name)
         return read_block_levels(folder, zs_r, f0, first + len(levels))
 
-    reference = run(0, [REFERENCE_DBM])
+    reference = run(0, [compression.REFERENCE_DBM])
     gain = reference.pdel_dbm[0] - reference.pavs_dbm[0]
     probe = run(1, [probe_level(gain, reference.idc_ma[0])])
     return run(2, knee_levels(gain, probe.pdel_dbm[1]))
@@ -252,7 +251,7 @@ def amplifier_levels(folder, f0, count):
 
 def run_compression(netlist, folder):
     """The compression testbench itself, so the transistors' figure is the signed-off one."""
-    names = [f"level{level}.raw" for level in range(8)]
+    names = [f"level{level}.raw" for level in range(LEVELS)]
     simulate("benches/compression.sp", netlist, folder, [], names)
     return amplifier_levels(folder, tone.F0, len(names))
 
@@ -291,12 +290,6 @@ def build_model(netlist, folder, f0):
         figures[f"{cut}_load_ohm_real"] = forward.real
         figures[f"{cut}_load_ohm_imag"] = forward.imag
     return model.Amplifier(stages, factors), figures
-
-
-def figure_line(name, value):
-    if not np.isfinite(value):
-        raise BenchError(f"{name} is not a finite number ({value})")
-    return f"{name} = {value:.7g}"
 
 
 def write_curve(path, amplifier, pavs_dbm):
@@ -344,7 +337,7 @@ def bench(args):
     figures.update(stage_figures)
     write_curve(folder / "model_curve.csv", amplifier, np.arange(-40, top + 0.01, 0.25))
 
-    lines = [figure_line(name, value) for name, value in figures.items()]
+    lines = [figure(name, value) for name, value in figures.items()]
     lines.append("level  pavs_dbm  transistors_dbm  model_dbm")
     for level, (power, output) in enumerate(zip(pavs, pout)):
         lines.append(f"{level:5d}  {power:8.2f}  {output:15.2f}  {float(amplifier.curve_dbm(power)):9.2f}")
@@ -357,8 +350,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         lines = bench(args)
-    except (BenchError, model.ModelError, compression.CompressionError, rawfile.RawFileError,
-            tone.ToneError) as error:
+    except (BenchError, PostError, model.ModelError, compression.CompressionError,
+            rawfile.RawFileError, tone.ToneError) as error:
         print(f"orapa60.modelbench: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     print("\n".join(lines))

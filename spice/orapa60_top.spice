@@ -20,8 +20,8 @@
 * Every coil and the signal capacitors were tuned on the extracted core over the five
 * corners, the four passive-against-transistor crossings and each feed decoupling halved at
 * fast_cold, with the returns and lines at half and twice their estimate, and with S21 at
-* its peak (near 35 GHz) held within 6 dB of S21 at 60 GHz. Each feed pin sits on its collector bar, and the coil reaches it over a
-* lead from the core's top edge.
+* its peak (near 35 GHz) held within 6 dB of S21 at 60 GHz. Each feed pin sits on its
+* collector bar, and the coil reaches it over a lead from the core's top edge.
 
 .subckt input_network B1A B1 E1 C1 VCC1 GND
 

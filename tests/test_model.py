@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from conftest import write_raw
-from orapa60 import model, modelbench
+from orapa60 import compression, model, modelbench
 
 
 def stage_with_op1db(name, gain_db, op1db_dbm, smoothness):
@@ -57,7 +57,7 @@ def test_mismatch_factor():
 def test_stage_recovered_from_eight_levels(truth):
     # the block testbench's own placement: reference, probe, then six under the knee
     idc_ma = 18.0
-    levels = [modelbench.REFERENCE_DBM, modelbench.probe_level(truth.gain_db, idc_ma)]
+    levels = [compression.REFERENCE_DBM, modelbench.probe_level(truth.gain_db, idc_ma)]
     probe_output = float(truth.curve_dbm(levels[1]))
     levels += modelbench.knee_levels(truth.gain_db, probe_output)
     pavs = np.array(levels)

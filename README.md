@@ -56,8 +56,9 @@ every line length, the emitter returns and the current-density table.
 ## Results
 
 Every figure below is from the extracted layout: the core's C-only extraction with the
-coils, lines and returns of `spice/orapa60_top.spice`, from the run `make signoff` of this
-revision, whose `build/signoff/orapa60/spec/table.md` lists them. Worst is the worst of the
+coils, lines and returns of `spice/orapa60_top.spice`, from the run `make signoff` of revision
+ef12c2a, whose `build/signoff/orapa60/spec/table.md` lists them. Later revisions change no
+circuit, layout or limit. Worst is the worst of the
 five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), and S21, S11, S22, K and delta
 are each the worst with the emitter returns and the lines at half and twice their estimate.
 

@@ -188,9 +188,9 @@ each cut's mismatch factor to return to available power. The closed-form budget
 1/OP1dB = 1/OP1dB3 + 1/(OP1dB2 G3) + 1/(OP1dB1 G2 G3) is printed beside the model's own answer
 from the same stage figures.
 
-The model's OP1dB is within 0.57 dB of the transistors' at tt (row model_op1db, limit 1 dB),
-and within 0.43 to 0.78 dB at the five corners. The model reads high at every corner. A
-cascade of separate curves leaves out how the stages interact under drive (each block's source
+In the sign-off run of the table above, the model's OP1dB is within 0.57 dB of the
+transistors' at tt (row model_op1db, limit 1 dB), and within 0.43 to 0.78 dB at the five
+corners. The model reads high at every corner. A cascade of separate curves leaves out how the stages interact under drive (each block's source
 and load impedances are its small-signal ones), and a Rapp curve has one knee, while the
 driver compresses gradually from well below its 1 dB point. Its own OP1dB at tt is 8.51 dBm
 (row model_own_op1db, which a planted fault with one-emitter output devices must and does fail).

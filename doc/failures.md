@@ -231,3 +231,12 @@ Riso1 and Riso2 carried up to 31.6 mA under full drive at fast_hot (supply curre
 output feed and IREF, compression testbench of the whole signoff run), against 30 mA for three
 vias. The strip is now 8 um wide instead of 6 um and holds four TopVia2 (40 mA), and the core
 grew by 2 um to 205.75 um.
+
+## Model testbench that stopped on a recovered warning
+
+The model testbench first treated every "singular matrix" line in an ngspice log as a failed
+simulation. At slow_hot the interfaces deck printed that warning for the cut node C12B, then
+completed its operating point by gmin stepping and wrote both results, and the testbench
+still exited with an error, so no model figure was taken at that corner. The testbench now
+fails on errors, aborted analyses, a too-small time step or no convergence, and on any missing
+result, and it no longer reads a recovered warning as a failure.
