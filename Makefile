@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test signoff sim tables layout picture crossings datasheet touchstone records
 
-test:
+test: layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout

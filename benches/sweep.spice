@@ -7,8 +7,14 @@
 * extracted core (xout_xq3a)
 .save v(src) v(rfout) v(vdd) i(vdd) i(l.xdut.xoutput.xlc3.lmain)
 .save @q.xdut.xcore.xout_xq3a.qnpn13g2[ib] @q.xdut.xcore.xout_xq3b.qnpn13g2[ib]
-* output collectors and the output devices' thermal nodes (kelvin above ambient)
-.save v(xdut.c3a) v(xdut.c3b) v(xdut.xcore.xout_xq3a.t) v(xdut.xcore.xout_xq3b.t)
+* output collectors, bases and emitter, and the output devices' thermal nodes (kelvin
+* above ambient)
+.save v(xdut.c3a) v(xdut.c3b) v(xdut.b3a) v(xdut.b3b) v(xdut.e3)
+.save v(xdut.xcore.xout_xq3a.t) v(xdut.xcore.xout_xq3b.t)
+* driver thermal nodes. The extraction numbers the two driver devices X25 and X26, and a
+* redrawn core may number them otherwise. The run then stops at the missing vector, and the
+* new names are in the run's cells.spice.
+.save v(xdut.xcore.x25.t) v(xdut.xcore.x26.t)
 
 .control
 let offsets = vector(8)
@@ -38,9 +44,14 @@ foreach level 0 1 2 3 4 5 6 7
   let ib2 = @q.xdut.xcore.xout_xq3b.qnpn13g2[ib]
   let vc1 = v(xdut.c3a)
   let vc2 = v(xdut.c3b)
+  let vb1 = v(xdut.b3a)
+  let vb2 = v(xdut.b3b)
+  let ve = v(xdut.e3)
   let rise1 = v(xdut.xcore.xout_xq3a.t)
   let rise2 = v(xdut.xcore.xout_xq3b.t)
-  write level{$level}.raw vsrc vout istage isup vdd ib1 ib2 vc1 vc2 rise1 rise2
+  let driver_rise1 = v(xdut.xcore.x25.t)
+  let driver_rise2 = v(xdut.xcore.x26.t)
+  write level{$level}.raw vsrc vout istage isup vdd ib1 ib2 vc1 vc2 vb1 vb2 ve rise1 rise2 driver_rise1 driver_rise2
 
   * gain from the available input to vout (dBm in 50 ohm) by DFT over the last 20 periods
   if $level = 0

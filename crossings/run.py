@@ -20,6 +20,7 @@ DOC = ROOT / "doc" / "crossings.md"
 WORKERS = 3
 TIMEOUT_S = 900
 R7_MOVE_DB = 0.5
+RETURN_SCALES = [1, 2, 3, 4, 6, 8, 12, 16, 24]
 
 SHOWN = {
     "sparam": ["s21_db", "s11_max_db", "s22_max_db", "k_min", "delta_max"],
@@ -45,6 +46,7 @@ class Run:
     bench: str
     edit: Edit = None
     nominal: bool = False
+    at: str = ""
     netlist: str = ""
     figures: dict = field(default_factory=dict)
     nominal_figures: dict = field(default_factory=dict)
@@ -62,8 +64,9 @@ class Run:
 
     @property
     def arguments(self):
+        extra = ["--at", self.at] if self.at else []
         return ["signoff", "sim", CONFIG, self.bench, "--corner", self.corner,
-                "--samples", "0", "-j", "1", "--out", str(self.out)]
+                "--samples", "0", "-j", "1", "--out", str(self.out)] + extra
 
     @property
     def out(self):
@@ -129,6 +132,8 @@ def cases():
         edit = double_return(stage)
         for corner in ("tt", "fast_cold"):
             runs.append(Run(f"lr{stage}_double", corner, "sparam", edit, nominal=True))
+    for scale in RETURN_SCALES[1:]:
+        runs.append(Run(f"returns_x{scale}", "fast_cold", "sparam", at=f"ret_scale={float(scale)}"))
     return runs
 
 
@@ -218,7 +223,7 @@ def execute(arguments, cwd, env):
 
 
 def parse(run, output):
-    head = f"{run.bench} {run.corner}:"
+    head = f"{run.bench} {run.corner}{' ' + run.at if run.at else ''}:"
     for line in output.splitlines():
         if line.startswith(head):
             pairs = [item.split("=", 1) for item in line[len(head):].split(", ") if "=" in item]
@@ -494,6 +499,38 @@ def write_doc(runs, corners, specs, seconds, setup_failures):
         move = f"{now - then:+.3f}" if now is not None and then is not None else "not available"
         lines.append(f"| {run.case} | {edit_text(run)} | {run.corner} | {values[0]} | "
                      f"{move} | " + " | ".join(values[1:]) + " |")
+
+    # every return scaled together
+    lines += ["", "## Emitter returns scaled together", "",
+              "All three returns at once times the scale, at fast_cold, where K is least. The "
+              "figures are those of the nominal run, with the wires at their estimate. This is "
+              "the stability margin against the return inductance.", "",
+              "| Scale | L1, L2, L3 (pH) | S21 (dB) | K min | at (GHz) | delta max |",
+              "|---|---|---|---|---|---|"]
+    scaled = [by_key.get(("unchanged", "fast_cold", "sparam"))]
+    scaled += [by_key.get((f"returns_x{scale}", "fast_cold", "sparam")) for scale in RETURN_SCALES[1:]]
+    estimate = [number(value) for value in re.findall(
+        r"\bret_l[123]=([0-9.]+)", (ROOT / "spice/orapa60_top.spice").read_text())]
+    crossing, previous = None, None
+    for scale, run in zip(RETURN_SCALES, scaled):
+        figures = {} if not run or run.failure else run.figures
+        k = number(figures.get("k_min_nominal"))
+        inductances = ", ".join(f"{scale * value:.1f}" for value in estimate)
+        lines.append(f"| {scale} | {inductances} | {figures.get('s21_db_nominal', 'failed')} | "
+                     f"{figures.get('k_min_nominal', 'failed')} | "
+                     f"{figures.get('k_min_ghz_nominal', 'failed')} | "
+                     f"{figures.get('delta_max_nominal', 'failed')} |")
+        if crossing is None and k is not None and k < 1 and previous is not None:
+            low_scale, low_k = previous
+            crossing = low_scale + (scale - low_scale) * (low_k - 1) / (low_k - k)
+        previous = (scale, k) if k is not None else previous
+    lines.append("")
+    if crossing is not None:
+        lines.append(f"K first reaches 1 at about {crossing:.1f} times the drawn returns "
+                     "(linear between the two scales that bracket it).")
+    else:
+        lines.append(f"K stays above 1 up to {RETURN_SCALES[-1]} times the drawn returns, the "
+                     "largest scale run, or a run failed.")
 
     # failures
     lines += ["", "## Failed runs", ""]

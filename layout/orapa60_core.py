@@ -28,6 +28,8 @@ layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("orapa60_core")
 via_count = {}
+devices = db.Region()   # transistor and resistor cells, which the ground plane keeps clear of
+ground = db.Region()    # substrate ties and the Csh stack, which the plane joins
 
 
 def nm(value):
@@ -59,6 +61,14 @@ def via_array(name, size, space, region, tag=None):
     return columns * rows
 
 
+def count_vias(name, size, space, region):
+    """Vias that an array of the kit's minimum pitch holds in region, without drawing them."""
+    x1, y1, x2, y2 = region
+    columns = int(math.floor((x2 - x1 - size) / (size + space) + 1e-9)) + 1
+    rows = int(math.floor((y2 - y1 - size) / (size + space) + 1e-9)) + 1
+    return max(columns, 0) * max(rows, 0)
+
+
 def stack(region, bottom, upper, tag=None, draw=None):
     """Metal on every level from bottom to upper over region, with full via arrays between."""
     low, high = METALS.index(bottom), METALS.index(upper)
@@ -80,7 +90,12 @@ def pin(name, layer, x1, y1, x2, y2):
 
 def place(pcell, params, x, y, rotation=0):
     cell = layout.create_cell(pcell, "SG13_dev", params)
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotation, False, nm(x), nm(y))))
+    trans = db.Trans(rotation, False, nm(x), nm(y))
+    top.insert(db.CellInstArray(cell.cell_index(), trans))
+    if pcell in ("npn13G2", "rppd"):
+        devices.insert(cell.bbox().transformed(trans))
+    if pcell == "ptap1":
+        ground.insert(cell.bbox().transformed(trans))
     return cell
 
 
@@ -127,16 +142,19 @@ def vias_ohm(tag, names):
 
 
 # floorplan: one row of signal devices along the top edge, decoupling in the band below
-HEIGHT = 68.0
-Y = HEIGHT - 5.06           # every device's first emitter; C12 reaches the top edge
+CAP_LOW = 7.3                       # decoupling plates start above the isolation resistors
+CAP_LENGTH = 45.44
+CAP_PLATE_TOP = CAP_LOW + 0.6 + CAP_LENGTH
+TAB = 1.8                           # TopMetal1 tab from a pad down to its decoupling plate
+PAD = (CAP_PLATE_TOP + 1.64 + TAB, CAP_PLATE_TOP + 1.64 + TAB + 3.0)   # emitter pads
+Y = PAD[1] + 7.0                    # every device's first emitter
+HEIGHT = Y + 5.06                   # C12 reaches the top edge
 COLLECTOR = (Y + 2.27, Y + 4.63)    # collector TopMetal1 and TopMetal2, 1.5 um above the emitter bar
 EMITTER_TOP = COLLECTOR[0] - 1.64   # emitter TopMetal1 keeps the TopMetal1 space below it
 COLLECTOR_LOW = Y + 3.21            # top of the collector's Metal1 to Metal5
 EMITTER_LOW = Y - 2.2               # emitter Metal3 to Metal5 reach down to here
-PAD = (Y - 8.0, Y - 5.0)            # emitter pads, 1.64 um under the C23 top plate
-IREF_BUS = (Y - 8.3, Y - 7.3)
-CAP_LOW = 7.3                       # decoupling plates start above the isolation resistors
-CAP_TOP = PAD[0] - 1.0              # and end with their top plates 1.64 um under the pads
+IREF_BUS = (Y - 6.9, Y - 5.9)       # above the pads, below the Rst and Rs2 pads
+CAP_TOP = PAD[0] - 1.0
 GND_TOP = 2.4
 RAIL_TOP = 3.6
 STRIP = 4.0                         # VCC1 and VCC2 strips on TopMetal2
@@ -186,10 +204,10 @@ def emitter_stack(device, tag):
     via_array("TopVia1", 0.42, 0.42, (x1 + 0.42, EMITTER_LOW + 0.1, x2 - 0.42, EMITTER_TOP - 0.42), tag)
 
 
-def emitter_pad(name, devices):
-    """TopMetal1 pad across a stage's straps, labelled at its centre, where the ground via lands."""
-    x1, x2 = devices[0]["bar"][0], devices[-1]["bar"][1]
+def emitter_pad(name, x1, x2):
+    """TopMetal1 pad under a stage's straps, the footprint of its return column, labelled at its centre."""
     box("TopMetal1", x1, PAD[0], x2, PAD[1])
+    pad_boxes[name] = (x1, PAD[0], x2, PAD[1])
     return pin(name, "TopMetal1", x1, PAD[0], x2, PAD[1])
 
 
@@ -200,17 +218,20 @@ def base_feed(device, pad, x1=None, x2=None):
 
 
 def to_iref(pad):
-    """Metal1 from a resistor's lower pad down onto the IREF bus."""
+    """Metal1 from a resistor's lower pad down into the IREF bus, which stays well above the plane."""
     x1, y1, x2, y2 = pad
-    box("Metal1", x1, IREF_BUS[0], x2, y2)
-    via_array("Via1", 0.19, 0.22, (x1 + 0.05, IREF_BUS[0] + 0.05, x2 - 0.05, IREF_BUS[1] - 0.05))
+    low = min(y1, IREF_BUS[1] - 0.35)
+    box("Metal1", x1, low, x2, y2)
+    via_array("Via1", 0.19, 0.22, (x1 + 0.05, low + 0.05, x2 - 0.05, IREF_BUS[1] - 0.05))
 
 
 def decoupling_to_pad(cap, pad_x1, pad_x2, tag):
-    """Bottom plate widened up under its stage's emitter pad and tied to it by TopVia1."""
-    x1, x2 = max(cap["bottom"][0], pad_x1), min(cap["bottom"][2], pad_x2)
-    box("Metal5", x1, cap["bottom"][3], x2, PAD[1])
-    via_array("TopVia1", 0.42, 0.42, (x1 + 0.42, PAD[0] + 0.42, x2 - 0.42, PAD[1] - 0.42), tag)
+    """Bottom plate widened up to a TopMetal1 tab under its stage's emitter pad, short of the
+    return column, and tied to the tab by TopVia1."""
+    x1, x2 = max(cap["bottom"][0], pad_x1) + 0.5, min(cap["bottom"][2], pad_x2) - 0.5
+    box("Metal5", x1, cap["bottom"][3], x2, PAD[0] - 0.2)
+    box("TopMetal1", x1, PAD[0] - TAB, x2, PAD[0])
+    via_array("TopVia1", 0.42, 0.42, (x1 + 0.42, PAD[0] - TAB + 0.42, x2 - 0.42, PAD[0] - 0.42), tag)
 
 
 def land_on_plate(cap, x1, x2, y1, tag):
@@ -220,6 +241,7 @@ def land_on_plate(cap, x1, x2, y1, tag):
 
 
 pins = {}
+pad_boxes = {}
 
 # input: Cin on the RFIN edge, the VCC1 strip, Q1 with Rst and Rb1 under its base bar
 cin = cmim(0.0, HEIGHT - CIN[1] - 1.2, *CIN)
@@ -237,7 +259,6 @@ to_iref(rb1_low)
 pins["B1"] = pin("B1", "Metal1", rst_low[0], rst_low[1], rst_low[0] + 1.0, rst_low[3])
 collector_stack(q1, "c1")
 emitter_stack(q1, "e1")
-pins["E1"] = emitter_pad("E1", [q1])
 
 # C12 right of the input collector, its top plate level with the collector's TopMetal1
 c12 = cmim(q1["bar"][1] + 1.1, HEIGHT - C12[1] - 1.2, *C12)
@@ -246,27 +267,29 @@ collector_pad(q1["bar"][1] - 4.0, q1["bar"][1], "c1")
 pins["C1"] = pin("C1", "TopMetal2", q1["bar"][1] - 4.0, COLLECTOR[0], q1["bar"][1], COLLECTOR[1])
 VCC2_X = c12["bottom"][2] + 0.3
 
-# driver pair about X_DRIVER, 2 um apart, one Rs2 under both base bars
+# driver pair about X_DRIVER, 2 um apart, one Rs2 half under each base bar: their inner
+# ends join at B2 and Rb2a and Rb2b feed their outer ends
 SPREAD = 11.75
 X_DRIVER = VCC2_X + STRIP + 2.0 + 0.925 + 7.4 + SPREAD
 q2a = npn(X_DRIVER - SPREAD - 7.4, Y, 9)
 q2b = npn(X_DRIVER + SPREAD - 7.4, Y, 9)
-rs2_low, rs2_high = rppd(X_DRIVER - 21.2, Y - 4.95, 42.4, 0.5)
-base_feed(q2a, rs2_high)
-base_feed(q2b, rs2_high)
-rb2a_low, rb2a_high = rppd(X_DRIVER - 21.2 - 1.6, Y - 4.95 - 0.2, 0.5, 0.70)
-rb2b_low, rb2b_high = rppd(X_DRIVER + 21.2 + 1.1, Y - 4.95 - 0.2, 0.5, 0.70)
-box("Metal1", rb2a_high[0], rs2_high[1], rs2_high[0] + 0.5, rs2_high[3])
-box("Metal1", rs2_high[2] - 0.5, rs2_high[1], rb2b_high[2], rs2_high[3])
+rs2a_low, rs2a_high = rppd(X_DRIVER - 21.7, Y - 4.95, 21.2, 0.5)
+rs2b_low, rs2b_high = rppd(X_DRIVER + 0.5, Y - 4.95, 21.2, 0.5)
+base_feed(q2a, rs2a_high)
+base_feed(q2b, rs2b_high)
+rb2a_low, rb2a_high = rppd(X_DRIVER - 21.7 - 1.6, Y - 4.95 - 0.2, 0.5, 0.70)
+rb2b_low, rb2b_high = rppd(X_DRIVER + 21.7 + 1.1, Y - 4.95 - 0.2, 0.5, 0.70)
+box("Metal1", rb2a_high[0], rs2a_high[1], rs2a_high[0] + 0.5, rs2a_high[3])
+box("Metal1", rs2b_high[2] - 0.5, rs2b_high[1], rb2b_high[2], rs2b_high[3])
+box("Metal1", rs2a_low[2] - 0.5, rs2a_low[1], rs2b_low[0] + 0.5, rs2a_low[3])
 to_iref(rb2a_low)
 to_iref(rb2b_low)
-pins["B2"] = pin("B2", "Metal1", X_DRIVER - 0.5, rs2_low[1], X_DRIVER + 0.5, rs2_low[3])
+pins["B2"] = pin("B2", "Metal1", X_DRIVER - 0.5, rs2a_low[1], X_DRIVER + 0.5, rs2a_low[3])
 c12_right = c12["bottom"][2]
 pins["C12B"] = pin("C12B", "Metal5", c12_right - 1.2, c12["bottom"][1] + 0.2, c12_right - 0.2, c12["bottom"][1] + 1.2)
 for device in (q2a, q2b):
     collector_stack(device, "c2")
     emitter_stack(device, "e2")
-pins["E2"] = emitter_pad("E2", [q2a, q2b])
 # one TopMetal2 bar for the pair, C2 on its axis
 box("TopMetal2", q2a["bar"][0], COLLECTOR[0], q2b["bar"][1], COLLECTOR[1])
 for device in (q2a, q2b):
@@ -289,7 +312,9 @@ for device, name, collector in ((q3a, "B3A", "C3A"), (q3b, "B3B", "C3B")):
     x = device["centre"]
     collector_pad(x - 3.0, x + 3.0, "c3")
     pins[collector] = pin(collector, "TopMetal2", x - 2.0, COLLECTOR[0], x + 2.0, COLLECTOR[1])
-pins["E3"] = emitter_pad("E3", [q3a, q3b])
+pins["E3"] = emitter_pad("E3", q3a["bar"][0], q3b["bar"][1])
+# the driver's pad reaches from the VCC2 strip to the E3 pad, for a low-resistance stitch
+pins["E2"] = emitter_pad("E2", VCC2_X + STRIP + 0.4, q3a["bar"][0] - 1.64)
 
 # C23 on the pair's axis, C23B level with the base bars, C23T at the corner nearest the driver
 c23 = cmim(X_OUTPUT - C23[0] / 2 - 0.6, HEIGHT - C23[1] - 1.2, *C23)
@@ -307,13 +332,15 @@ csh = cmim(cblk["bottom"][0], cblk["bottom"][1] - 1.5 - CSH[1] - 1.2, *CSH)
 pins["RFOUT"] = pin("RFOUT", "Metal5", WIDTH - 1.0, cblk["bottom"][1] + 2.0, WIDTH, cblk["bottom"][3] - 2.0)
 box("TopMetal1", csh["top"][0], csh["top"][1], csh["top"][2], cblk["top"][1] + 1.0)
 pins["OUTM"] = pin("OUTM", "TopMetal1", cblk["top"][0], cblk["top"][3] - 4.0, cblk["top"][0] + 4.0, cblk["top"][3])
-box("Metal5", csh["bottom"][0], 0.0, csh["bottom"][2], csh["bottom"][1])
+# Csh returns through a via stack under a 3 um extension of its bottom plate, straight down to
+# the ground plane, in place of a 34 um Metal5 strip to the bottom bus
+CSH_RETURN = (csh["bottom"][0], csh["bottom"][1] - 3.0, csh["bottom"][2], csh["bottom"][1])
+stack(CSH_RETURN, "Metal1", "Metal5", "csh")
+ground.insert(db.Box(*(nm(value) for value in CSH_RETURN)))
 
-# decoupling band: Cd1 under Cin, Cbus, then Cd2 and Cd3 under their stages' pads.
-# Cd1's plate reaches 1.8 um above its MIM, where the reference's emitter lands
+# decoupling band: Cd1 under Cin, Cbus, then Cd2 and Cd3 under their stages' pads
 cd1_top = cin["bottom"][1] - 0.21
-cd1 = cmim(0.0, cd1_top - CD1[1] - 3.0, *CD1)
-box("Metal5", 0.0, cd1["bottom"][3], cd1["bottom"][2], cd1_top)
+cd1 = cmim(0.0, cd1_top - CD1[1] - 1.3, *CD1)
 # the VCC1 damping capacitor beside Cd1, its top plate joined to Cd1's
 csn1 = cmim(cd1["bottom"][2] + 1.2, CAP_LOW, *CSN1)
 box("TopMetal1", cd1["top"][2] - 1.0, cd1["top"][1] + 1.0, csn1["top"][0] + 1.0, cd1["top"][3] - 1.0)
@@ -322,14 +349,15 @@ cbus = cmim(csn1["bottom"][2] + 1.2, CAP_LOW, *CBUS)
 cd3 = cmim(VCC_X + VCC_WIDTH - CD3[0] - 1.2, CAP_LOW, *CD3)
 cd2 = cmim(cd3["bottom"][0] - 1.2 - CD2[0] - 1.2, CAP_LOW, *CD2)
 assert cd2["bottom"][0] >= cbus["bottom"][2] + 1.2
-assert max(cap["top"][3] for cap in (cbus, cd2, cd3)) <= PAD[0] - 1.64 and cbus["bottom"][3] <= CAP_TOP + 0.001
-decoupling_to_pad(cd2, q2a["bar"][0], q2b["bar"][1], "cd2")
-decoupling_to_pad(cd3, q3a["bar"][0], q3b["bar"][1], "cd3")
+assert max(cap["top"][3] for cap in (cbus, cd2, cd3)) <= PAD[0] - TAB - 1.64 + 0.001 and cbus["bottom"][3] <= CAP_TOP + 0.001
+decoupling_to_pad(cd2, pad_boxes["E2"][0], pad_boxes["E2"][2], "cd2")
+decoupling_to_pad(cd3, pad_boxes["E3"][0], pad_boxes["E3"][2], "cd3")
 
-# reference beside Cin, Rref under its base, the emitter down onto the Cd1 plate
+# reference under the Cin plates, Rref under its base, the emitter down to its own pad (EREF)
 qref = npn(cin["bottom"][2] - 4.6, Y, 1)
 xr = qref["x"]
-rref_low, rref_high = rppd(xr + 1.2, Y - 3.82 - 10.78, 0.5, 10.35)
+RREF_LENGTH = 16.35
+rref_low, rref_high = rppd(xr + 1.2, Y - 3.82 - RREF_LENGTH - 0.43, 0.5, RREF_LENGTH)
 box("Metal1", xr + 0.4, rref_high[1], rref_high[2], qref["base"][3])
 box("Metal1", rref_low[0], rref_low[1], xr + 2.4, rref_low[3])
 box("Metal1", xr + 2.0, rref_low[1], xr + 2.4, IREF_BUS[1])
@@ -399,10 +427,12 @@ box("TopMetal2", VCC1_X, cd1["top"][3] - 3.0, VCC1_X + STRIP, HEIGHT)
 land_on_plate(cd1, VCC1_X, VCC1_X + STRIP, cd1["top"][3] - 3.0, "VCC1")
 pins["VCC1"] = pin("VCC1", "TopMetal2", VCC1_X, HEIGHT - 1.0, VCC1_X + STRIP, HEIGHT)
 
+# VCC2 turns right below the pads, so it never runs over the E2 return column
 VCC2_LANDING = (cd2["top"][0] + 1.0, cd2["top"][0] + 7.0)
-box("TopMetal2", VCC2_X, PAD[0], VCC2_X + STRIP, HEIGHT)
-box("TopMetal2", VCC2_X, PAD[0], VCC2_LANDING[1], PAD[1])
-box("TopMetal2", VCC2_LANDING[0], cd2["top"][3] - 3.0, VCC2_LANDING[1], PAD[1])
+VCC2_RUN = (PAD[0] - 3.0, PAD[0] - 0.3)
+box("TopMetal2", VCC2_X, VCC2_RUN[0], VCC2_X + STRIP, HEIGHT)
+box("TopMetal2", VCC2_X, VCC2_RUN[0], VCC2_LANDING[1], VCC2_RUN[1])
+box("TopMetal2", VCC2_LANDING[0], cd2["top"][3] - 3.0, VCC2_LANDING[1], VCC2_RUN[1])
 land_on_plate(cd2, VCC2_LANDING[0], VCC2_LANDING[1], cd2["top"][3] - 3.0, "VCC2")
 pins["VCC2"] = pin("VCC2", "TopMetal2", VCC2_X, HEIGHT - 1.0, VCC2_X + STRIP, HEIGHT)
 
@@ -412,29 +442,141 @@ via_array("TopVia2", 0.9, 1.06, (VCC_X + 0.5, cd3["top"][3] - 4.0, cd3["top"][2]
 pins["VCC"] = pin("VCC", "TopMetal2", VCC_X, HEIGHT - 1.0, VCC_X + VCC_WIDTH, HEIGHT)
 
 
-# emitter returns: each device's via arrays and its strap straight down to the pad's centre
-# line, where the ground vias land under that device; devices of a stage in parallel
-def stage_return(tag, devices, pad):
+# emitter returns. Each strap and each column is a straight bar whose partial self-inductance
+# is the mean of the filament mutual inductance over its cross-section (Grover, Inductance
+# Calculations, the exact formula for two parallel filaments), with the current uniform
+MU0_OVER_2PI = 0.2          # pH per um
+COLUMN_HEIGHT = 4.93        # Metal1 top to TopMetal1 bottom, the kit's typical stack (sg13g2_typ.itf)
+STITCH_HEIGHT = 3.59        # Metal1 top to Metal5 bottom, the same stack
+
+
+def filament_mutual(length, spacing):
+    """Mutual inductance in pH of two parallel filaments of equal length, side by side."""
+    return MU0_OVER_2PI * (length * math.asinh(length / spacing) - math.hypot(length, spacing) + spacing)
+
+
+def offsets(width, steps):
+    """Midpoints and weights of |x1 - x2| for two points drawn evenly across width."""
+    step = width / steps
+    return [((i + 0.5) * step, 2 * (width - (i + 0.5) * step) / width ** 2 * step) for i in range(steps)]
+
+
+def bar_inductance(length, width, thickness, steps=240):
+    """Partial self-inductance in pH of a straight bar of that cross-section."""
+    return sum(wa * wb * filament_mutual(length, math.hypot(a, b))
+               for a, wa in offsets(width, steps) for b, wb in offsets(thickness, steps))
+
+
+def bar_mutual(length, width, pitch, steps=480):
+    """Mutual inductance in pH of two thin parallel bars of one width, centres pitch apart."""
+    step = 2 * width / steps
+    total = 0.0
+    for i in range(steps):
+        shift = -width + (i + 0.5) * step
+        total += (width - abs(shift)) / width ** 2 * step * filament_mutual(length, pitch + shift)
+    return total
+
+
+def column_vias(region):
+    """The stitch that integration places in a column: full arrays from Metal1 to TopMetal1."""
+    x1, y1, x2, y2 = region
+    counts = {}
+    for level in range(5):
+        name, size, space, below, above = VIAS[level]
+        inset = max(below, above)
+        counts[name] = count_vias(name, size, space, (x1 + inset, y1 + inset, x2 - inset, y2 - inset))
+    return counts
+
+
+def stage_return(tag, devices, pad_name):
+    """Strap and column of one stage: resistance in ohm, inductance in pH and the figures behind them."""
     count = len(devices)
     x1, y1, x2, y2 = devices[0]["emitter"]
-    per_device = sum(VIA_OHM[name] * count / via_count[(tag, name)] for name in ("Via2", "Via3", "Via4", "TopVia1"))
-    down = y1 - pad[1]
-    per_device += resistance("TopMetal1", down, x2 - x1)
-    return per_device / count, down
+    width = x2 - x1
+    strap_length = y1 - pins[pad_name][1]
+    strap_ohm = sum(VIA_OHM[name] * count / via_count[(tag, name)] for name in ("Via2", "Via3", "Via4", "TopVia1"))
+    strap_ohm += resistance("TopMetal1", strap_length, width)
+    strap_ph = bar_inductance(strap_length, width, 2.0)
+    if count == 2:
+        pitch = devices[1]["centre"] - devices[0]["centre"]
+        strap_ph = (strap_ph + bar_mutual(strap_length, width, pitch)) / 2
+    column = pad_boxes[pad_name]
+    stitch = column_vias(column)
+    column_ohm = sum(VIA_OHM[name] / number for name, number in stitch.items())
+    column_ph = bar_inductance(COLUMN_HEIGHT, column[2] - column[0], column[3] - column[1])
+    return {"ohm": strap_ohm / count + column_ohm, "ph": strap_ph + column_ph, "strap_um": strap_length,
+            "strap_ph": strap_ph, "column": column, "column_ph": column_ph, "column_ohm": column_ohm,
+            "stitch": stitch}
 
 
-returns = {"E1": stage_return("e1", [q1], pins["E1"]), "E2": stage_return("e2", [q2a, q2b], pins["E2"]),
-           "E3": stage_return("e3", [q3a, q3b], pins["E3"])}
+returns = {"E2": stage_return("e2", [q2a, q2b], "E2"), "E3": stage_return("e3", [q3a, q3b], "E3")}
 
-# reference emitter: a Metal2 strap down onto the Cd1 plate, 18 times the output path
-land = (xr - 2.5, cd1["bottom"][3] + 0.1, xr + 2.5, cd1_top - 0.1)
-stack(land, "Metal2", "Metal5", "eref", draw=METALS[1:4])
-REF_STRAP_LENGTH = qref["emitter"][1] - land[3]
-ref_vias = sum(VIA_OHM[name] / via_count[("eref", name)] for name in ("Via2", "Via3", "Via4"))
-ref_target = 18 * returns["E3"][0]
-ref_width = 0.005 * math.ceil(SHEET["Metal2"] * REF_STRAP_LENGTH / (ref_target - ref_vias) / 0.005)
-box("Metal2", xr - ref_width / 2, land[3] - 0.5, xr + ref_width / 2, qref["emitter"][1] + 0.1)
-returns["EREF"] = (ref_vias + resistance("Metal2", REF_STRAP_LENGTH, ref_width), REF_STRAP_LENGTH)
+# the input stage's pad grows to the right until its return drops, per emitter, what the
+# driver's and output stage's drop on average, so that the three stages copy alike
+target = (18 * returns["E2"]["ohm"] + 18 * returns["E3"]["ohm"]) / 2 / 6
+e1_right = q1["bar"][1]
+while True:
+    pad_boxes["E1"] = (q1["bar"][0], PAD[0], e1_right, PAD[1])
+    pins["E1"] = ((q1["bar"][0] + e1_right) / 2, (PAD[0] + PAD[1]) / 2)
+    returns["E1"] = stage_return("e1", [q1], "E1")
+    if returns["E1"]["ohm"] <= target or e1_right + 0.5 > cbus["top"][0] + 0.3 - 1.64:
+        break
+    e1_right += 0.5
+pins["E1"] = emitter_pad("E1", q1["bar"][0], e1_right)
+
+# reference emitter: a Metal2 strap down to the EREF pad, whose stitch to the plane is one
+# Via1 array. The reference drops about a third of what the stages drop per emitter, because
+# the hotter stages run high otherwise (idle testbench over the five corners, with Rref);
+# 0.6 um carries 1 mA at 2 mA/um
+REF_WIDTH = 0.6
+REF_PAD = 2.6
+ref_x1 = qref["emitter"][0]
+ref_stitch = count_vias("Via1", 0.19, 0.29, (0, 0, REF_PAD - 0.1, REF_PAD - 0.1))
+ref_target = 1.0
+REF_STRAP_LENGTH = 0.1 * math.floor((ref_target - VIA_OHM["Via1"] / ref_stitch) * REF_WIDTH / SHEET["Metal2"] / 0.1)
+ref_bottom = qref["emitter"][1] - REF_STRAP_LENGTH
+box("Metal2", ref_x1, ref_bottom, ref_x1 + REF_WIDTH, qref["emitter"][1] + 0.2)
+box("Metal2", ref_x1 + REF_WIDTH - REF_PAD, ref_bottom - REF_PAD, ref_x1 + REF_WIDTH, ref_bottom)
+pins["EREF"] = pin("EREF", "Metal2", ref_x1 + REF_WIDTH - REF_PAD, ref_bottom - REF_PAD, ref_x1 + REF_WIDTH, ref_bottom)
+ref_ohm = resistance("Metal2", REF_STRAP_LENGTH, REF_WIDTH) + VIA_OHM["Via1"] / ref_stitch
+
+# substrate ties under every return column, a few um apart
+for name, (x1, y1, x2, y2) in pad_boxes.items():
+    ties = max(1, int((x2 - x1 - 1.0) // 8.0) + 1)
+    for index in range(ties):
+        x = x1 + 0.5 + (x2 - x1 - 2.0) * (index + 0.5) / ties
+        ptap(x, (y1 + y2) / 2 - 0.5)
+
+# ground plane: Metal1 from the bottom ties up to the pads' top edge, kept 0.7 um from every
+# other Metal1 (the wide-metal space is 0.6 um) and clear of the transistor and resistor cells
+# and of the Cblk plate, so RFOUT stays unloaded; Metal2 stitches it below the pads where free
+# The kit wants a slit in any Metal1 or Metal2 wider than 30 um, so the plane carries 2 um holes
+# on a 20 um grid, away from the return columns
+metal1 = db.Region(top.begin_shapes_rec(layout.layer(GDS["Metal1"], 0))) - ground
+keepout = metal1.sized(nm(0.7)) + devices.sized(nm(0.3))
+keepout.insert(db.Box(nm(cblk["bottom"][0] - 0.7), nm(cblk["bottom"][1] - 0.7), nm(WIDTH), nm(HEIGHT)))
+columns = db.Region()
+for x1, y1, x2, y2 in pad_boxes.values():
+    columns.insert(db.Box(nm(x1 - 1.0), nm(y1 - 1.0), nm(x2 + 1.0), nm(y2)))
+holes = db.Region()
+for i in range(int(WIDTH // 20.0) + 1):
+    for j in range(int(PAD[1] // 20.0) + 1):
+        holes.insert(db.Box(nm(9.0 + 20.0 * i), nm(9.0 + 20.0 * j), nm(11.0 + 20.0 * i), nm(11.0 + 20.0 * j)))
+holes = holes.not_interacting(columns + ground)
+outline = db.Region(db.Box(0, nm(0.3), nm(WIDTH), nm(PAD[1])))
+plane = (outline - keepout - holes).sized(nm(-0.4)).sized(nm(0.4)) & outline
+top.shapes(layout.layer(GDS["Metal1"], 0)).insert(plane)
+
+metal2 = db.Region(top.begin_shapes_rec(layout.layer(GDS["Metal2"], 0)))
+stitched = plane.sized(nm(-0.1)) & db.Region(db.Box(0, nm(0.3), nm(WIDTH), nm(PAD[0] - 0.5)))
+stitched = (stitched - metal2.sized(nm(0.7))).sized(nm(-0.6)).sized(nm(0.6))
+top.shapes(layout.layer(GDS["Metal2"], 0)).insert(stitched)
+for piece in stitched.decompose_trapezoids_to_region(1).each():
+    x1, y1, x2, y2 = (value / 1000 for value in (piece.bbox().left, piece.bbox().bottom, piece.bbox().right, piece.bbox().top))
+    if piece.is_box() and x2 - x1 >= 1.0 and y2 - y1 >= 1.0:
+        for row in range(int((y2 - y1 - 0.4) // 6.0) + 1):
+            y = y1 + 0.2 + 6.0 * row
+            via_array("Via1", 0.19, 0.29, (x1 + 0.2, y, x2 - 0.2, min(y + 0.9, y2 - 0.2)), "plane")
 
 # write
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
@@ -458,8 +600,17 @@ print(f"lead lead_c2 = {to_top_edge('C2'):.1f} um")
 print(f"lead lead_outm = {to_top_edge('OUTM'):.1f} um")
 bbox = top.bbox()
 print(f"core {bbox.width() / 1000:.2f} x {bbox.height() / 1000:.2f} um, {bbox.width() * bbox.height() / 1e6:.0f} um2")
-for name, (ohm, length) in returns.items():
-    print(f"return {name} = {ohm:.2f} ohm {length:.1f} um")
-print(f"reference strap {ref_width:.3f} x {REF_STRAP_LENGTH:.1f} um on Metal2")
+for name, figures in returns.items():
+    x1, y1, x2, y2 = figures["column"]
+    stitch = ", ".join(f"{via} {number}" for via, number in figures["stitch"].items())
+    print(f"return {name} = {figures['ohm']:.3f} ohm {figures['ph']:.2f} pH: strap {figures['strap_um']:.1f} um "
+          f"{figures['strap_ph']:.2f} pH, column {x2 - x1:.2f} x {y2 - y1:.2f} x {COLUMN_HEIGHT} um "
+          f"{figures['column_ph']:.2f} pH {figures['column_ohm']:.3f} ohm, stitch {stitch}")
+print(f"return EREF = {ref_ohm:.3f} ohm: strap {REF_WIDTH} x {REF_STRAP_LENGTH:.1f} um on Metal2, "
+      f"stitch Via1 {ref_stitch} under a {REF_PAD} um pad")
+x1, y1, x2, y2 = CSH_RETURN
+print(f"return Csh = {bar_inductance(STITCH_HEIGHT, x2 - x1, y2 - y1):.2f} pH: stack {x2 - x1:.2f} x {y2 - y1:.2f} x "
+      f"{STITCH_HEIGHT} um, Via1 to Via4 {via_count[('csh', 'Via1')]} each")
+print(f"plane Metal1 {plane.area() / 1e6:.0f} um2, Metal2 {stitched.area() / 1e6:.0f} um2, Via1 {via_count.get(('plane', 'Via1'), 0)}")
 for tag in sorted({tag for tag, _ in via_count}):
     print(f"vias {tag}: " + ", ".join(f"{name} {count}" for (each, name), count in sorted(via_count.items()) if each == tag))

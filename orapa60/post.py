@@ -13,6 +13,10 @@ R0 = 50.0
 REFERENCE_TOLERANCE_DB = 0.2
 PLACEMENT_TOLERANCE_DB = 0.5
 LEVELS = 8
+BAND_HZ = (57e9, 64e9)
+
+# emitters of each stage, as copies of the one reference emitter
+EMITTERS = {"input": 6, "driver": 18, "output": 18}
 
 
 class PostError(ValueError):
@@ -83,6 +87,7 @@ def run_sparam(args, folder):
     peak_db, peak_hz = sparam.s21_peak(net)
     lines += [figure(f"{key}_nominal", value) for key, value in nominal.items()]
     lines += [figure("s21_peak_db", peak_db), figure("s21_peak_ghz", peak_hz / 1e9)]
+    lines += [figure(f"s21_{edge / 1e9:g}_db", sparam.s21_db(net, edge)) for edge in BAND_HZ]
     return lines
 
 
@@ -111,10 +116,13 @@ def run_compression(args, folder):
     devices = range(1, args.devices + 1)
     bases = [f"ib{device}" for device in devices]
     collectors = [f"vc{device}" for device in devices]
+    base_nodes = [f"vb{device}" for device in devices]
     rises = [f"rise{device}" for device in devices]
+    driver_rises = [f"driver_rise{device}" for device in range(1, args.drivers + 1)]
     pavail, pout, pdc_mw, base_ua, stage_ma, peak_v, rise_k = [], [], [], [], [], [], []
-    for plot in load_levels(folder, "vsrc", "vout", "isup", "vdd", "istage", *bases,
-                            *collectors, *rises):
+    vcb_v, vce_v, driver_rise_k = [], [], []
+    for plot in load_levels(folder, "vsrc", "vout", "isup", "vdd", "istage", "ve", *bases,
+                            *collectors, *base_nodes, *rises, *driver_rises):
         time = plot["time"]
         window = tone.last_periods(time, args.f0, args.periods)
         pavail.append(tone.available_dbm(
@@ -127,7 +135,12 @@ def run_compression(args, folder):
         stage_ma.append(1e3 * tone.window_mean(time, plot["istage"], window, args.f0))
         inside = (time >= window[0]) & (time <= window[1])
         peak_v.append(max(np.max(plot[name][inside]) for name in collectors))
+        vcb_v.append(max(np.max(plot[collector][inside] - plot[base][inside])
+                         for collector, base in zip(collectors, base_nodes)))
+        vce_v.append(max(np.max(plot[name][inside] - plot["ve"][inside]) for name in collectors))
         rise_k.append(max(tone.window_mean(time, plot[name], window, args.f0) for name in rises))
+        driver_rise_k.append(max(tone.window_mean(time, plot[name], window, args.f0)
+                                 for name in driver_rises))
     pavail, pout, pdc_mw = np.array(pavail), np.array(pout), np.array(pdc_mw)
     check_reference(pavail[0])
 
@@ -155,6 +168,10 @@ def run_compression(args, folder):
         figure("ic_stage_max_ma", np.max(stage_ma)),
         figure("vc_peak_v", np.max(peak_v)),
         figure("tj_rise_k", np.max(rise_k)),
+        figure("vcb_peak_v", np.max(vcb_v)),
+        figure("vce_peak_v", np.max(vce_v)),
+        figure("ib_out_top_ua", min(base_ua[-1])),
+        figure("tj_rise_driver_k", np.max(driver_rise_k)),
         "level  pavail_dbm  pout_dbm  gain_db  pdc_mw  pae_pct  ib_min_ua  ic_stage_ma",
     ]
     for level in range(LEVELS):
@@ -177,16 +194,24 @@ def run_idle(args, folder):
     def mean(values):
         return tone.window_mean(time, values, window, args.f0)
 
-    return [
+    current_ma = {"input": 1e3 * mean(plot["ic1"]), "driver": 1e3 * mean(plot["ic2"]),
+                  "output": 1e3 * mean(plot["ic3"])}
+    ratio_pct = {stage: 100 * current_ma[stage] / (EMITTERS[stage] * args.iref_ma)
+                 for stage in EMITTERS}
+    lines = [
         figure("pdc_mw", 1e3 * mean(plot["vdd"] * plot["isup"])),
         figure("pout_dbm", tone.ac_power_dbm(time, plot["vout"], window, R0, args.f0)),
         figure("line_ghz", line_hz / 1e9),
         figure("line_dbm", line_dbm),
-        figure("ic_input_ma", 1e3 * mean(plot["ic1"])),
-        figure("ic_driver_ma", 1e3 * mean(plot["ic2"])),
-        figure("ic_output_ma", 1e3 * mean(plot["ic3"])),
+        figure("ic_input_ma", current_ma["input"]),
+        figure("ic_driver_ma", current_ma["driver"]),
+        figure("ic_output_ma", current_ma["output"]),
         figure("viref_v", mean(plot["viref"])),
     ]
+    lines += [figure(f"ic_{stage}_ratio_pct", ratio_pct[stage]) for stage in EMITTERS]
+    lines.append(figure("ic_ratio_error_pct",
+                        max(abs(ratio - 100) for ratio in ratio_pct.values())))
+    return lines
 
 
 # command line
@@ -216,11 +241,15 @@ def parser():
     sweep = kinds.add_parser("compression", parents=[common])
     sweep.add_argument("--expected-op1db", type=float, required=True)
     sweep.add_argument("--devices", type=int, default=2,
-                       help="output transistors, each written as ib1, vc1, rise1, ib2, ...")
+                       help="output transistors, each written as ib1, vc1, vb1, rise1, ib2, ..., "
+                            "and their shared emitter as ve")
+    sweep.add_argument("--drivers", type=int, default=2,
+                       help="driver transistors, written as driver_rise1, driver_rise2, ...")
     sweep.set_defaults(run=run_compression)
 
     idle = kinds.add_parser("idle", parents=[common])
     idle.add_argument("--window-ns", type=float, default=2.0)
+    idle.add_argument("--iref-ma", type=float, default=1.0, help="reference current in mA")
     idle.set_defaults(run=run_idle)
     return top
 
@@ -232,6 +261,9 @@ def main(argv=None):
         args = parser().parse_args(argv)
         if args.f0 <= 0 or args.periods < 1:
             raise PostError("--f0 and --periods must be positive")
+        for option in ("devices", "drivers", "iref_ma"):
+            if not getattr(args, option, 1) > 0:
+                raise PostError(f"--{option.replace('_', '-')} must be positive")
         folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
         if not folder.is_dir():
             raise PostError(f"run folder {folder} does not exist")

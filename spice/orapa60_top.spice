@@ -12,10 +12,23 @@
 * Ls and Lc3 attach
 .param len_c12=27.4 len_c2=52.2 len_c23=21.5 len_c3=23.1 lead_c1=1.6 lead_c2=1.6 lead_outm=2.9
 
-* emitter ground returns: the drawn strap (its length at 0.5 pH/um, its via stack's DC
-* resistance, both printed by the layout script) and 3 pH more for the via to the ground
-* plane under the core
-.param ret_l1=5.9 ret_l2=4.4 ret_l3=4.4 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11
+* emitter ground returns, as the layout script prints them: each device's TopMetal1 strap down
+* to its stage's pad, then the column under the pad, 4.93 um from TopMetal1 down to the Metal1
+* plane, where integration stitches full via arrays. L is the partial self-inductance of the
+* strap and of the column as straight bars (the two straps of a pair in parallel, with their
+* mutual inductance), R the strap's and the stitch's vias at the kit's typical figures
+.param ret_l1=2.24 ret_l2=1.12 ret_l3=1.01 ret_r1=0.527 ret_r2=0.184 ret_r3=0.168
+
+* the reference's emitter strap and its Via1 stitch to the plane
+.param ret_r0=0.991
+
+* the C2-C23T line passes over the C3A-C3 line near the top edge: 6 fF, the upper end for two
+* 10 um lines crossing on TopMetal1 and TopMetal2 (1.3 fF of plate across 2.8 um of oxide,
+* plus the fringe of four edges)
+.param cross_c3=6f
+
+* coils
+.param l_b=112.6p l_e=16.9p l_c1=71p l_c2=188.6p l_c3=105p l_s=62p
 
 * Every coil and the signal capacitors were tuned on the extracted core over the five
 * corners, the four passive-against-transistor crossings and each feed decoupling halved at
@@ -27,12 +40,12 @@
 
 * input match: Lb with Cin tunes out the input stage's capacitance at 60 GHz, and Le with
 * its return (19.1 pH in all) gives the input a real part of about wT x 19.1 pH = 37 ohm
-XLb B1A B1 coil l=112.6p
-XLe E1 E1R coil l=13.2p
+XLb B1A B1 coil l={l_b}
+XLe E1 E1R coil l={l_e}
 
 * Lc1 resonates the input stage's collector node
 XLd1 C1 C1F GND line len={lead_c1} scale={wire_scale}
-XLc1 VCC1 C1F coil l=71p
+XLc1 VCC1 C1F coil l={l_c1}
 
 XLr1 E1R E1G coil l={ret_scale*ret_l1*1p} q=30
 Rr1 E1G GND {ret_r1}
@@ -44,25 +57,27 @@ Rr1 E1G GND {ret_r1}
 * Lc2 with C23 matches the output stage's few-ohm input to the driver, which then sees
 * about 10 ohm (slow_hot)
 XLd2 C2 C2F GND line len={lead_c2} scale={wire_scale}
-XLc2 VCC2 C2F coil l=188.6p
+XLc2 VCC2 C2F coil l={l_c2}
 
 XLr2 E2 E2G coil l={ret_scale*ret_l2*1p} q=30
 Rr2 E2G GND {ret_r2}
 
 .ends driver_network
 
-.subckt output_network C23B B3A B3B E3 C3A C3B OUTM VCC GND
+.subckt output_network C23T C23B B3A B3B E3 C3A C3B OUTM VCC GND
 
 * base lines from C23
 XLw3a C23B B3A GND line len={len_c23} scale={wire_scale}
 XLw3b C23B B3B GND line len={len_c23} scale={wire_scale}
 
-* Lc3 with Ls and Csh is the whole output match, holding the collectors' load near
-* 31 ohm at 60 GHz (slow_hot). Lc3 drops about 13 mV of DC at 18 mA
-XLc3a C3A C3 GND line len={len_c3} scale={wire_scale}
+* Lc3 with Ls and Csh is the whole output match. Ls is long enough (62 pH) to hold S22
+* under -9 dB with the C2 line crossing the C3A line. Lc3 drops about 12 mV of DC at 18 mA
+XLc3a C3A C3AX GND line len={len_c3/2} scale={wire_scale}
+XLc3x C3AX C3 GND line len={len_c3/2} scale={wire_scale}
+Cx3 C23T C3AX {cross_c3}
 XLc3b C3B C3 GND line len={len_c3} scale={wire_scale}
-XLc3 VCC C3 coil l=118.3p
-XLs C3 OUTMF coil l=35.8p
+XLc3 VCC C3 coil l={l_c3}
+XLs C3 OUTMF coil l={l_s}
 XLd3 OUTMF OUTM GND line len={lead_outm} scale={wire_scale}
 
 XLr3 E3 E3G coil l={ret_scale*ret_l3*1p} q=30
@@ -70,12 +85,17 @@ Rr3 E3G GND {ret_r3}
 
 .ends output_network
 
+.subckt bias_network EREF GND
+Rr0 EREF GND {ret_r0}
+.ends bias_network
+
 .subckt orapa60 RFIN RFOUT VCC IREF GND
-Xcore RFIN B1A B1 E1 C1 VCC1 C12B B2 E2 C2 VCC2 C23T C23B B3A B3B E3 C3A C3B OUTM RFOUT VCC IREF GND
-+ orapa60_core
+Xcore RFIN B1A B1 E1 C1 VCC1 C12B B2 E2 C2 VCC2 C23T C23B B3A B3B E3 C3A C3B OUTM RFOUT VCC IREF
++ EREF GND orapa60_core
 Xinput B1A B1 E1 C1 VCC1 GND input_network
 Xdriver E2 C2 VCC2 GND driver_network
-Xoutput C23B B3A B3B E3 C3A C3B OUTM VCC GND output_network
+Xoutput C23T C23B B3A B3B E3 C3A C3B OUTM VCC GND output_network
+Xbias EREF GND bias_network
 
 * interstage lines, where the block testbenches cut the amplifier
 XLw12 C12B B2 GND line len={len_c12} scale={wire_scale}

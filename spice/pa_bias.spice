@@ -1,23 +1,27 @@
 * orapa60 bias: diode-connected reference at 1 mA per emitter, and supply decoupling
-.subckt pa_bias IREF VCC VCC1 VCC2 E2 E3 GND
+.subckt pa_bias IREF EREF VCC VCC1 VCC2 E2 E3 GND
 
 * reference, one emitter at IREF = 1 mA; its collector is the bias bus
-XQref IREF BREF GND GND npn13G2 Nx=1
+XQref IREF BREF EREF GND npn13G2 Nx=1
 
-* base resistor: 4.5 kohm copies every stage's N x Rb drop, and 0.96 kohm more
-* (37 mA x Vt / IREF) offsets the stages' base current drawn from IREF
-XRref IREF BREF GND rppd w=0.5u l=10.35u
+* base resistor: 4.5 kohm copies every stage's N x Rb drop, and about 4 kohm more offsets
+* the stages' base current drawn from IREF. The offset is larger than 42 mA x Vt / IREF
+* because it also lifts the low-beta corners, where the stages run low, more than the
+* high-beta ones, where they run high (idle testbench, Rref and the reference's return fitted
+* together for the least worst stage error over the five corners)
+XRref IREF BREF GND rppd w=0.5u l=16.35u
 
-* bias bus decoupling: 1 pF is 2.7 ohm at 60 GHz, far below the reference's 26 ohm
+* bias bus decoupling, 1 pF (2.7 ohm at 60 GHz). Above a few GHz it holds the bus alone,
+* because the reference's base is fed through Rref and the diode no longer shunts the bus
 XCbus IREF GND cap_cmim w=14.6u l=45.44u
 
 * rail isolation for the input and driver feeds (about 11 and 5.5 ohm)
 XRiso1 VCC VCC1 GND rppd w=30u l=1u
 XRiso2 VCC VCC2 GND rppd w=60u l=1u
 
-* feed-coil decoupling, each returned to its own stage's ground: 1.5 pF (1.8 ohm at
-* 60 GHz) for the input feed, 3 pF for the driver and output feeds. At 1.5 pF the driver's
-* S21 moved by 1 dB when its decoupling was halved
+* feed-coil decoupling: 1.5 pF (1.8 ohm at 60 GHz) for the input feed, returned to GND, and
+* 3 pF each for the driver and output feeds, returned to their stage's emitter pad. At 1.5 pF
+* the driver's S21 moved by 1 dB when its decoupling was halved
 XCd1 VCC1 GND cap_cmim w=30.02u l=33.2u
 XCd2 VCC2 E2 cap_cmim w=43.91u l=45.44u
 XCd3 VCC E3 cap_cmim w=43.91u l=45.44u

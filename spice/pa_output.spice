@@ -15,8 +15,9 @@ XRb3b VBUS B3B GND rppd w=0.5u l=0.70u
 XQ3a C3A B3A E3 GND npn13G2 Nx=9
 XQ3b C3B B3B E3 GND npn13G2 Nx=9
 
-* output match: with Ls, this shunt capacitor (32 fF) sets the collectors' load near
-* 31 ohm at 60 GHz; a larger one lowers it and the 1 dB point with it
+* output match: with Ls, this shunt capacitor (32 fF) sets the collectors' load at
+* 60 GHz; a larger one lowers it and the 1 dB point with it. It returns to the ground
+* plane through a via stack right under its plate
 XCsh OUTM GND cap_cmim w=4.6u l=4.6u
 
 * DC block (1000 fF, 2.7 ohm at 60 GHz)

@@ -105,7 +105,7 @@ def test_linear_amplifier_gain_and_pae():
     assert backoff == pytest.approx(10 ** 0.4 * (1 - 10 ** -1.2), rel=1e-9)
 
 
-def level_files(folder, amplifier, pin_dbm, skip=None):
+def level_files(folder, amplifier, pin_dbm, skip=None, omit=()):
     """Transient files of an amplifier with a class-AB supply current and base currents."""
     for level, pin in enumerate(pin_dbm):
         if level == skip:
@@ -117,12 +117,17 @@ def level_files(folder, amplifier, pin_dbm, skip=None):
         supply_a = 0.040 + 0.1 * out + 0.01 * np.cos(2 * phase)
         stage_a = 0.018 + 0.05 * out + 0.005 * np.cos(2 * phase)
         vectors = {"time": time, "vsrc": emf * np.cos(phase), "vout": out * np.sin(phase - 1),
-                   "isup": supply_a, "vdd": 1.2 + 0 * time, "istage": stage_a}
+                   "isup": supply_a, "vdd": 1.2 + 0 * time, "istage": stage_a,
+                   "ve": 0.05 - 0.03 * np.sin(phase)}
         for device in range(1, 5):
             vectors[f"ib{device}"] = (50e-6 + device * 1e-6 + level * 2e-6) + 0 * time
             vectors[f"vc{device}"] = 1.2 + (0.1 * level + 0.01 * device) * np.sin(phase)
+            vectors[f"vb{device}"] = 0.9 - (0.05 * level + 0.01 * device) * np.sin(phase)
             vectors[f"rise{device}"] = 10.0 + level + device + 0 * time
-        write_raw(folder / f"level{level}.raw", vectors)
+            # a slow drift, so that only the window mean gives the expected rise
+            vectors[f"driver_rise{device}"] = 8.0 + 0.5 * level + device + 1e9 * time
+        write_raw(folder / f"level{level}.raw",
+                  {name: value for name, value in vectors.items() if name not in omit})
 
 
 def test_compression_command(tmp_path):
@@ -151,7 +156,38 @@ def test_compression_command(tmp_path):
     # the last level swings 0.72 V at its second device, whose rise is also the largest, 19 K
     assert figures["vc_peak_v"] == pytest.approx(1.2 + 0.72, abs=2e-3)
     assert figures["tj_rise_k"] == pytest.approx(19.0, abs=1e-6)
+
+    # at the last level's second device: Vcb swings 0.3 + 1.09 V, Vce 1.15 + 0.75 V
+    assert figures["vcb_peak_v"] == pytest.approx(0.3 + 1.09, abs=2e-3)
+    assert figures["vce_peak_v"] == pytest.approx(1.15 + 0.75, abs=2e-3)
+
+    # the first device at the last level, 50 + 1 + 14 uA
+    assert figures["ib_out_top_ua"] == pytest.approx(65, abs=0.01)
+
+    # the second driver device at the last level, 8 + 3.5 + 2 K, plus the drift at the
+    # window's middle, 1/3 ns
+    assert figures["tj_rise_driver_k"] == pytest.approx(13.5 + 1 / 3, abs=1e-3)
     assert len([line for line in stdout.splitlines() if "=" not in line]) == 9
+
+
+def test_compression_command_counts_the_drivers(tmp_path):
+    amplifier, op1db = rapp_amplifier(8)
+    pin = np.array([-40.0] + compression.placement(GAIN_DB, op1db))
+    level_files(tmp_path, amplifier, pin)
+    status, figures, _, stderr = run_post(tmp_path, "compression", "--expected-op1db", op1db,
+                                          "--drivers", 3)
+    assert status == 0, stderr
+    assert figures["tj_rise_driver_k"] == pytest.approx(14.5 + 1 / 3, abs=1e-3)
+
+
+@pytest.mark.parametrize("missing", ["driver_rise2", "vb1", "ve"])
+def test_compression_command_needs_every_vector(tmp_path, missing):
+    amplifier, op1db = rapp_amplifier(8)
+    pin = np.array([-40.0] + compression.placement(GAIN_DB, op1db))
+    level_files(tmp_path, amplifier, pin, omit=(missing,))
+    status, figures, _, stderr = run_post(tmp_path, "compression", "--expected-op1db", op1db)
+    assert status == 1 and not figures
+    assert f"no vector {missing}" in stderr
 
 
 def test_compression_command_needs_every_level(tmp_path):

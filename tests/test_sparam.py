@@ -110,6 +110,8 @@ def test_sparam_command(tmp_path):
     assert status == 0, stderr
     assert figures["s21_db"] == pytest.approx(20 - 0.04, abs=1e-4)
     assert figures["s21_peak_db"] == pytest.approx(20) and figures["s21_peak_ghz"] == 62
+    assert figures["s21_57_db"] == pytest.approx(20 - 0.25, abs=1e-4)
+    assert figures["s21_64_db"] == pytest.approx(20 - 0.04, abs=1e-4)
     assert figures["s11_max_db"] == pytest.approx(-10, abs=1e-5)
     assert figures["s22_max_db"] == pytest.approx(-14, abs=1e-5)
     k, delta = sparam.stability(two_port(frequency, s11, s21, 0.01, from_db(-14)))
@@ -143,6 +145,43 @@ def test_sparam_variants_give_the_worst_of_each_figure(tmp_path, order):
                                          0.05, from_db(-14)))
     assert figures["k_min"] == pytest.approx(k_low.min(), rel=1e-5)
     assert figures["s21_db_nominal"] == pytest.approx(runs[0][0], abs=1e-4)
+
+    # the band edges and the peak are the nominal run's alone
+    for name in ("s21_57_db", "s21_64_db", "s21_peak_db"):
+        assert figures[name] == pytest.approx(runs[0][0], abs=1e-4)
+
+
+def test_sparam_band_edges_off_the_grid(tmp_path):
+    # 150 points from 1 to 120 GHz put neither 57 nor 64 GHz on the grid; S21 falls
+    # 0.1 dB a GHz after a peak at 30 GHz
+    frequency = np.linspace(1e9, 120e9, 150)
+    assert not np.any(np.isclose(frequency, 57e9)) and not np.any(np.isclose(frequency, 64e9))
+    ghz = frequency / 1e9
+    s21 = from_db(np.where(ghz < 30, 20 + 0.2 * (ghz - 30), 20 - 0.1 * (ghz - 30)))
+    write_raw(tmp_path / "sparam.raw", {"frequency": frequency.astype(complex),
+                                        "s_1_1": 0.1 + 0j * frequency, "s_2_1": s21 + 0j,
+                                        "s_1_2": 0.01 + 0j * frequency,
+                                        "s_2_2": 0.1 + 0j * frequency},
+              plotname="SP Analysis")
+    status, figures, _, stderr = run_post(tmp_path, "sparam")
+    assert status == 0, stderr
+    assert figures["s21_57_db"] == pytest.approx(17.3, abs=1e-6)
+    assert figures["s21_64_db"] == pytest.approx(16.6, abs=1e-6)
+    nearest = ghz[np.argmin(abs(ghz - 30))]
+    assert figures["s21_peak_ghz"] == pytest.approx(nearest, rel=1e-6)
+    assert figures["s21_db"] == pytest.approx(17.0, abs=1e-6)
+
+
+def test_sparam_missing_s21_fails(tmp_path):
+    frequency = np.arange(1, 121) * 1e9
+    write_raw(tmp_path / "sparam.raw", {"frequency": frequency.astype(complex),
+                                        "s_1_1": 0.1 + 0j * frequency,
+                                        "s_1_2": 0.01 + 0j * frequency,
+                                        "s_2_2": 0.1 + 0j * frequency},
+              plotname="SP Analysis")
+    status, figures, _, stderr = run_post(tmp_path, "sparam")
+    assert status == 1 and not figures
+    assert "no vector s_2_1" in stderr
 
 
 def test_sparam_missing_variant_fails(tmp_path):
