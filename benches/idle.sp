@@ -11,8 +11,8 @@ Rsrc rfin 0 50
 Rload rfout 0 50
 Xdut rfin rfout vcc iref 0 orapa60
 
-* stage currents from their feed coils, because the extracted core merges the two
-* driver devices and loses their names
+* stage currents from their feed coils, because the extracted core renames the two
+* driver devices
 .save v(rfout) v(vdd) i(vdd) v(iref)
 .save i(l.xdut.xinput.xlc1.lmain) i(l.xdut.xdriver.xlc2.lmain) i(l.xdut.xoutput.xlc3.lmain)
 

@@ -384,6 +384,11 @@ rows that signoff judges for lr cases are therefore a harder case than the one a
 the table of doubled returns gives the nominal run alone, read with `python3 -m orapa60.post
 sparam` in its run folder.
 
+The last set scales all three returns together at fast_cold with `--at ret_scale`, from 2 to
+24 times the drawn figures, until K falls under 1. It measures the stability margin against
+the return inductance, so rows are expected to be missed at the large scales, and those
+misses are shown in the results table but not counted among the missed rows.
+
 Every run is `signoff sim` on one core with no mismatch samples (--samples 0), so s21_mismatch
 is not run here. Each verdict is signoff's own, against the specification's limit. pdc binds at
 tt only and pae_peak at the slow corners, so their verdicts elsewhere are listed apart, as are
@@ -409,7 +414,7 @@ def write_doc(runs, corners, specs, seconds, setup_failures):
     lines = [INTRODUCTION]
     netlists = sorted({run.netlist for run in runs if run.netlist})
     failed = [run for run in runs if run.failure]
-    missed = [(run, name, rest) for run in runs for name, status, rest in run.rows
+    missed = [(run, name, rest) for run in runs if not run.at for name, status, rest in run.rows
               if status.startswith("missed") and not specs.get(name, {}).get("stretch")]
     missing_cases = sorted({run.case if run.case == run.corner else f"{run.case} at {run.corner}"
                             for run, _, _ in missed})

@@ -3,7 +3,8 @@ Design review findings
 
 The plan of orapa60 was read by reviewers who had only the specification and the plan, and
 a fourth reading ran short simulations of stand-in stages. A second reading of the plan
-added the cases C1 and C2, and a reading before the layout added R15 to R19. Each finding
+added the cases C1 and C2, a reading before the layout added R15 to R19, and a reading of the
+drawn core with its GDS added R20 to R25. Each finding
 below is kept with its failing case, its severity, what was changed, and the testbench or
 run that now covers it.
 
@@ -157,8 +158,9 @@ run that now covers it.
      - medium
      - Cin abuts RFIN, Csh and Cblk share OUTM over 2 um, and every feed pin sits on its
        collector bar within 1.6 um of the core's edge. Each emitter return model carries
-       the drawn stack's DC resistance (0.33, 0.17 and 0.11 ohm), and the reference's
-       emitter strap is drawn for the same drop at 1 mA (1.94 ohm).
+       the DC resistance of the drawn strap and of its column's stitch (0.527, 0.184 and
+       0.168 ohm), and the reference's emitter is a split pin whose strap is modelled the
+       same way (0.991 ohm, R21).
      - ``sparam``, ``idle`` and ``compression`` on the extracted core (stage currents
        printed); ``doc/layout.md`` gives each return's resistance and via counts.
    * - R18
@@ -193,3 +195,66 @@ run that now covers it.
        that made them.
      - ``doc/records/frequency_tt.csv`` and the fine level sweeps ``fine_tt.csv`` and
        ``fine_slow_hot.csv``, made by ``make records`` on the extracted core.
+   * - R20
+     - The emitter returns were modelled as 3 pH vias to a ground plane under the devices,
+       but the drawn core had none there: the IREF bus, the Rb3 feeds and the widened Cd2 and
+       Cd3 plates lay under the E pads, VCC2 crossed the E2 pad, and the only ground metal
+       was the bottom bus about 55 um away. With the returns scaled together, K fell to 0.80
+       at three times the model at fast_cold.
+     - high
+     - The core draws a Metal1 ground plane (doubled on Metal2 below the pads) under the
+       whole signal row. The IREF bus runs above the pads, the base feeds beside or above
+       them, VCC2 turns below them, and Cd2 and Cd3 reach their pads through TopMetal1 tabs
+       outside the columns. Each pad is the footprint of a column kept clear down to the
+       plane and stitched at integration. ``spice/orapa60_top.spice`` takes each return's L
+       and R from the strap and column that the layout script prints (2.24, 1.12 and
+       1.01 pH). Ls went from 35.8 to 62 pH to hold S22 with the R23 crossing modelled.
+     - ``tests/test_gds_returns.py`` on the drawn GDS; the sparam rows with the returns at
+       half and twice (least K 7.3 at fast_cold); the scale at which K reaches 1 at
+       fast_cold in ``doc/crossings.md``.
+   * - R21
+     - The stages ran 10 to 11 % under their copy ratio at slow_hot and 2 to 5.5 % over it at
+       fast_cold, because Rref's offset was set for 37 mA at 27 C and the reference strap's
+       drop was not in the simulation.
+     - medium
+     - The reference's emitter is a split pin (EREF) whose strap is modelled like the stage
+       returns, and Rref (16.35 um, about 8.6 kohm) and the reference's return (0.99 ohm)
+       were fitted together on the idle testbench. The stages now run from 97.4 % (slow_hot)
+       to 107.8 % (fast_cold) of their ratio. The aim of 5 % is missed at the fast corners,
+       because the stages run hotter than the reference; the attempts are in
+       ``doc/failures.md``. S21 over mismatch rose from 14.49 to 15.69 dB at slow_hot.
+     - idle testbench, ``ic_*_ratio_pct`` and ``ic_ratio_error_pct`` at every corner;
+       ``s21_mismatch``.
+   * - R22
+     - S21 falls 2.4 to 2.8 dB from 57 to 64 GHz and peaks 4 to 6 dB higher at 34 to
+       40 GHz.
+     - low
+     - Reported, not retuned.
+     - sparam figures ``s21_57_db``, ``s21_64_db``, ``s21_peak_db`` and ``s21_peak_ghz``,
+       in the datasheet's table.
+   * - R23
+     - The C2-C23T line crosses the C3A-C3 line at the top edge, and the crossing was not
+       modelled.
+     - low
+     - Modelled as 6 fF between the C23T end and the middle of the C3A line, the upper end
+       of the estimate. At 6 fF the old Ls left S22 at -5.8 dB at fast_cold, so Ls was
+       lengthened.
+     - sparam (``s22`` and ``returns_output_match``).
+   * - R24
+     - The collector row held collector to ground against BVcbo, the least base current
+       occurs undriven, and the driver's heating had no figure.
+     - low
+     - The compression testbench prints the output devices' Vcb and Vce peaks, the least
+       output base current at the top drive level and the driver's junction rise; the
+       datasheet's limits table uses them.
+     - compression figures ``vcb_peak_v``, ``vce_peak_v``, ``ib_out_top_ua`` and
+       ``tj_rise_driver_k``.
+   * - R25
+     - The IREF pin sits at up to 0.94 V at slow_cold, leaving a PMOS source on 1.14 V about
+       0.2 V, while every testbench fed IREF from an ideal source.
+     - medium
+     - ``benches/iref_source.sp`` feeds IREF from a mirror of the kit's lv PMOS on VCC and
+       prints the stage currents against the ideal source. At slow_cold the mirror gives
+       0.966 mA and the stages 3.5 % less current. The datasheet states the pin's range and
+       the compliance that a source needs.
+     - iref_source testbench at slow_cold (stretch row ``iref_source_error``, reported).

@@ -1,14 +1,12 @@
 """Post script of the iref_source bench: python3 -m orapa60.iref_source [options]."""
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from orapa60 import rawfile, tone
-from orapa60.post import PostError, figure
+from orapa60.post import PostError, figure, report, run_folder
 
 STAGES = {"input": "ic1", "driver": "ic2", "output": "ic3"}
 RUNS = {"ideal": 0, "pmos": 1}
@@ -99,23 +97,17 @@ def parser():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    try:
+
+    def produce():
         args = parser().parse_args(argv)
         for name in ("f0", "window_ns", "stop_ns", "settle_ns", "settle_pct", "iref_ma"):
             if not getattr(args, name) > 0:
                 raise PostError(f"--{name.replace('_', '-')} must be positive")
         if args.window_ns + args.settle_ns >= args.stop_ns:
             raise PostError("--window-ns and --settle-ns reach back past the start of the transient")
-        folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
-        if not folder.is_dir():
-            raise PostError(f"run folder {folder} does not exist")
-        lines = run(args, folder)
-    except Exception as error:
-        reason = " ".join(str(error).split()) or type(error).__name__
-        print(f"orapa60.iref_source: {reason}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+        return run(args, run_folder())
+
+    return report("orapa60.iref_source", produce)
 
 
 if __name__ == "__main__":

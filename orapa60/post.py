@@ -254,26 +254,40 @@ def parser():
     return top
 
 
+def run_folder():
+    """The run folder that signoff names, or the working folder."""
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
+    if not folder.is_dir():
+        raise PostError(f"run folder {folder} does not exist")
+    return folder
+
+
+def report(name, produce):
+    """Print the figures that produce() returns, or its error on stderr with exit status 1."""
+    try:
+        lines = produce()
+    except Exception as error:
+        reason = " ".join(str(error).split()) or type(error).__name__
+        print(f"{name}: {reason}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     kind = argv[0] if argv else "post"
-    try:
+
+    def produce():
         args = parser().parse_args(argv)
         if args.f0 <= 0 or args.periods < 1:
             raise PostError("--f0 and --periods must be positive")
         for option in ("devices", "drivers", "iref_ma"):
             if not getattr(args, option, 1) > 0:
                 raise PostError(f"--{option.replace('_', '-')} must be positive")
-        folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
-        if not folder.is_dir():
-            raise PostError(f"run folder {folder} does not exist")
-        lines = args.run(args, folder)
-    except Exception as error:
-        reason = " ".join(str(error).split()) or type(error).__name__
-        print(f"orapa60.post {kind}: {reason}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+        return args.run(args, run_folder())
+
+    return report(f"orapa60.post {kind}", produce)
 
 
 if __name__ == "__main__":

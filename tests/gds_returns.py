@@ -27,35 +27,27 @@ def region(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def texts(layout, cell, layer):
-    """Every text on a layer with its position in the top cell."""
+def walk(layout, cell, layer):
+    """Every shape of a layer in the top cell, with its transformation."""
     index = layout.find_layer(*layer)
-    found = []
     if index is None:
-        return found
+        return
     shapes = cell.begin_shapes_rec(index)
     while not shapes.at_end():
-        shape = shapes.shape()
-        if shape.is_text():
-            text = shape.text.transformed(shapes.trans())
-            found.append((text.string, text.position()))
+        yield shapes.shape(), shapes.trans()
         shapes.next()
-    return found
+
+
+def texts(layout, cell, layer):
+    """Every text on a layer with its position in the top cell."""
+    return [(shape.text.transformed(trans).string, shape.text.transformed(trans).position())
+            for shape, trans in walk(layout, cell, layer) if shape.is_text()]
 
 
 def boxes(layout, cell, layer):
     """Every non-text shape of a layer as its own polygon, so that abutting pins stay apart."""
-    index = layout.find_layer(*layer)
-    found = []
-    if index is None:
-        return found
-    shapes = cell.begin_shapes_rec(index)
-    while not shapes.at_end():
-        shape = shapes.shape()
-        if not shape.is_text() and shape.polygon is not None:
-            found.append(shape.polygon.transformed(shapes.trans()))
-        shapes.next()
-    return found
+    return [shape.polygon.transformed(trans) for shape, trans in walk(layout, cell, layer)
+            if not shape.is_text() and shape.polygon is not None]
 
 
 def holding(polygons, point):

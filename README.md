@@ -48,10 +48,14 @@ parts) is the amplifier as a user instantiates it.
 
 ![orapa60_core](doc/orapa60_core.png)
 
-The core is 205.75 x 68.0 um (13,991 um2, coils excluded), drawn by `layout/orapa60_core.py`
+The core is 205.75 x 71.84 um (14,781 um2, coils excluded), drawn by `layout/orapa60_core.py`
 from the kit's PCells. The signal devices stand in a row along the top edge, where the coils
-attach, and the decoupling capacitors fill the band below. `doc/layout.md` gives the pins,
-every line length, the emitter returns and the current-density table.
+attach, the emitter pads lie in a band under them, and the decoupling capacitors fill the rest.
+A Metal1 ground plane under the whole core takes every emitter return: under each pad a column
+is kept clear down to the plane, to be stitched with vias at integration, and the return
+models take their inductance and resistance from the drawn straps and columns.
+`doc/layout.md` gives the pins, every line length, the emitter returns and the
+current-density table.
 
 ## Results
 
@@ -112,7 +116,8 @@ The main job, the whole sign-off on every configuration in `signoff/`, which dra
 
     make signoff
 
-The tests (measurement code, the model, coil model, sizing tables and datasheet scripts):
+The tests (measurement code, the model, coil model, sizing tables, datasheet scripts, and the
+drawn core's return columns, for which the target draws the layout first):
 
     make test
 
@@ -135,9 +140,9 @@ records (compression at 57, 60 and 64 GHz, and fine level sweeps at tt and slow_
 |---|---|
 | `spice/` | one subcircuit a file: pa_input, pa_driver, pa_output, pa_bias, orapa60_core, coil, line; orapa60_top (the parts around the core, by stage) and orapa60 (core and parts) |
 | `layout/` | the core's KLayout script and the script that draws its picture |
-| `benches/` | ngspice testbenches: sparam, amplify, compression, idle; the model's block testbenches (block_input, block_driver, block_output), interfaces and levels |
+| `benches/` | ngspice testbenches: sparam, amplify, compression, idle, iref_source (IREF from an lv PMOS mirror, `pmos_source.spice`); the model's block testbenches (block_input, block_driver, block_output), interfaces and levels |
 | `orapa60/` | measurement code called by the testbenches (`python3 -m orapa60.post`), the model and its testbench (`model`, `modelbench`), its records, the datasheet's plots and table, and the sizing tables |
 | `crossings/` | the crossing configuration and the script behind `make crossings` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code, and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurement code, the check of the drawn return columns (`gds_returns.py`), and the planted faults in `tests/faults/` |
 | `doc/` | datasheet and its curves, layout notes and picture, crossing runs, the model's records, design review findings, design failures, sizing tables |

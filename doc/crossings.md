@@ -45,52 +45,69 @@ spice/orapa60_top.spice. A run on the schematic would be named "Schematic of ora
 
 ## Results
 
-The 38 runs below were made on revision e66466c and took 88 s in all, at most 3 at once. The netlist simulated, as signoff names it, was Configured netlists. No run failed, and bound rows were missed in 0 cases. Each run's printed output is kept in its run folder as printed.txt.
+The 46 runs below were made on revision d34ee8c with uncommitted changes and took 141 s in all, at most 3 at once. The netlist simulated, as signoff names it, was Configured netlists. No run failed, and bound rows were missed in 3 cases (returns_x12 at fast_cold, returns_x16 at fast_cold, returns_x24 at fast_cold). Each run's printed output is kept in its run folder as printed.txt.
 
 | Case | Corner | Settings | Bench | Netlist | Figures | Rows | Command |
 |---|---|---|---|---|---|---|---|
-| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | sparam | Configured netlists | s21_db 18.68, s11_max_db -20.045, s22_max_db -8.5636, k_min 9.2905, delta_max 0.89433 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.sparam` |
-| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | idle | Configured netlists | pdc_mw 46.688, pout_dbm -102.74, ic_input_ma 5.664, ic_driver_ma 17.017, ic_output_ma 17.272 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.idle` |
-| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | compression | Configured netlists | op1db_dbm 6.9269, pae_peak_pct 15.032, ib_out_min_ua 16.865 | op1db met, pae_peak met, output_base_current met, collector_peak met, junction_rise met; stretch: psat met, pae_backoff missed, 2.490231 % (at least 3) | `signoff sim crossings/orapa60.toml compression --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.compression` |
-| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | sparam | Configured netlists | s21_db 22.491, s11_max_db -16.153, s22_max_db -9.6749, k_min 6.7293, delta_max 0.8958 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.sparam` |
-| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | idle | Configured netlists | pdc_mw 48.521, pout_dbm -108.33, ic_input_ma 5.8748, ic_driver_ma 17.68, ic_output_ma 18.008 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.idle` |
-| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | compression | Configured netlists | op1db_dbm 8.3589, pae_peak_pct 17.792, ib_out_min_ua 11.5 | op1db met, output_base_current met, collector_peak met, junction_rise met; outside their corners: pae_peak met; stretch: psat met, pae_backoff met | `signoff sim crossings/orapa60.toml compression --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.compression` |
-| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | sparam | Configured netlists | s21_db 25.823, s11_max_db -17.755, s22_max_db -8.0158, k_min 4.3258, delta_max 0.89863 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.sparam` |
-| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | idle | Configured netlists | pdc_mw 49.229, pout_dbm -102.57, ic_input_ma 5.9448, ic_driver_ma 17.876, ic_output_ma 18.362 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.idle` |
-| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | compression | Configured netlists | op1db_dbm 8.953, pae_peak_pct 18.409, ib_out_min_ua 5.5814 | op1db met, output_base_current met, collector_peak met, junction_rise met; outside their corners: pae_peak met; stretch: psat met, pae_backoff met | `signoff sim crossings/orapa60.toml compression --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.compression` |
-| fast_slow_high | fast_slow_high | ff, hbt bcs, res wcs, cap wcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 26.082, s11_max_db -17.639, s22_max_db -8.0728, k_min 4.2114, delta_max 0.89842 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_slow_high --samples 0 -j 1 --out build/crossings/runs/fast_slow_high.fast_slow_high.sparam` |
-| fast_slow_high | fast_slow_high | ff, hbt bcs, res wcs, cap wcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 55.823, pout_dbm -101.78, ic_input_ma 6.0936, ic_driver_ma 18.337, ic_output_ma 18.872 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_slow_high --samples 0 -j 1 --out build/crossings/runs/fast_slow_high.fast_slow_high.idle` |
-| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | sparam | Configured netlists | s21_db 15.319, s11_max_db -17.895, s22_max_db -10.108, k_min 14.688, delta_max 0.88946 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.sparam` |
-| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | idle | Configured netlists | pdc_mw 43.555, pout_dbm -108.71, ic_input_ma 5.2844, ic_driver_ma 15.885, ic_output_ma 16.036 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.idle` |
-| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | compression | Configured netlists | op1db_dbm 5.298, pae_peak_pct 13.187, ib_out_min_ua 32.69 | op1db met, output_base_current met, collector_peak met, junction_rise met; outside their corners: pae_peak met; stretch: psat met, pae_backoff missed, 1.792153 % (at least 3) | `signoff sim crossings/orapa60.toml compression --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.compression` |
-| slow_fast_high | slow_fast_high | ss, hbt wcs, res bcs, cap bcs, 1.26 V, 85 C | sparam | Configured netlists | s21_db 15.603, s11_max_db -17.757, s22_max_db -10.165, k_min 14.446, delta_max 0.88915 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_fast_high --samples 0 -j 1 --out build/crossings/runs/slow_fast_high.slow_fast_high.sparam` |
-| slow_fast_high | slow_fast_high | ss, hbt wcs, res bcs, cap bcs, 1.26 V, 85 C | idle | Configured netlists | pdc_mw 48.575, pout_dbm -108.03, ic_input_ma 5.331, ic_driver_ma 16.031, ic_output_ma 16.189 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_fast_high --samples 0 -j 1 --out build/crossings/runs/slow_fast_high.slow_fast_high.idle` |
-| unchanged | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.854, s11_max_db -18.432, s22_max_db -9.0652, k_min 7.9774, delta_max 0.89435 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/crossings/runs/unchanged.tt.sparam` |
-| unchanged | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 50.334, pout_dbm -105.54, ic_input_ma 5.7938, ic_driver_ma 17.426, ic_output_ma 17.725 | idle_output met, pdc met | `signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/crossings/runs/unchanged.tt.idle` |
-| unchanged | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.579, s11_max_db -16.711, s22_max_db -8.9673, k_min 3.9492, delta_max 0.8976 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/unchanged.fast_cold.sparam` |
-| unchanged | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 55.685, pout_dbm -107.47, ic_input_ma 6.0794, ic_driver_ma 18.323, ic_output_ma 18.792 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/unchanged.fast_cold.idle` |
-| cd1_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.685, s11_max_db -17.64, s22_max_db -9.3377, k_min 9.8834, delta_max 0.89471 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| cd1_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 50.333, pout_dbm -105.71, ic_input_ma 5.7937, ic_driver_ma 17.426, ic_output_ma 17.725 | idle_output met, pdc met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
-| cd1_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.381, s11_max_db -15.928, s22_max_db -7.2312, k_min 2.386, delta_max 0.89793 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
-| cd1_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 55.685, pout_dbm -100.19, ic_input_ma 6.0793, ic_driver_ma 18.323, ic_output_ma 18.792 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
-| cd2_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.699, s11_max_db -18.335, s22_max_db -8.9672, k_min 7.8864, delta_max 0.8943 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| cd2_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 50.334, pout_dbm -105.8, ic_input_ma 5.7937, ic_driver_ma 17.426, ic_output_ma 17.725 | idle_output met, pdc met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
-| cd2_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.478, s11_max_db -16.54, s22_max_db -8.7813, k_min 3.9495, delta_max 0.89757 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
-| cd2_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 55.685, pout_dbm -107.59, ic_input_ma 6.0793, ic_driver_ma 18.323, ic_output_ma 18.792 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
-| cd3_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.749, s11_max_db -18.475, s22_max_db -8.7397, k_min 6.0188, delta_max 0.89436 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| cd3_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 50.334, pout_dbm -105.56, ic_input_ma 5.7938, ic_driver_ma 17.426, ic_output_ma 17.725 | idle_output met, pdc met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
-| cd3_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.619, s11_max_db -16.922, s22_max_db -8.2204, k_min 3.6522, delta_max 0.89761 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
-| cd3_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 55.685, pout_dbm -107.45, ic_input_ma 6.0793, ic_driver_ma 18.323, ic_output_ma 18.792 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
-| lr1_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.097, s11_max_db -16.653, s22_max_db -9.041, k_min 8.2151, delta_max 0.89432; nominal run: s21_db 21.39683, s11_max_db -20.60178, s22_max_db -11.02911, k_min 16.83313, delta_max 0.8942537 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr1_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| lr1_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.041, s11_max_db -15.558, s22_max_db -9.0356, k_min 4.0938, delta_max 0.89755; nominal run: s21_db 26.14755, s11_max_db -18.46728, s22_max_db -10.66885, k_min 9.652661, delta_max 0.8974737 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr1_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
-| lr2_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.106, s11_max_db -17.212, s22_max_db -10.32, k_min 6.4141, delta_max 0.89436; nominal run: s21_db 21.08377, s11_max_db -18.13874, s22_max_db -12.05592, k_min 13.04915, delta_max 0.8943403 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr2_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| lr2_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 24.758, s11_max_db -15.549, s22_max_db -7.4803, k_min 2.4393, delta_max 0.89761; nominal run: s21_db 25.87353, s11_max_db -16.16006, s22_max_db -9.384147, k_min 8.117721, delta_max 0.89759 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr2_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
-| lr3_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.459, s11_max_db -19.098, s22_max_db -8.9577, k_min 4.3889, delta_max 0.89435; nominal run: s21_db 21.57856, s11_max_db -21.38018, s22_max_db -10.68193, k_min 10.22924, delta_max 0.8943257 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr3_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
-| lr3_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.631, s11_max_db -16.881, s22_max_db -9.6055, k_min 1.0909, delta_max 0.8976; nominal run: s21_db 26.7176, s11_max_db -19.1967, s22_max_db -11.49719, k_min 5.781915, delta_max 0.897571 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr3_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | sparam | Configured netlists | s21_db 19.252, s11_max_db -19.326, s22_max_db -11.118, k_min 9.5394, delta_max 0.89377 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.sparam` |
+| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | idle | Configured netlists | pdc_mw 49.88, pout_dbm -102.65, ic_input_ma 6.0427, ic_driver_ma 18.172, ic_output_ma 18.538 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.idle` |
+| slow_cold | slow_cold | ss, hbt wcs, res wcs, cap wcs, 1.14 V, -20 C | compression | Configured netlists | op1db_dbm 7.3452, pae_peak_pct 15.753, ib_out_min_ua 18.534 | op1db met, pae_peak met, output_base_current met, collector_peak met, junction_rise met; stretch: psat met, pae_backoff missed, 2.602295 % (at least 3) | `signoff sim crossings/orapa60.toml compression --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/slow_cold.slow_cold.compression` |
+| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | sparam | Configured netlists | s21_db 22.762, s11_max_db -16.582, s22_max_db -11.008, k_min 8.7361, delta_max 0.89588 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.sparam` |
+| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | idle | Configured netlists | pdc_mw 50.755, pout_dbm -108.06, ic_input_ma 6.1286, ic_driver_ma 18.468, ic_output_ma 18.926 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.idle` |
+| fast_hot_low | fast_hot_low | ff, hbt bcs, res bcs, cap bcs, 1.14 V, 85 C | compression | Configured netlists | op1db_dbm 8.5199, pae_peak_pct 18.514, ib_out_min_ua 12.285 | op1db met, output_base_current met, collector_peak met, junction_rise met; outside their corners: pae_peak met; stretch: psat met, pae_backoff met | `signoff sim crossings/orapa60.toml compression --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/fast_hot_low.fast_hot_low.compression` |
+| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | sparam | Configured netlists | s21_db 26.148, s11_max_db -16.425, s22_max_db -8.7969, k_min 5.5881, delta_max 0.89829 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.sparam` |
+| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | idle | Configured netlists | pdc_mw 50.909, pout_dbm -103.9, ic_input_ma 6.1241, ic_driver_ma 18.446, ic_output_ma 19.086 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.idle` |
+| fast_slow_low | fast_slow_low | ff, hbt bcs, res wcs, cap wcs, 1.14 V, -20 C | compression | Configured netlists | op1db_dbm 9.1053, pae_peak_pct 19.413, ib_out_min_ua 5.8813 | op1db met, output_base_current met, collector_peak met, junction_rise met; outside their corners: pae_peak met; stretch: psat met, pae_backoff met | `signoff sim crossings/orapa60.toml compression --corner fast_slow_low --samples 0 -j 1 --out build/crossings/runs/fast_slow_low.fast_slow_low.compression` |
+| fast_slow_high | fast_slow_high | ff, hbt bcs, res wcs, cap wcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 26.399, s11_max_db -16.34, s22_max_db -8.8185, k_min 5.5219, delta_max 0.89808 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_slow_high --samples 0 -j 1 --out build/crossings/runs/fast_slow_high.fast_slow_high.sparam` |
+| fast_slow_high | fast_slow_high | ff, hbt bcs, res wcs, cap wcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 57.701, pout_dbm -103.12, ic_input_ma 6.2736, ic_driver_ma 18.911, ic_output_ma 19.609 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_slow_high --samples 0 -j 1 --out build/crossings/runs/fast_slow_high.fast_slow_high.idle` |
+| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | sparam | Configured netlists | s21_db 15.758, s11_max_db -18.479, s22_max_db -13.414, k_min 15.777, delta_max 0.88902 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.sparam` |
+| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | idle | Configured netlists | pdc_mw 47.2, pout_dbm -107.7, ic_input_ma 5.7248, ic_driver_ma 17.221, ic_output_ma 17.457 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.idle` |
+| slow_fast_low | slow_fast_low | ss, hbt wcs, res bcs, cap bcs, 1.14 V, 85 C | compression | Configured netlists | op1db_dbm 5.6359, pae_peak_pct 13.657, ib_out_min_ua 36.511 | op1db met, output_base_current met, collector_peak met, junction_rise met; outside their corners: pae_peak met; stretch: psat met, pae_backoff missed, 1.823525 % (at least 3) | `signoff sim crossings/orapa60.toml compression --corner slow_fast_low --samples 0 -j 1 --out build/crossings/runs/slow_fast_low.slow_fast_low.compression` |
+| slow_fast_high | slow_fast_high | ss, hbt wcs, res bcs, cap bcs, 1.26 V, 85 C | sparam | Configured netlists | s21_db 16.037, s11_max_db -18.332, s22_max_db -13.545, k_min 15.601, delta_max 0.8887 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner slow_fast_high --samples 0 -j 1 --out build/crossings/runs/slow_fast_high.slow_fast_high.sparam` |
+| slow_fast_high | slow_fast_high | ss, hbt wcs, res bcs, cap bcs, 1.26 V, 85 C | idle | Configured netlists | pdc_mw 52.598, pout_dbm -107.02, ic_input_ma 5.7704, ic_driver_ma 17.365, ic_output_ma 17.608 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner slow_fast_high --samples 0 -j 1 --out build/crossings/runs/slow_fast_high.slow_fast_high.idle` |
+| unchanged | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 21.209, s11_max_db -19.05, s22_max_db -11.027, k_min 9.4949, delta_max 0.89409 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/crossings/runs/unchanged.tt.sparam` |
+| unchanged | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 53.337, pout_dbm -105.37, ic_input_ma 6.1268, ic_driver_ma 18.448, ic_output_ma 18.872 | idle_output met, pdc met | `signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/crossings/runs/unchanged.tt.idle` |
+| unchanged | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.807, s11_max_db -17.087, s22_max_db -9.1151, k_min 6.0831, delta_max 0.89767 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/unchanged.fast_cold.sparam` |
+| unchanged | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 57.224, pout_dbm -107.6, ic_input_ma 6.2215, ic_driver_ma 18.786, ic_output_ma 19.408 | idle_output met; outside their corners: pdc met | `signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/unchanged.fast_cold.idle` |
+| cd1_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 20.979, s11_max_db -18.62, s22_max_db -11.019, k_min 8.8776, delta_max 0.89448 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| cd1_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 53.336, pout_dbm -105.53, ic_input_ma 6.1267, ic_driver_ma 18.448, ic_output_ma 18.872 | idle_output met, pdc met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
+| cd1_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.599, s11_max_db -16.744, s22_max_db -9.0221, k_min 1.9665, delta_max 0.89804 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| cd1_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 57.224, pout_dbm -101.31, ic_input_ma 6.2215, ic_driver_ma 18.786, ic_output_ma 19.408 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd1_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
+| cd2_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 21.21, s11_max_db -19.067, s22_max_db -11.045, k_min 9.4857, delta_max 0.89403 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| cd2_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 53.337, pout_dbm -105.6, ic_input_ma 6.1267, ic_driver_ma 18.448, ic_output_ma 18.872 | idle_output met, pdc met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
+| cd2_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.804, s11_max_db -17.102, s22_max_db -9.1435, k_min 6.2008, delta_max 0.89763 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| cd2_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 57.224, pout_dbm -107.69, ic_input_ma 6.2214, ic_driver_ma 18.787, ic_output_ma 19.408 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd2_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
+| cd3_half | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 21.27, s11_max_db -19.218, s22_max_db -10.833, k_min 5.675, delta_max 0.8941 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| cd3_half | tt | tt, 1.2 V, 27 C | idle | Configured netlists | pdc_mw 53.337, pout_dbm -105.39, ic_input_ma 6.1268, ic_driver_ma 18.448, ic_output_ma 18.872 | idle_output met, pdc met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml idle --corner tt --samples 0 -j 1 --out build/runs/tt.idle` |
+| cd3_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.952, s11_max_db -17.188, s22_max_db -8.8307, k_min 3.3872, delta_max 0.89767 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| cd3_half | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | idle | Configured netlists | pdc_mw 57.224, pout_dbm -107.63, ic_input_ma 6.2215, ic_driver_ma 18.786, ic_output_ma 19.408 | idle_output met; outside their corners: pdc met | `cd build/crossings/cd3_half && signoff sim crossings/orapa60.toml idle --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.idle` |
+| lr1_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 21.05, s11_max_db -18.951, s22_max_db -10.997, k_min 9.6718, delta_max 0.89408; nominal run: s21_db 22.14389, s11_max_db -21.0321, s22_max_db -17.13314, k_min 12.54057, delta_max 0.8940503 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr1_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| lr1_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.603, s11_max_db -17.728, s22_max_db -9.0924, k_min 6.5736, delta_max 0.89765; nominal run: s21_db 26.83402, s11_max_db -18.43015, s22_max_db -15.2802, k_min 8.002929, delta_max 0.8976169 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr1_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| lr2_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 21, s11_max_db -18.579, s22_max_db -11.176, k_min 9.1776, delta_max 0.89409; nominal run: s21_db 22.05055, s11_max_db -19.56868, s22_max_db -17.06264, k_min 11.42483, delta_max 0.8940823 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr2_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| lr2_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.579, s11_max_db -16.685, s22_max_db -9.2198, k_min 5.7036, delta_max 0.89767; nominal run: s21_db 26.7449, s11_max_db -17.27619, s22_max_db -14.6267, k_min 7.530916, delta_max 0.8976588 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr2_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| lr3_double | tt | tt, 1.2 V, 27 C | sparam | Configured netlists | s21_db 21.234, s11_max_db -19.022, s22_max_db -11.717, k_min 9.9192, delta_max 0.89409; nominal run: s21_db 22.31159, s11_max_db -20.2896, s22_max_db -18.09912, k_min 12.83403, delta_max 0.8940779 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr3_double && signoff sim crossings/orapa60.toml sparam --corner tt --samples 0 -j 1 --out build/runs/tt.sparam` |
+| lr3_double | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.831, s11_max_db -16.918, s22_max_db -9.8402, k_min 6.9261, delta_max 0.89767; nominal run: s21_db 27.05704, s11_max_db -17.61084, s22_max_db -16.05052, k_min 8.043251, delta_max 0.8976534 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `cd build/crossings/lr3_double && signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/runs/fast_cold.sparam` |
+| returns_x2 | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.807, s11_max_db -17.087, s22_max_db -9.1151, k_min 6.0831, delta_max 0.89767 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/returns_x2.fast_cold.sparam --at ret_scale=2.0` |
+| returns_x3 | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.807, s11_max_db -17.087, s22_max_db -9.1151, k_min 6.0831, delta_max 0.89767 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/returns_x3.fast_cold.sparam --at ret_scale=3.0` |
+| returns_x4 | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 25.669, s11_max_db -17.087, s22_max_db -9.1151, k_min 6.0831, delta_max 0.89767 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/returns_x4.fast_cold.sparam --at ret_scale=4.0` |
+| returns_x6 | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 24.979, s11_max_db -17.087, s22_max_db -9.1151, k_min 6.0831, delta_max 0.89767 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/returns_x6.fast_cold.sparam --at ret_scale=6.0` |
+| returns_x8 | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 24.445, s11_max_db -17.087, s22_max_db -9.1151, k_min 4.7488, delta_max 0.89767 | s21 met, s11 met, s22 met, rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/returns_x8.fast_cold.sparam --at ret_scale=8.0` |
+| returns_x12 | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 23.2, s11_max_db -13.763, s22_max_db -6.8414, k_min 1.5803, delta_max 0.89767 | s21 met, s11 met, s22 missed, -6.841408 dB (at most -7), rollett_k met, delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/returns_x12.fast_cold.sparam --at ret_scale=12.0` |
+| returns_x16 | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 21.374, s11_max_db -11.415, s22_max_db -4.957, k_min -2.2527, delta_max 0.89767 | s21 met, s11 met, s22 missed, -4.956991 dB (at most -7), rollett_k missed, -2.25265 (at least 1), delta met, returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/returns_x16.fast_cold.sparam --at ret_scale=16.0` |
+| returns_x24 | fast_cold | ff, hbt bcs, res bcs, cap bcs, 1.26 V, -20 C | sparam | Configured netlists | s21_db 17.171, s11_max_db -8.3659, s22_max_db -3.9976, k_min -14.658, delta_max 1.3881 | s21 met, s11 met, s22 missed, -3.997595 dB (at most -7), rollett_k missed, -14.65762 (at least 1), delta missed, 1.38813 (at most 1), returns_s21 met, returns_match met, returns_output_match met, returns_k met, returns_delta met, wires_s21 met, wires_k met | `signoff sim crossings/orapa60.toml sparam --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/returns_x24.fast_cold.sparam --at ret_scale=24.0` |
 
 ## Missed rows
 
-No bound row was missed.
+These bound rows were missed. They are recorded here and are not mended.
+
+| Case | Corner | Bench | Row | Figure and limit | Netlist |
+|---|---|---|---|---|---|
+| returns_x12 | fast_cold | sparam | s22 | -6.841408 dB (at most -7) | Configured netlists |
+| returns_x16 | fast_cold | sparam | s22 | -4.956991 dB (at most -7) | Configured netlists |
+| returns_x16 | fast_cold | sparam | rollett_k | -2.25265 (at least 1) | Configured netlists |
+| returns_x24 | fast_cold | sparam | s22 | -3.997595 dB (at most -7) | Configured netlists |
+| returns_x24 | fast_cold | sparam | rollett_k | -14.65762 (at least 1) | Configured netlists |
+| returns_x24 | fast_cold | sparam | delta | 1.38813 (at most 1) | Configured netlists |
 
 ## Supply decoupling halved
 
@@ -98,12 +115,12 @@ S21 is the figure at 60 GHz, first from the nominal run and then the worst with 
 
 | Case | Edit | Corner | S21 nominal (dB) | Move (dB) | S21 worst (dB) | Move (dB) | Less than 0.5 dB at tt |
 |---|---|---|---|---|---|---|---|
-| cd1_half | `XCd1 VCC1 GND cap_cmim w=30.02u l=16.60u; CD1 = (30.02, 16.60)` | tt | 21.707 | -0.099 | 20.685 | -0.169 | yes |
-| cd1_half | `XCd1 VCC1 GND cap_cmim w=30.02u l=16.60u; CD1 = (30.02, 16.60)` | fast_cold | 26.570 | -0.104 | 25.381 | -0.198 |  |
-| cd2_half | `XCd2 VCC2 E2 cap_cmim w=43.91u l=22.72u; CD2 = (43.91, 22.72)` | tt | 21.736 | -0.070 | 20.699 | -0.155 | yes |
-| cd2_half | `XCd2 VCC2 E2 cap_cmim w=43.91u l=22.72u; CD2 = (43.91, 22.72)` | fast_cold | 26.546 | -0.128 | 25.478 | -0.101 |  |
-| cd3_half | `XCd3 VCC E3 cap_cmim w=43.91u l=22.72u; CD3 = (43.91, 22.72)` | tt | 21.803 | -0.003 | 20.749 | -0.105 | yes |
-| cd3_half | `XCd3 VCC E3 cap_cmim w=43.91u l=22.72u; CD3 = (43.91, 22.72)` | fast_cold | 26.686 | +0.012 | 25.619 | +0.040 |  |
+| cd1_half | `XCd1 VCC1 GND cap_cmim w=30.02u l=16.60u; CD1 = (30.02, 16.60)` | tt | 22.098 | -0.200 | 20.979 | -0.230 | yes |
+| cd1_half | `XCd1 VCC1 GND cap_cmim w=30.02u l=16.60u; CD1 = (30.02, 16.60)` | fast_cold | 26.861 | -0.172 | 25.599 | -0.208 |  |
+| cd2_half | `XCd2 VCC2 E2 cap_cmim w=43.91u l=22.72u; CD2 = (43.91, 22.72)` | tt | 22.293 | -0.005 | 21.210 | +0.001 | yes |
+| cd2_half | `XCd2 VCC2 E2 cap_cmim w=43.91u l=22.72u; CD2 = (43.91, 22.72)` | fast_cold | 27.022 | -0.011 | 25.804 | -0.003 |  |
+| cd3_half | `XCd3 VCC E3 cap_cmim w=43.91u l=22.72u; CD3 = (43.91, 22.72)` | tt | 22.350 | +0.052 | 21.270 | +0.061 | yes |
+| cd3_half | `XCd3 VCC E3 cap_cmim w=43.91u l=22.72u; CD3 = (43.91, 22.72)` | fast_cold | 27.177 | +0.144 | 25.952 | +0.145 |  |
 
 ## Emitter returns doubled
 
@@ -111,12 +128,30 @@ Figures of the nominal run alone (returns and wires at their estimate, bar the d
 
 | Case | Edit | Corner | S21 (dB) | Move (dB) | S11 max (dB) | S22 max (dB) | K min | delta max |
 |---|---|---|---|---|---|---|---|---|
-| lr1_double | `.param ret_l1=11.8 ret_l2=4.4 ret_l3=4.4 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | tt | 21.39683 | -0.409 | -20.60178 | -11.02911 | 16.83313 | 0.8942537 |
-| lr1_double | `.param ret_l1=11.8 ret_l2=4.4 ret_l3=4.4 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | fast_cold | 26.14755 | -0.526 | -18.46728 | -10.66885 | 9.652661 | 0.8974737 |
-| lr2_double | `.param ret_l1=5.9 ret_l2=8.8 ret_l3=4.4 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | tt | 21.08377 | -0.722 | -18.13874 | -12.05592 | 13.04915 | 0.8943403 |
-| lr2_double | `.param ret_l1=5.9 ret_l2=8.8 ret_l3=4.4 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | fast_cold | 25.87353 | -0.800 | -16.16006 | -9.384147 | 8.117721 | 0.89759 |
-| lr3_double | `.param ret_l1=5.9 ret_l2=4.4 ret_l3=8.8 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | tt | 21.57856 | -0.227 | -21.38018 | -10.68193 | 10.22924 | 0.8943257 |
-| lr3_double | `.param ret_l1=5.9 ret_l2=4.4 ret_l3=8.8 ret_r1=0.33 ret_r2=0.11 ret_r3=0.11` | fast_cold | 26.7176 | +0.044 | -19.1967 | -11.49719 | 5.781915 | 0.897571 |
+| lr1_double | `.param ret_l1=4.48 ret_l2=1.12 ret_l3=1.01 ret_r1=0.527 ret_r2=0.184 ret_r3=0.168` | tt | 22.14389 | -0.154 | -21.0321 | -17.13314 | 12.54057 | 0.8940503 |
+| lr1_double | `.param ret_l1=4.48 ret_l2=1.12 ret_l3=1.01 ret_r1=0.527 ret_r2=0.184 ret_r3=0.168` | fast_cold | 26.83402 | -0.199 | -18.43015 | -15.2802 | 8.002929 | 0.8976169 |
+| lr2_double | `.param ret_l1=2.24 ret_l2=2.24 ret_l3=1.01 ret_r1=0.527 ret_r2=0.184 ret_r3=0.168` | tt | 22.05055 | -0.247 | -19.56868 | -17.06264 | 11.42483 | 0.8940823 |
+| lr2_double | `.param ret_l1=2.24 ret_l2=2.24 ret_l3=1.01 ret_r1=0.527 ret_r2=0.184 ret_r3=0.168` | fast_cold | 26.7449 | -0.288 | -17.27619 | -14.6267 | 7.530916 | 0.8976588 |
+| lr3_double | `.param ret_l1=2.24 ret_l2=1.12 ret_l3=2.02 ret_r1=0.527 ret_r2=0.184 ret_r3=0.168` | tt | 22.31159 | +0.014 | -20.2896 | -18.09912 | 12.83403 | 0.8940779 |
+| lr3_double | `.param ret_l1=2.24 ret_l2=1.12 ret_l3=2.02 ret_r1=0.527 ret_r2=0.184 ret_r3=0.168` | fast_cold | 27.05704 | +0.024 | -17.61084 | -16.05052 | 8.043251 | 0.8976534 |
+
+## Emitter returns scaled together
+
+All three returns at once times the scale, at fast_cold, where K is least. The figures are those of the nominal run, with the wires at their estimate. This is the stability margin against the return inductance.
+
+| Scale | L1, L2, L3 (pH) | S21 (dB) | K min | at (GHz) | delta max |
+|---|---|---|---|---|---|
+| 1 | 2.2, 1.1, 1.0 | 27.033 | 7.8007 | 12.5 | 0.89765 |
+| 2 | 4.5, 2.2, 2.0 | 26.583 | 8.2941 | 12.5 | 0.89762 |
+| 3 | 6.7, 3.4, 3.0 | 26.108 | 8.8332 | 12.5 | 0.8976 |
+| 4 | 9.0, 4.5, 4.0 | 25.669 | 9.4221 | 12.5 | 0.89757 |
+| 6 | 13.4, 6.7, 6.1 | 24.979 | 6.9195 | 59.5 | 0.89751 |
+| 8 | 17.9, 9.0, 8.1 | 24.445 | 4.7488 | 55.5 | 0.89746 |
+| 12 | 26.9, 13.4, 12.1 | 23.2 | 1.5803 | 47.5 | 0.89734 |
+| 16 | 35.8, 17.9, 16.2 | 21.374 | -2.2527 | 42.5 | 0.89723 |
+| 24 | 53.8, 26.9, 24.2 | 17.171 | -14.658 | 36.5 | 1.3881 |
+
+K first reaches 1 at about 12.6 times the drawn returns (linear between the two scales that bracket it).
 
 ## Failed runs
 

@@ -8,9 +8,9 @@ line and driven from a low impedance, so its optimum load sits near 50 ohm and t
 is one feed coil, one series coil, one shunt capacitor and a DC block.
 
 The IP is delivered as the drawn core `orapa60_core` (transistors, rppd resistors and cap_cmim
-capacitors, 205.75 x 68.0 um) and the netlist of the parts around it that the user supplies
-(`spice/orapa60_top.spice`): seven coils, six lines between split core pins, and the three
-emitter ground returns. Every figure in this datasheet is from the extracted layout, the core's
+capacitors, 205.75 x 71.84 um, with its own ground plane) and the netlist of the parts around
+it that the user supplies (`spice/orapa60_top.spice`): six coils, the lines between split core
+pins, and the via stitches of the three emitter returns and of the reference's return. Every figure in this datasheet is from the extracted layout, the core's
 C-only extraction with those parts, unless it says otherwise.
 
 ## Block diagram
@@ -33,9 +33,9 @@ IREF (1 mA) --> Qref (1 emitter, diode-connected through Rref); its collector is
 
 | Stage | Devices | Idle current (tt) | Role |
 |---|---|---|---|
-| Input | one npn13G2, Nx = 6 | 5.8 mA | 50 ohm input match with Lb, Le and Cin, stabilised by Rst |
-| Driver | two npn13G2, Nx = 9 | 17.4 mA | drives the output stage's few-ohm input through C23 |
-| Output | two npn13G2, Nx = 9 | 17.7 mA | load-line stage into 50 ohm through Ls, Csh and Cblk |
+| Input | one npn13G2, Nx = 6 | 6.1 mA | 50 ohm input match with Lb, Le and Cin, stabilised by Rst |
+| Driver | two npn13G2, Nx = 9 | 18.4 mA | drives the output stage's few-ohm input through C23 |
+| Output | two npn13G2, Nx = 9 | 18.9 mA | load-line stage into 50 ohm through Ls, Csh and Cblk |
 | Reference | one npn13G2, Nx = 1 | 1 mA (IREF) | sets 1 mA per emitter in every stage |
 
 The idle currents are from the idle testbench at tt in the whole sign-off run named under
@@ -48,10 +48,10 @@ Electrical characteristics.
 | RFIN | in | 60 GHz input, 50 ohm, DC blocked on chip |
 | RFOUT | out | 60 GHz output into the 50 ohm antenna port, DC blocked on chip |
 | VCC | supply | 1.2 V nominal |
-| IREF | in | bias reference current, sunk by the reference device |
+| IREF | in | bias reference current, 1 mA, sunk by the reference device; the pin sits at 0.82 to 0.94 V |
 | GND | supply | ground and substrate |
 
-The core has 24 pins, because the coils, lines and returns attach to it. `spice/orapa60_top.spice`
+The core has 25 pins, because the coils, lines and returns attach to it. `spice/orapa60_top.spice`
 shows where each one goes, and `doc/layout.md` where each pin lies on the core's edge.
 
 ## Operating conditions
@@ -103,21 +103,31 @@ corners.
 
 ## Bias and supply
 
-IREF must be a current source of 1 mA into the IREF pin, which sits at 0.88 V at tt and
-between 0.82 V (fast_hot) and 0.93 V (slow_cold) over the corners (idle testbench, `viref_v`).
-The pin is the reference's collector and also the bias bus of all three stages, decoupled on
-chip by 1 pF (Cbus). Each stage copies the reference at 1 mA per emitter through base feeds
-whose resistance times the emitter count is 4.5 kohm, so the stage currents follow IREF in
-proportion. The copy sits 1.5 to 3.5 % under the ratio on the extracted core, because the
-emitter returns' via-stack resistance is modelled on the stages and not on the reference's
-drawn strap (see `doc/layout.md`).
+IREF must be a current source of 1 mA into the IREF pin, which sits at 0.89 V at tt and between
+0.82 V (fast_hot) and 0.94 V (slow_cold) over the corners (idle testbench, `viref_v`). The pin is
+the reference's collector and also the bias bus of all three stages, decoupled on chip by 1 pF
+(Cbus). Each stage copies the reference at 1 mA per emitter through base feeds whose
+resistance times the emitter count is 4.5 kohm, so the stage currents follow IREF in
+proportion. On the extracted core the stages run at 97.4 to 99.3 % of their copy ratio at
+slow_hot, 100.7 to 103.0 % at slow_cold, 102.1 to 104.8 % at tt and up to 107.8 % (output stage,
+fast_cold) at the fast corners (idle testbench, `ic_*_ratio_pct`). The stages run hotter than
+the reference, most at 1.26 V, which the reference can't follow.
 
-VCC feeds the output stage directly through Lc3, and the input and driver stages through on-chip
-rppd isolation resistors (about 11 and 5.5 ohm) to their own feed pins VCC1 and VCC2. Each feed is
-decoupled on chip to its own stage's emitter (Cd1 1.5 pF with a damping branch of 1.2 pF and
-5.8 ohm, Cd2 and Cd3 3 pF each). The undriven DC power is listed in the table. Under full drive
-the supply current rises with the output stage's, up to the `pdc_max_mw` printed by the
-compression testbench at each corner (at most 81 mW, at fast_cold).
+The IREF source must stay a current source with the pin at up to 0.94 V, which leaves about
+0.2 V across it on a 1.14 V rail. A simple mirror of the kit's lv PMOS on VCC (10:1, output
+device 6400/2 um, `benches/pmos_source.spice`) keeps 1 mA within 1 % only up to 0.76 V at
+slow_cold and gives 0.966 mA at the pin's 0.94 V, so the stages draw 3.5 % less than with an
+ideal source (iref_source testbench, `ic_source_error_pct`, 1.0 % at tt). A source for
+orapa60 therefore needs more output resistance at 0.2 V of headroom than one lv PMOS gives
+(a longer device or a regulated mirror), or a trim that allows for the pin's voltage.
+
+VCC feeds the output stage directly through Lc3, and the input and driver stages through
+on-chip rppd isolation resistors (about 11 and 5.5 ohm) to their own feed pins VCC1 and VCC2.
+Cd1 (1.5 pF, with a damping branch of 1.2 pF and 5.8 ohm) decouples VCC1 to GND, and Cd2 and
+Cd3 (3 pF each) decouple VCC2 and VCC to their stage's emitter pad. The undriven DC power is
+listed in the table. Under full drive the supply current rises with the output stage's, up to
+the `pdc_max_mw` printed by the compression testbench at each corner (at most 81 mW, at
+fast_cold).
 
 ## Parts the user supplies
 
@@ -128,15 +138,16 @@ its ends on the named pins.
 | Part | L | Between | Role |
 |---|---|---|---|
 | Lb | 112.6 pH | B1A and B1 | input match, with Cin |
-| Le | 13.2 pH | E1 and the E1 return | input stage degeneration |
+| Le | 16.9 pH | E1 and the E1 return | input stage degeneration |
 | Lc1 | 71 pH | VCC1 and C1 (over a 1.6 um lead) | input stage collector feed |
 | Lc2 | 188.6 pH | VCC2 and C2 (over a 1.6 um lead) | driver feed, with C23 the interstage match |
-| Lc3 | 118.3 pH | VCC and C3, where the two output collector lines meet | output feed |
-| Ls | 35.8 pH | C3 and OUTM (over a 2.9 um lead) | output match, with Csh |
+| Lc3 | 105 pH | VCC and C3, where the two output collector lines meet | output feed |
+| Ls | 62 pH | C3 and OUTM (over a 2.9 um lead) | output match, with Csh |
 
 The lines between split pins are 10 um TopMetal2 lines about 14 um over the Metal1 ground,
 modelled at 0.5 pH and 0.1 fF per um with Q = 30 (`spice/line.spice`). Their lengths are the
-pin-to-pin distances that the layout script prints.
+pin-to-pin distances that the layout script prints. The C2 line crosses the C3A line near the
+top edge, and that crossing is modelled as 6 fF.
 
 | Line | Pins | Length |
 |---|---|---|
@@ -145,31 +156,46 @@ pin-to-pin distances that the layout script prints.
 | Output bases | C23B to B3A and to B3B | 21.5 um each |
 | Output collectors | C3A and C3B to C3 | 23.1 um each |
 
-Each emitter pin (E1, E2, E3) returns to the ground plane under the core through its own via,
-modelled as 5.9, 4.4 and 4.4 pH with 0.33, 0.11 and 0.11 ohm. S21, S11, S22, K and delta are held
-with the returns and the lines at half and twice these values.
+Each emitter pin (E1, E2, E3) is a TopMetal1 pad over a column that the core keeps clear down
+to its own Metal1 ground plane, and the user stitches each column with a full via stack at
+integration. The reference's emitter pin EREF is a Metal2 pad on the same plane, stitched with
+Via1. The stitches, and the returns they give with the drawn straps, are:
+
+| Pin | Pad (um) | Stitch | Return L | Return R |
+|---|---|---|---|---|
+| E1 | 18.10 x 3.00 | Via1 to Via4 228 each, TopVia1 63 | 2.24 pH | 0.527 ohm |
+| E2 | 46.96 x 3.00 | Via1 to Via4 588 each, TopVia1 165 | 1.12 pH | 0.184 ohm |
+| E3 | 59.65 x 3.00 | Via1 to Via4 744 each, TopVia1 210 | 1.01 pH | 0.168 ohm |
+| EREF | 2.6 x 2.6 | Via1 25 | | 0.991 ohm |
+
+`doc/layout.md` gives where each pad lies and how the figures are taken. S21, S11, S22, K and
+delta are held with the returns and the lines at half and twice these values. With all three
+returns scaled together K stays above 1 at fast_cold up to the scale that `doc/crossings.md`
+records.
 
 ## Absolute limits the design relies on
 
 | Limit | Kit figure | Design figure | Shown by |
 |---|---|---|---|
-| Output collector peak | BVcbo 3.8 V least, 4.8 V typical | at most 2.22 V (fast_cold) | row collector_peak |
-| Base current under drive | must stay positive (no avalanche reversal) | at least 5.8 uA (fast_cold) | row output_base_current |
-| Current per emitter | 3.5 mA DC | 1 mA idle, at most 1.8 mA average under full drive (32.3 mA in 18 emitters, fast_cold) | idle and compression testbenches |
-| Junction temperature | 105 C, where the wire limits are given | rise 17.8 K at fast_hot at the operating point, about 18.7 K under full drive, so about 104 C at 85 C ambient | row junction_rise, and the estimate below |
+| Output collector peak | BVcbo 3.8 V least, 4.8 V typical | at most 2.37 V to ground (fast_cold) | row collector_peak |
+| Output collector-base peak | BVcbo 3.8 V least | at most 1.78 V (fast_hot) | compression, `vcb_peak_v` |
+| Output collector-emitter peak | BVceo 1.6 V typical, 1.4 V least, held only with a high-impedance base | at most 2.36 V (fast_cold), with the base fed from 500 ohm | compression, `vce_peak_v` |
+| Base current under drive | must stay positive (no avalanche reversal) | at least 6.1 uA over the sweep, and at least 15.6 uA at the top drive level (fast_cold) | row output_base_current, and `ib_out_top_ua` |
+| Current per emitter | 3.5 mA DC | 1 mA idle, at most 1.7 mA average under full drive (31.0 mA in 18 emitters, fast_cold) | idle and compression testbenches |
+| Junction temperature | 105 C, where the wire limits are given | output devices 18.8 K above ambient (fast_cold), driver devices 17.5 K (fast_hot), so at most 104 C at 85 C ambient | row junction_rise, and `tj_rise_driver_k` |
 | Wire and via current | SG13G2 Process Specification, section 2.15 | each high-current net sized with margin | `doc/layout.md`, current density |
 
-The collector swings above BVceo (1.6 V typical) by design. That is safe because each output
-base is fed from 500 ohm at DC, well under the 1 kohm above which the avalanche current at a
-2.2 V peak would reverse the base current. The output base current row shows that it never
-reverses.
+The collector swings above BVceo by design. That is safe because each output base is fed from
+500 ohm at DC, well under the 1 kohm above which the avalanche current at a 2.2 V peak would
+reverse the base current. The output base current row shows that it never reverses, and it is
+least undriven, set by beta, not at the top drive level.
 
-The junction rise is the thermal node of the output devices' model at the operating point,
-because the 1.5 ns transients are too short for it to follow the drive. Under full drive the
-output stage's dissipation (its DC power less the RF output) is estimated from the compression
-testbench's top level as about 5 % above the idle one at fast_hot (38.9 mW drawn less 14.6 mW
-delivered, against 23.2 mW idle) and 8 % at fast_cold, and the rise scales with it. This
-estimate is not a simulation of the thermal node under drive.
+The junction rise is the thermal node of the devices' model at the operating point, because
+the 1.5 ns transients are too short for it to follow the drive. Under full drive the output
+stage's dissipation (its DC power less the RF output) is estimated from the compression
+testbench's top level as about 13 % under the idle one at fast_hot (36.0 mW drawn less
+15.2 mW delivered, against 23.8 mW idle) and 10 % under at fast_cold, so the operating point
+is the hotter case. This estimate is not a simulation of the thermal node under drive.
 
 Figures are from the compression testbench of the whole sign-off run, extracted core, at every
 corner.
@@ -243,6 +269,9 @@ each corner's S-parameters to `build/touchstone/orapa60_<corner>.s2p` for system
   the user's, and the S-parameters hold only for parts that match these models.
 - Self-heating is at the operating point. Thermal transients, long bursts and the coupling
   between the output devices under drive are not simulated.
+- The ground plane is GND in the extraction. Its resistance and inductance to the package
+  ground, and the stitches that the user places, are outside the core and are modelled only as
+  the return figures above.
 - ESD protection is not part of the core.
 - The power-down mode with its wake-up, and the phased-array tile, are later work.
 - The model is compared with the transistors at 60 GHz in CI, and at 57 and 64 GHz only in the

@@ -240,3 +240,83 @@ completed its operating point by gmin stepping and wrote both results, and the t
 still exited with an error, so no model figure was taken at that corner. The testbench now
 fails on errors, aborted analyses, a too-small time step or no convergence, and on any missing
 result, and it no longer reads a recovered warning as a failure.
+
+## Emitter returns modelled on a ground that was not drawn
+
+The return models were 3 pH vias to a ground plane under the devices, and every stability
+margin rested on them. The drawn core had no such plane: the IREF bus, the Rb3 feeds and the
+widened Cd2 and Cd3 plates lay under the emitter pads, VCC2 crossed the E2 pad, and the only
+ground metal was the bottom bus about 55 um away, so a return that could be built was 15 to
+20 pH, and K fell to 0.80 with the returns at three times the model at fast_cold. The core now
+draws its own Metal1 plane under the signal row, every pad has a column kept clear down to it,
+and each return model takes its L and R from the strap and column that the layout script
+prints. `tests/gds_returns.py` fails when a column is not clear or not on the plane.
+
+## Ground plane without slits
+
+The first plane was one solid sheet of Metal1 and Metal2, and the kit's deck failed it on rule
+Slt.c (no Metal1 or Metal2 wider than 30 um without a slit). The plane now carries 2 um holes
+on a 20 um grid, kept out of the return columns and the substrate ties.
+
+## Csh cut off from ground by the plane's own keepout
+
+Csh's new via stack to the plane is Metal1 too, so the plane's 0.7 um keepout from every other
+Metal1 cut it out, and LVS found Csh's bottom plate on a net of its own. The stack is now
+counted as ground, like the substrate ties, and the plane joins it.
+
+## Two smaller drawing errors of the redraw
+
+Moving Cd1 up under Cin left its top plate 1.57 um from Cin's (TM1.b, 1.64 um), and it moved
+0.1 um down. Trimming the Metal2 stitch layer against the plane after its opening, instead of
+before, left a 0.2 um sliver beside the reference's emitter strap (M2.a), and the order was
+swapped.
+
+## S22 lost to the modelled line crossing
+
+With the drawn returns and the C2-C23T line crossing the C3A-C3 line modelled as 6 fF, S22
+reached -5.8 dB at fast_cold with the lines at twice their estimate, against at most -7 dB
+(sparam, extracted core). The crossing feeds the driver's output to the output collectors, so
+it adds to their Cbc: every 3 fF cost about 0.8 dB of S22, and even without it S22 was -7.3 dB.
+A sweep of Lc3 and Ls over the five corners with every variant showed S22 improving steadily
+with a longer Ls. Ls is now 62 pH (from 35.8) and Lc3 105 pH (from 118.3), which gives -9.1 dB
+at worst and raised OP1dB at slow_hot from 5.4 to 5.7 dBm.
+
+## Mirror that misses its copy ratio at the fast corners
+
+The stages ran 10 to 11 % under their copy ratio at slow_hot and up to 5.5 % over it at
+fast_cold. Three attempts were made and recorded, each on the idle testbench at the five
+corners.
+
+1. The reference's emitter strap was made a split pin (EREF) and modelled like the stage
+   returns, drawn for the stages' mean drop per emitter, with Rref as before (10.35 um). The
+   stages then ran from 89.6 % (input, slow_hot) to 109.9 % (output, fast_cold), so the
+   strap's missing drop had not been the main cause.
+2. The E1 pad was widened so that the input stage drops, per emitter, what the driver and
+   output stage drop. Within every corner the output stage still ran 3.5 to 6 % above the
+   input stage, most at the 1.26 V corners, so the spread comes from the stages' heating and
+   collector voltage, not from the returns.
+3. Rref (which lifts the low-beta corners most) and the reference's return (which lifts the
+   fast corners most) were swept together, and the least worst error was taken: Rref
+   16.35 um and 0.99 ohm. The stages now run from 97.4 % (slow_hot) to 107.8 % (output,
+   fast_cold), within 3 % at both slow corners.
+
+The aim of 5 % at every corner is not met: the best figure is 7.8 % at fast_cold. A reference
+that heats like the stages would be needed, which the IREF pin's voltage does not allow on a
+1.2 V rail. With the higher currents the DC power at tt is 53.3 mW (from 50.3) and the output
+junction rise at fast_cold 18.8 K (from 18.2), both within their rows.
+
+## Driver thermal nodes read by the extraction's device numbers
+
+The extraction renames the two driver devices (X25 and X26), because with the same collector,
+emitter and a symmetric base network it can't tell them apart, and an intermediate drawing of
+this redraw numbered them X24 and X25. The compression testbench then stopped at a missing
+vector. Splitting Rs2 into one half a device did not give them their names back. The
+testbench names the two numbers that the drawn core gives and fails loudly on any other, so
+a redraw that renumbers them has to update `benches/sweep.spice`.
+
+## IREF source testbench too short for the mirror's gate
+
+The first PMOS-source testbench ran 3 ns after the supply step, like the idle testbench, and
+read the source 3.6 % high at slow_cold, because the mirror's 90 pF of gate settles through
+the input device's 1.9 mS with a time constant near 50 ns. It now runs 400 ns, and its post
+fails the run unless every current has settled to 0.05 % over the last 50 ns.

@@ -2,54 +2,78 @@
 
 The core is drawn by `layout/orapa60_core.py`, which places the kit's PCells (npn13G2, rppd,
 cmim, ptap1) and joins them with straight metal. `make layout` writes
-`build/gds/orapa60_core.gds` in about two seconds and prints every length and resistance that
-`spice/orapa60_top.spice` takes from it. `make picture` draws `doc/orapa60_core.png`.
+`build/gds/orapa60_core.gds` in about three seconds and prints every length, inductance,
+resistance and via count that `spice/orapa60_top.spice` takes from it. `make picture` draws
+`doc/orapa60_core.png`.
 
 ![orapa60_core](orapa60_core.png)
 
-The core measures 205.75 x 68.00 um, 13,991 um2, as `make layout` prints it and as the signoff
-run records it (`orapa60_core.area_um2`, and the core area row of its table). Coils are not
-drawn.
+The core measures 205.75 x 71.84 um, 14,781 um2, as `make layout` prints it and as the signoff
+run records it (`orapa60_core.area_um2`). Coils are not drawn.
 
 ## Floorplan
 
 The signal devices stand in one row along the top edge, because the coils attach there and
 every line to a coil is then a few um long. From left to right the row holds Cin with its top
 plate on RFIN, the input stage Q1, C12, the driver pair Q2a/Q2b, the output pair Q3a/Q3b with
-C23 centred between them, and Cblk on the right edge with Csh right under it. The driver and
-output devices are alike, npn13G2 with Nx = 9, and the input device has Nx = 6. Every
-transistor is drawn in the same orientation, collector up against the top edge and base down.
-The driver devices are 2 um apart, and so are the driver and output pairs. The output devices
-are 43 um apart centre to centre, so the gap between them is one device width (21.5 um),
-because each output device's junction sits about 16 K above ambient at tt (junction_rise row
-of the signoff run, the model's thermal node at the operating point). Both pairs are mirrored about their shared node. The reference Qref stands beside
-Cin at the stages' height and in their orientation, at the far end from the output pair, with
-Rref under its base bar.
+C23 centred between them, and Cblk on the right edge with Csh under it. The driver and output
+devices are alike, npn13G2 with Nx = 9, and the input device has Nx = 6. Every transistor is
+drawn in the same orientation, collector up against the top edge and base down. The driver
+devices are 2 um apart, and so are the driver and output pairs. The output devices are 43 um
+apart centre to centre, so the gap between them is one device width (21.5 um), because each
+output device's junction sits 16 to 19 K above ambient (junction_rise row). Both pairs are
+mirrored about their shared node. The reference Qref stands under the Cin plates at the
+stages' height and in their orientation, with Rref under its base bar.
 
-The band below the row holds the bias resistors under their base bars, the IREF bus, the
-emitter pads and the decoupling capacitors. The stages take their base feeds from the IREF bus
-through 0.5 um wide rppd: Rb1 (l = 1.19 um) for Q1, Rb2a and Rb2b (l = 0.70 um) at the two ends
-of Rs2 for the driver pair, and Rb3a and Rb3b (l = 0.70 um) for the output devices. The
-capacitors are, from the left: Cd1 under Cin, the VCC1 damping capacitor Csn1 with its top
-plate joined to Cd1's, Cbus, and then Cd2 and Cd3 side by side from under Q2b to the VCC strip,
-so Cd2 sits under Q2b and Q3a and Cd3 under C23 and Q3b. Cd3 ends under the VCC strip, which
-leaves about 16 um of the band empty under Q2a, between Cbus and Cd2. Riso1, the damping
-resistor Rsn1 and Riso2 lie along the bottom above a TopMetal1 VCC rail, which runs over the
-Metal5 ground bus. Six ptap1 tie the ground bus to the substrate, and nothing else taps it.
+Under the row, from the top down, lie three bands:
+
+- The feed band holds the series base resistors (Rst under Q1, and one half of Rs2 under each
+  driver device), the bias feeds (Rb1 right of Q1, Rb2a and Rb2b at the outer ends of Rs2,
+  Rb3a and Rb3b under the output bases) and the IREF bus on Metal2, which runs 0.9 um below
+  the Rst and Rs2 pads, so B1 and B2 stay clear of it.
+- The pad band holds one TopMetal1 pad for each stage (E1, E2, E3), 3 um high. Each pad is
+  the footprint of its stage's return column. Nothing but the pad lies in it from TopMetal1
+  down to the ground plane.
+- The decoupling band holds, from the left, Cd1 under Cin, the VCC1 damping capacitor Csn1
+  with its top plate joined to Cd1's, Cbus, and Cd2 and Cd3 side by side from under Q2b to
+  the VCC strip. Riso1, the damping resistor Rsn1 and Riso2 lie along the bottom above a
+  TopMetal1 VCC rail, which runs over the Metal5 ground bus.
+
+Cd2 and Cd3 return to their stage's emitter. Each widens its Metal5 bottom plate up to 0.2 um
+short of its pad, and a 1.8 um TopMetal1 tab hangs from the bottom edge of the pad over that
+strip, tied to it by 24 TopVia1 (Cd2) and 42 TopVia1 (Cd3). The tabs lie outside the columns.
+The capacitor top plates keep 1.64 um below the tabs.
 
 Each collector is stacked straight up from its Metal1 bar to TopMetal1, and each emitter
-straight down from its Metal2 bar to a TopMetal1 strap. From Metal2 up the two stacks keep at
-least 1.5 um apart and never overlap. The extraction of this revision's signoff run gives
-3.8 fF from C1 to E1, 11.5 fF from C2 to E2 (both driver devices together) and 5.5 fF from C3A
-or C3B to E3. Each strap drops about 5.7 um onto its stage's pad (E1, E2, E3), where the return
-model's ground vias land under each device. Cd2 and Cd3 widen their bottom plates up under the
-E2 and E3 pads and join them over 63 and 135 TopVia1, so each stage's feed decoupling returns
-to its own emitter.
+straight down from its Metal2 bar to a TopMetal1 strap that runs 7.7 um down to its pad. From
+Metal2 up the two stacks keep at least 1.5 um apart and never overlap. The extraction of the
+signoff run gives 3.9 fF from C1 to E1, 11.5 fF from C2 to E2 (both driver devices together)
+and 5.5 fF from C3A or C3B to E3.
 
 The supplies come down from the top edge on TopMetal2 strips. VCC1 lands on Cd1 between Cin and
-Q1. VCC2 comes down between C12 and the driver, runs right over the E2 pad and lands on
-Cd2 under Q2b. VCC comes down between Q3b and Cblk, 0.3 um clear of both Q3b's collector bar
-and its 6 um TopMetal2 pad, lands on Cd3 and continues to the rail that feeds Riso1 and Riso2.
+Q1. VCC2 comes down between C12 and the driver, turns right below the pad band and lands on
+Cd2, so it never crosses the E2 pad. VCC comes down between Q3b and Cblk, 0.3 um clear of both
+Q3b's collector bar and its 6 um TopMetal2 pad, lands on Cd3 and continues to the rail that
+feeds Riso1 and Riso2.
+
+## Ground plane
+
+A Metal1 plane fills the core from the bottom ties up to the top edge of the pad band. It
+keeps 0.7 um from every other Metal1 shape (the kit's wide-metal space is 0.6 um) and 0.3 um
+from the transistor and resistor cells, and it stays off the Cblk plate, so RFOUT is not
+loaded by it. Below the pads it is doubled on Metal2 wherever the wiring leaves room, and
+joined to it by rows of Via1 every 6 um. The kit asks for a slit in any Metal1 or Metal2 wider
+than 30 um (rule Slt.c), so both carry 2 um holes on a 20 um grid, none of them in a return
+column. The plane takes 10,953 um2 of Metal1 and 10,175 um2 of Metal2 with 10,740 Via1.
+
+The plane is GND. It joins the six substrate ties on the bottom bus, which are stacked up to
+the Metal5 ground bus, and it carries substrate ties of its own under every pad (three under
+E1, six under E2 and eight under E3). The reference's emitter pad, the Csh stack and the
+bottom plates of Cd1 and Cbus stand on it or on the ground bus. Cd2 and Cd3 sit over it with
+their bottom plates on E2 and E3, which gives the extraction 38 fF from E2 and 43 fF from E3
+to GND, far above the returns' own resonance.
+
+## Capacitors
 
 The signal capacitors keep the row's height and grow along x, and the decoupling capacitors
 fill the band. The schematic carries the same w and l. The values are estimates at
@@ -78,9 +102,10 @@ fill the band. The schematic carries the same w and l. The values are estimates 
 | C3A, C3B | TopMetal2 | centre of each output device's collector bar |
 | C23T | TopMetal1 | the corner of the C23 top plate nearest the driver |
 | OUTM | TopMetal1 | top left corner of the Cblk top plate |
-| E1, E2, E3 | TopMetal1 | the stage pads under Q1 and under each pair |
+| E1, E2, E3 | TopMetal1 | the stage pads in the pad band, each the footprint of its return column |
+| EREF | Metal2 | the reference's emitter pad, under the Cin plates |
 | B1A, C12B, C23B | Metal5 | the Cin, C12 and C23 bottom plates |
-| B1, B2 | Metal1 | the Rst and Rs2 pads |
+| B1, B2 | Metal1 | the low pads of Rst and of the two Rs2 halves |
 | B3A, B3B | Metal1 | the output base bars |
 | IREF | Metal3 | left edge, under Cin |
 | GND | Metal5 | bottom edge |
@@ -105,31 +130,56 @@ the sparam testbench also runs every line at half and twice its inductance.
 | Output match | OUTM up to the top edge | 2.9 um | lead_outm |
 
 C2 to C23T is the one long line, because C23 must stay centred between the output devices so
-that both base lines are equal. Csh joins the Cblk top plate over 3.4 um of TopMetal1, the one
+that both base lines are equal. It passes over the C3A-C3 line near the top edge, and
+`spice/orapa60_top.spice` models that crossing as 6 fF between the C23T end and the middle of
+the C3A line. For two 10 um lines on TopMetal1 and TopMetal2 the plate alone gives 1.3 fF
+across the 2.8 um of oxide, and the fringe of the four edges about as much again, so 6 fF is
+the upper end of the estimate. Csh joins the Cblk top plate over 3.4 um of TopMetal1, the one
 unmodelled RF wire longer than a plate edge.
 
 ## Emitter returns
 
-The extraction has no resistance and no inductance, so each return keeps its lumped model in
-`spice/orapa60_top.spice`: the strap at 0.5 pH/um (straps of a pair in parallel) plus 3 pH for
-the ground via, and the DC resistance of the drawn stack. The resistance counts the via arrays
-and the strap, with the kit's typical figures (parasitics file of the kit): 9 ohm per Via2 to
-Via4, 2.2 ohm per TopVia1 and 0.018 ohm/sq for TopMetal1. The via counts are those that the
-script prints.
+Each stage's emitter current leaves its devices on a TopMetal1 strap, 7.7 um from the emitter
+bar down to the middle of the stage's pad, and goes down to the ground plane through the column
+under the pad. The column is empty in the core, because E1, E2 and E3 are nets of their own
+there. At integration a full via stack is placed in it, from the pad down to the plane
+(Metal1 to Metal5 with Via1 to Via4, then TopVia1), and the table gives the vias that the
+kit's minimum pitch fits in each footprint. `tests/gds_returns.py` reads the drawn GDS and
+fails unless every column is free of any other shape from TopMetal1 down to Metal2 and the
+plane covers it on the GND net.
 
-| Return | Vias (Via2, Via3, Via4, TopVia1) | Resistance | Strap | Model L | Drop at 1 mA per emitter |
-|---|---|---|---|---|---|
-| E1, 6 emitters | 69, 138, 138, 36 | 0.33 ohm | 5.7 um | 5.9 pH | 2.0 mV |
-| E2, 18 emitters | 210, 420, 420, 114 | 0.11 ohm | 5.7 um, two | 4.4 pH | 1.9 mV |
-| E3, 18 emitters | 210, 420, 420, 114 | 0.11 ohm | 5.7 um, two | 4.4 pH | 1.9 mV |
-| Qref to GND, 1 emitter | 30, 30, 30, none | 1.94 ohm | 17.0 um of 1.43 um Metal2 | | 1.9 mV |
+The extraction carries no inductance or resistance, so each return keeps a lumped model in
+`spice/orapa60_top.spice`, with the figures that `make layout` prints. The inductance is the
+partial self-inductance of the strap and of the column, each taken as a straight bar with
+uniform current: the mean of the exact mutual inductance of two parallel filaments (Grover,
+Inductance Calculations) over the bar's cross-section, which agrees with Rosa's formula within
+0.1 % for a long bar. The strap is 2 um thick (TopMetal1) and as wide as the emitter bar. The
+straps of a pair are in parallel with their mutual inductance. The column is 4.93 um high,
+from the top of Metal1 to the bottom of TopMetal1 in the kit's typical stack
+(sg13g2_typ.itf), and its cross-section is the pad. The resistance adds the strap's own vias
+(Via2 to Via4 and TopVia1 under each device), the strap and the stitch, at the kit's typical
+figures (9 ohm per Via1 to Via4, 2.2 ohm per TopVia1, 0.018 ohm/sq for TopMetal1).
 
-The reference's strap width is computed in the script for 18 times the output path's
-resistance, so the reference drops as much at 1 mA as each stage at 1 mA per emitter and the
-mirror still copies. The C-only extraction does not see that strap, while the stages' return
-models carry their resistance, so the simulated stage currents sit 1.5 to 3.5 % under the copy
-ratio of 6, 18 and 18 mA (idle testbench at tt in the signoff run: 5.79, 17.43 and 17.72 mA),
-which errs on the low side for gain and compression.
+| Return | Column (um) | Stitch (each of Via1 to Via4, and TopVia1) | Strap | Column | Model L | Model R | Drop at 1 mA per emitter |
+|---|---|---|---|---|---|---|---|
+| E1, 6 emitters | 18.10 x 3.00 | 228, 63 | 1.66 pH | 0.57 pH, 0.193 ohm | 2.24 pH | 0.527 ohm | 3.2 mV |
+| E2, 18 emitters | 46.96 x 3.00 | 588, 165 | 0.81 pH for the pair | 0.31 pH, 0.075 ohm | 1.12 pH | 0.184 ohm | 3.3 mV |
+| E3, 18 emitters | 59.65 x 3.00 | 744, 210 | 0.75 pH for the pair | 0.26 pH, 0.059 ohm | 1.01 pH | 0.168 ohm | 3.0 mV |
+| EREF, 1 emitter | 2.6 x 2.6, on Metal2 | Via1 25 | 0.6 x 4.3 um of Metal2 | | | 0.991 ohm | 1.0 mV |
+| Csh | 5.80 x 3.00, 3.59 um high | 72 | | 0.59 pH | | | |
+
+The E2 pad reaches from the VCC2 strip to 1.64 um short of the E3 pad, and the E1 pad is
+widened to the right of Q1 until the input stage drops, per emitter, what the other two drop
+on average. The reference's emitter is a split pin too (EREF), with its strap and stitch
+modelled as 0.991 ohm (ret_r0). It drops only a third of what the stages drop per emitter,
+because Rref and this resistance were fitted together on the idle testbench for the least
+worst stage error over the five corners (`spice/pa_bias.spice`). Csh needs no split pin: its
+bottom plate grows 3 um down and stands on the plane through a full Metal1 to Metal5 stack, so
+its return is under 1 pH and is left in the extraction as a short to GND.
+
+The sparam testbench runs every return at half and twice its model. `make crossings` also
+scales all three together at fast_cold until K falls to 1, and `doc/crossings.md` records the
+scale.
 
 ## Current density
 
@@ -137,61 +187,66 @@ The limits are those of the SG13G2 Process Specification, section 2.15: Metal2 t
 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1,
 10 mA per TopVia2, and rppd 1.2 mA per um of width. The currents are the largest averages under
 full drive at any corner, from the compression testbench on the extracted core in the whole
-signoff run of this revision. The output stage drew at most 32.3 mA through Lc3, and the supply
-gave at most 80.7 mW, both at fast_cold at the top drive level. That is 16.2 mA for each output
+signoff run of this revision. The output stage drew at most 31.0 mA through Lc3, and the supply
+gave at most 81.4 mW, both at fast_cold at the top drive level. That is 15.5 mA for each output
 device, because its base adds less than 0.1 mA.
 
 The testbench measures no other feed, so we take the input and driver feeds together as the
 supply current less the output feed and the 1 mA reference current. This comes to at most
-31.6 mA (fast_hot, top drive level). We assume, as the output stage shows, that no stage draws
+33.5 mA (fast_hot, top drive level). We assume, as the output stage shows, that no stage draws
 less than its idle current under drive. With the idle currents of the same run at the same
-corner (input 5.3 to 6.1 mA, driver 16.1 to 18.3 mA over the corners), that leaves at most
-13.9 mA for the input stage and 25.6 mA for the driver, 12.8 mA per device. Although the driver
-has as many emitters as the output stage and idles at about the same current, it draws less
-under drive, because at fast_cold the input and driver together draw 30.8 mA, less than the
-output stage's 32.3 mA.
+corner (input 6.24 mA, driver 18.83 mA at fast_hot, the highest of the five corners), that
+leaves at most 14.7 mA for the input stage and 27.3 mA for the driver, 13.6 mA per device.
 
 | Net | Current | Metal, width | Vias | Limit | Margin |
 |---|---|---|---|---|---|
-| Output collector, each device | 16.2 mA | TopMetal1 bar 2.36 um high, TopMetal2 pad 6 um | Via1 to Via4 70 each, TopVia1 19, TopVia2 3 | 26.6 mA (TopVia1) | 64 % |
-| Output emitter, each device | 16.2 mA | TopMetal1 16.65 um | PCell Via1 72, Via2 105, Via3 and Via4 210, TopVia1 57 | 28.8 mA (Via1) | 78 % |
-| Driver collector, each device | 12.8 mA | TopMetal1 bar 2.36 um high, TopMetal2 bar 2.36 um high across the pair | Via1 to Via4 70 each, TopVia1 19, TopVia2 2 | 20 mA (TopVia2) | 56 % |
-| Driver emitter, each device | 12.8 mA | TopMetal1 16.65 um | PCell Via1 72, Via2 105, Via3 and Via4 210, TopVia1 57 | 28.8 mA (Via1) | 125 % |
-| Input collector | 13.9 mA | TopMetal1 bar 11.1 um | Via1 to Via4 46 each, TopVia1 12, TopVia2 2 | 16.8 mA (TopVia1) | 21 % |
-| Input emitter | 13.9 mA | TopMetal1 11.1 um | PCell Via1 48, Via2 69, Via3 and Via4 138, TopVia1 36 | 19.2 mA (Via1) | 38 % |
-| VCC strip and rail | 31.6 mA | TopMetal2 8.0 um, TopMetal1 rail 3.6 um | TopVia2 4 | 40 mA (TopVia2) | 27 % |
-| Riso1 and VCC1 | 13.9 mA | rppd 30 um, TopMetal2 4.0 um | TopVia2 2 | 20 mA (TopVia2) | 44 % |
-| Riso2 and VCC2 | 25.6 mA | rppd 60 um, TopMetal2 4.0 um | TopVia2 3 | 30 mA (TopVia2) | 17 % |
-| Reference emitter | 1 mA | Metal2 1.43 um | PCell Via1 8, Via2 to Via4 30 each | 2.86 mA (Metal2) | 186 % |
+| Output collector, each device | 15.5 mA | TopMetal1 bar 2.36 um high, TopMetal2 pad 6 um | Via1 to Via4 70 each, TopVia1 19, TopVia2 3 | 26.6 mA (TopVia1) | 72 % |
+| Output emitter, each device | 15.5 mA | TopMetal1 strap 16.65 um | PCell Via1 72, Via2 105, Via3 and Via4 210, TopVia1 57 | 28.8 mA (Via1) | 86 % |
+| Driver collector, each device | 13.6 mA | TopMetal1 bar 2.36 um high, TopMetal2 bar 2.36 um high across the pair | Via1 to Via4 70 each, TopVia1 19, TopVia2 2 | 20 mA (TopVia2) | 47 % |
+| Driver emitter, each device | 13.6 mA | TopMetal1 strap 16.65 um | PCell Via1 72, Via2 105, Via3 and Via4 210, TopVia1 57 | 28.8 mA (Via1) | 112 % |
+| Input collector | 14.7 mA | TopMetal1 bar 11.1 um | Via1 to Via4 46 each, TopVia1 12, TopVia2 2 | 16.8 mA (TopVia1) | 14 % |
+| Input emitter | 14.7 mA | TopMetal1 strap 11.1 um | PCell Via1 48, Via2 69, Via3 and Via4 138, TopVia1 36 | 19.2 mA (Via1) | 31 % |
+| Return stitches, placed at integration | 31.0 (E3), 27.3 (E2), 14.7 mA (E1) | the pads, 3 um high | Via1 744, 588 and 228, TopVia1 210, 165 and 63 | 88 mA (E1, TopVia1) | 500 % or more |
+| VCC strip and rail | 33.5 mA | TopMetal2 8.0 um, TopMetal1 rail 3.6 um | TopVia2 4 | 40 mA (TopVia2) | 19 % |
+| Riso1 and VCC1 | 14.7 mA | rppd 30 um, TopMetal2 4.0 um | TopVia2 2 | 20 mA (TopVia2) | 36 % |
+| Riso2 and VCC2 | 27.3 mA | rppd 60 um, TopMetal2 4.0 um | TopVia2 3 | 30 mA (TopVia2) | 10 % |
+| Reference emitter (EREF) | 1 mA | Metal2 0.6 um | PCell Via1 8, stitch Via1 25 | 1.2 mA (Metal2) | 20 % |
 | Reference collector (IREF) | 1 mA | Metal3 1.0 um | Via1 4, Via2 4 | 1.6 mA (vias) | 60 % |
 
 The driver's collector pads are 5 um wide and hold two TopVia2 each, one fewer than the output
 pads, so TopVia2 sets the driver's collector limit. The row of TopVia2 that drops the VCC
-strip onto the rail carries the input and driver feeds together. With the strip 6 um wide it
-held three vias (30 mA), 5 % short of the 31.6 mA of full drive at fast_hot, so the strip is 8 um wide
-and holds four. The output stage's current leaves the core at the VCC pin for Lc3, so it
-never flows in the rail. The damping branch Csn1 and Rsn1 carries no DC. The npn13G2 allows
-3.5 mA per emitter (same document, section 3.1), against at most 1.8 mA average under full
-drive.
+strip onto the rail carries the input and driver feeds together, which is why the strip is
+8 um wide and holds four. The output stage's current leaves the core at the VCC pin for Lc3, so
+it never flows in the rail. The damping branch Csn1 and Rsn1, the decoupling ties and the IREF
+bus (base currents only, under 0.2 mA) carry no DC of note. The npn13G2 allows 3.5 mA per
+emitter (same document, section 3.1), against at most 1.7 mA average under full drive.
 
 ## Verification
 
 `signoff run signoff/orapa60_core.toml` (the whole run of this revision) passes drc (the kit's
-KLayout deck, about 10 s), lvs and pex, its one row (undriven output power on the extracted
-core, every corner), and its planted fault: `tests/faults/layout_output_bases_joined.patch`
-joins B3A and B3B with a Metal1 strip, and LVS fails on it. Density and antenna rules are not
-run on this cell.
+KLayout deck, about 35 s with the plane's vias), lvs and pex, its one row (undriven output power
+on the extracted core, every corner), and its planted fault:
+`tests/faults/layout_output_bases_joined.patch` joins B3A and B3B with a Metal1 strip, and LVS
+fails on it. Density and antenna rules are not run on this cell. `make test` draws the layout
+and runs `tests/gds_returns.py` on it, which finds the three columns clear and on the plane,
+and fails on hand-made GDS cases with a wire, a via or a MIM in a column, no plane, a plane in
+pieces or a plane not on GND.
 
 In `signoff run signoff/orapa60.toml` every testbench simulates that extraction: each run
-folder's `cells.spice` is headed "orapa60_core, extracted by Magic" and holds 182 wiring
-capacitors (452.1 fF in all), with the flat device names (`Xout_XQ3a`) that the testbenches
-probe.
+folder's `cells.spice` is headed "orapa60_core, extracted by Magic" and holds 198 wiring
+capacitors (520 fF in all), with the flat device names (`Xout_XQ3a`) that the testbenches
+probe. The two driver devices lose their names there (X25 and X26), because the extraction
+can't tell them apart, and the compression testbench reads their thermal nodes by those names.
 
 ## Open points
 
 - The supply strips to the decoupling capacitors are drawn and not modelled: VCC2 runs about
-  49 um on TopMetal2 to Cd2, VCC1 about 22 um to Cd1 and VCC about 15 um to Cd3. They sit in
+  60 um on TopMetal2 to Cd2, VCC1 about 27 um to Cd1 and VCC about 23 um to Cd3. They sit in
   the decoupling loops, not in the signal path.
 - The VCC rail and the supply side of Riso1 and Riso2 lie over and beside the Metal5 ground
-  bus, and the extraction puts 84 fF of wiring capacitance between VCC and GND, which only
-  helps the decoupling.
+  bus and the plane, and the extraction puts 90 fF of wiring capacitance between VCC and GND,
+  which only helps the decoupling.
+- B1, B2, B3A and B3B are landed from above at integration. B2 lies in the 6.9 um gap between
+  the driver straps, clear of other metal up to TopMetal2. B1 lies under the edge of Q1's strap,
+  and B3A and B3B on the output base bars under their straps, so their lines must come in on
+  Metal5 or below from the side, which the line model (TopMetal2) does not describe.
