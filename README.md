@@ -61,46 +61,49 @@ current-density table.
 
 Every figure below is from the extracted layout: the core's C-only extraction with the
 coils, lines and returns of `spice/orapa60_top.spice`, from the run `make signoff` of revision
-ef12c2a, whose `build/signoff/orapa60/spec/table.md` lists them. Later revisions change no
-circuit, layout or limit. Worst is the worst of the
-five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), and S21, S11, S22, K and delta
-are each the worst with the emitter returns and the lines at half and twice their estimate.
+be08fad, whose `build/signoff/orapa60/spec/table.md` lists them. Later revisions change no
+circuit, layout or limit. Worst is the worst of the five corners (tt, slow_cold, slow_hot,
+fast_cold, fast_hot), and S21, S11, S22, K and delta are each the worst with the emitter
+returns and the lines at half and twice their estimate.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Transient gain, -30 dBm input, tt | at least 14 dB | 21.7 dB | tt |
-| Transient gain, -30 dBm input | at least 14 dB | 16.5 dB | slow_hot |
-| S21 at 60 GHz | at least 14 dB | 15.5 dB | slow_hot |
-| S21 at 60 GHz, 20 mismatch samples | at least 14 dB | 14.49 dB | slow_hot |
-| S11, 57 to 64 GHz | at most -7 dB | -16.1 dB | fast_hot |
-| S22, 57 to 64 GHz | at most -7 dB | -8.6 dB | slow_cold |
-| Rollett K, 1 to 120 GHz | above 1 | 3.95 | fast_cold |
+| Transient gain, -30 dBm input, tt | at least 14 dB | 22.2 dB | tt |
+| Transient gain, -30 dBm input | at least 14 dB | 17.1 dB | slow_hot |
+| S21 at 60 GHz | at least 14 dB | 16.2 dB | slow_hot |
+| S21 at 60 GHz, 20 mismatch samples | at least 14 dB | 15.69 dB | slow_hot |
+| S11, 57 to 64 GHz | at most -7 dB | -16.5 dB | fast_hot |
+| S22, 57 to 64 GHz | at most -7 dB | -9.1 dB | fast_cold |
+| Rollett K, 1 to 120 GHz | above 1 | 6.08 | fast_cold |
 | abs(delta), 1 to 120 GHz | below 1 | 0.90 | fast_cold |
 | Idle output power after a supply step | at most -40 dBm | -103 dBm | slow_cold |
-| OP1dB at 60 GHz | at least 3 dBm | 5.1 dBm | slow_hot |
-| Peak PAE (slow corners) | at least 8 % | 13.1 % | slow_hot |
-| DC power, undriven, tt | at most 70 mW | 50.3 mW | tt |
-| Model OP1dB error, tt | at most 1 dB | 0.57 dB | tt |
-| Model's own OP1dB, tt (own row) | at least 3 dBm | 8.5 dBm | tt |
-| Psat, tt (stretch) | at least 8 dBm | 10.9 dBm | tt |
-| PAE at 6 dB back-off (stretch) | at least 3 % | 1.7 %, missed | slow_hot |
-| Output base current over the sweep (own row) | at least 0 | 5.8 uA | fast_cold |
-| Output collector peak (own row, BVcbo) | at most 3.8 V | 2.22 V | fast_cold |
-| Output junction rise (own row) | at most 20 K | 18.2 K | fast_cold |
+| OP1dB at 60 GHz | at least 3 dBm | 5.7 dBm | slow_hot |
+| Peak PAE (slow corners) | at least 8 % | 13.7 % | slow_hot |
+| DC power, undriven, tt | at most 70 mW | 53.3 mW | tt |
+| Model OP1dB error, tt | at most 1 dB | 0.75 dB | tt |
+| Model's own OP1dB, tt (own row) | at least 3 dBm | 8.9 dBm | tt |
+| Psat, tt (stretch) | at least 8 dBm | 11.1 dBm | tt |
+| PAE at 6 dB back-off (stretch) | at least 3 % | 1.8 %, missed | slow_hot |
+| Stage current against its copy ratio (aim) | within 5 % | 7.8 %, missed | fast_cold |
+| Output base current over the sweep (own row) | at least 0 | 6.1 uA | fast_cold |
+| Output collector peak (own row, BVcbo) | at most 3.8 V | 2.37 V | fast_cold |
+| Output junction rise (own row) | at most 20 K | 18.8 K | fast_cold |
 
-OP1dB is 7.9 dBm at tt and 9.6 dBm at fast_cold. At tt the transient gain (21.75 dB) and S21
-with the nominal returns and lines agree within 0.1 dB. The transients run at the idle
-junction temperature, because their 1.5 ns is short against the thermal time constant of the
-devices. The model's error is 0.43 to 0.78 dB over the five corners, reported and not bound
-away from tt.
-The project's own rows also hold S21, S11, S22, K and delta with the emitter returns, and S21
-and K with the lines, at half and twice their estimate (every corner, all met).
-`signoff/orapa60_core.toml` passes DRC, LVS and extraction of the core and holds its
-undriven output on the extracted core at every corner.
+OP1dB is 8.2 dBm at tt and 9.7 dBm at fast_cold. The transients run at the idle junction
+temperature, because their 1.5 ns is short against the thermal time constant of the devices.
+The model's error is 0.62 to 0.89 dB over the five corners, reported and not bound away from
+tt. The project's own rows also hold S21, S11, S22, K and delta with the emitter returns, and
+S21 and K with the lines, at half and twice their estimate (every corner, all met). With all
+three returns scaled together, K first reaches 1 at fast_cold at about 12.6 times the drawn
+returns (`doc/crossings.md`). The stages run at 97.4 to 107.8 % of their copy ratio over the
+corners, and with IREF from a simple lv PMOS mirror on VCC they draw 3.5 % less at slow_cold
+than with an ideal source (datasheet, Bias and supply). `signoff/orapa60_core.toml` passes
+DRC, LVS and extraction of the core and holds its undriven output on the extracted core at
+every corner.
 
 The crossings outside the sign-off corners (`make crossings`, recorded in
-`doc/crossings.md`) are run on the extracted core too, and every bound row is met there.
-What is not done yet is listed in `signoff/pending`, which CI prints.
+`doc/crossings.md`) are run on the extracted core too, and every bound row is met there. What
+is not done yet is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
