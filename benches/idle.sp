@@ -1,15 +1,7 @@
 orapa60 idle: undriven, after a supply step from 0.95 vdd, for DC power and self-oscillation
 .include spice/orapa60.spice
-
-* the step starts from the operating point at 0.95 vdd, because a start from zero
-* leaves the stages off for nanoseconds while IREF charges the bias decoupling
-Vdd vdd 0 PWL(0 {0.95*vdd} 100p {0.95*vdd} 150p {vdd})
-Lsup vdd vline 50p
-Rsup vline vcc 0.5
+.include benches/undriven.spice
 Iref vdd iref 1m
-Rsrc rfin 0 50
-Rload rfout 0 50
-Xdut rfin rfout vcc iref 0 orapa60
 
 * stage currents from their feed coils, because the extracted core renames the two
 * driver devices

@@ -2,15 +2,8 @@ orapa60 iref_source: undriven, IREF from the ideal 1 mA source and then from a P
 .include spice/orapa60.spice
 .include benches/pmos_source.spice
 
+.include benches/undriven.spice
 .param use_pmos=0
-
-* supply line and step as in the idle testbench
-Vdd vdd 0 PWL(0 {0.95*vdd} 100p {0.95*vdd} 150p {vdd})
-Lsup vdd vline 50p
-Rsup vline vcc 0.5
-Rsrc rfin 0 50
-Rload rfout 0 50
-Xdut rfin rfout vcc iref 0 orapa60
 
 * reference sources, one driving the pin in each run
 Iideal vdd feed {1m*(1-use_pmos)}

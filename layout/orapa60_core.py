@@ -137,10 +137,6 @@ def resistance(layer, length, width):
     return SHEET[layer] * length / width
 
 
-def vias_ohm(tag, names):
-    return sum(VIA_OHM[name] / via_count[(tag, name)] for name in names)
-
-
 # floorplan: one row of signal devices along the top edge, decoupling in the band below
 CAP_LOW = 7.3                       # decoupling plates start above the isolation resistors
 CAP_LENGTH = 45.44
@@ -512,7 +508,8 @@ def stage_return(tag, devices, pad_name):
 returns = {"E2": stage_return("e2", [q2a, q2b], "E2"), "E3": stage_return("e3", [q3a, q3b], "E3")}
 
 # the input stage's pad grows to the right until its return drops, per emitter, what the
-# driver's and output stage's drop on average, so that the three stages copy alike
+# driver's and output stage's drop on average, so that the returns add nothing to the
+# spread of the stage currents
 target = (18 * returns["E2"]["ohm"] + 18 * returns["E3"]["ohm"]) / 2 / 6
 e1_right = q1["bar"][1]
 while True:
@@ -564,6 +561,8 @@ for i in range(int(WIDTH // 20.0) + 1):
         holes.insert(db.Box(nm(9.0 + 20.0 * i), nm(9.0 + 20.0 * j), nm(11.0 + 20.0 * i), nm(11.0 + 20.0 * j)))
 holes = holes.not_interacting(columns + ground)
 outline = db.Region(db.Box(0, nm(0.3), nm(WIDTH), nm(PAD[1])))
+# under the Cin plates the plane reaches up to the reference, so the EREF pad stands on it
+outline.insert(db.Box(0, nm(PAD[1]), nm(cin["bottom"][2]), nm(qref["box"][1] - 0.4)))
 plane = (outline - keepout - holes).sized(nm(-0.4)).sized(nm(0.4)) & outline
 top.shapes(layout.layer(GDS["Metal1"], 0)).insert(plane)
 

@@ -33,8 +33,10 @@
 * Every coil and the signal capacitors were tuned on the extracted core over the five
 * corners, the four passive-against-transistor crossings and each feed decoupling halved at
 * fast_cold, with the returns and lines at half and twice their estimate, and with S21 at
-* its peak (near 35 GHz) held within 6 dB of S21 at 60 GHz. Each feed pin sits on its
-* collector bar, and the coil reaches it over a lead from the core's top edge.
+* its peak held within 6 dB of S21 at 60 GHz. With the drawn returns, Le was set for the same
+* 19.1 pH and Lc3 and Ls were tuned again over the five corners with the same variants; the
+* crossing runs then met every bound row. Each feed pin sits on its collector bar, and the
+* coil reaches it over a lead from the core's top edge.
 
 .subckt input_network B1A B1 E1 C1 VCC1 GND
 
@@ -55,7 +57,8 @@ Rr1 E1G GND {ret_r1}
 .subckt driver_network E2 C2 VCC2 GND
 
 * Lc2 with C23 matches the output stage's few-ohm input to the driver, which then sees
-* about 10 ohm (slow_hot)
+* about 6 ohm (real part at slow_hot, worked from the output block's input impedance that
+* the model testbench prints)
 XLd2 C2 C2F GND line len={lead_c2} scale={wire_scale}
 XLc2 VCC2 C2F coil l={l_c2}
 

@@ -143,7 +143,7 @@ records (compression at 57, 60 and 64 GHz, and fine level sweeps at tt and slow_
 |---|---|
 | `spice/` | one subcircuit a file: pa_input, pa_driver, pa_output, pa_bias, orapa60_core, coil, line; orapa60_top (the parts around the core, by stage) and orapa60 (core and parts) |
 | `layout/` | the core's KLayout script and the script that draws its picture |
-| `benches/` | ngspice testbenches: sparam, amplify, compression, idle, iref_source (IREF from an lv PMOS mirror, `pmos_source.spice`); the model's block testbenches (block_input, block_driver, block_output), interfaces and levels |
+| `benches/` | ngspice testbenches: sparam, amplify, compression, idle, iref_source (IREF from an lv PMOS mirror, `pmos_source.spice`), the undriven set-up that idle and iref_source share (`undriven.spice`); the model's block testbenches (block_input, block_driver, block_output), interfaces and levels |
 | `orapa60/` | measurement code called by the testbenches (`python3 -m orapa60.post`), the model and its testbench (`model`, `modelbench`), its records, the datasheet's plots and table, and the sizing tables |
 | `crossings/` | the crossing configuration and the script behind `make crossings` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |

@@ -125,9 +125,11 @@ the reference, most at 1.26 V, which the reference can't follow.
 
 The IREF source must stay a current source with the pin at up to 0.94 V, which leaves about
 0.2 V across it on a 1.14 V rail. A simple mirror of the kit's lv PMOS on VCC (10:1, output
-device 6400/2 um, `benches/pmos_source.spice`) keeps 1 mA within 1 % only up to 0.76 V at
-slow_cold and gives 0.966 mA at the pin's 0.94 V, so the stages draw 3.5 % less than with an
-ideal source (iref_source testbench, `ic_source_error_pct`, 1.0 % at tt). A source for
+device 6400/2 um, `benches/pmos_source.spice`) gives 0.966 mA at the pin's 0.94 V at
+slow_cold, so the stages draw 3.5 % less than with an ideal source (iref_source testbench,
+`ic_source_error_pct`, in the sign-off run). A DC sweep of that mirror alone on the
+schematic models, made while sizing it and kept in no testbench, held 1 mA within 1 % only
+up to 0.76 V at slow_cold. A source for
 orapa60 therefore needs more output resistance at 0.2 V of headroom than one lv PMOS gives
 (a longer device or a regulated mirror), or a trim that allows for the pin's voltage.
 
@@ -203,9 +205,10 @@ least undriven, set by beta, not at the top drive level.
 The junction rise is the thermal node of the devices' model at the operating point, because
 the 1.5 ns transients are too short for it to follow the drive. Under full drive the output
 stage's dissipation (its DC power less the RF output) is estimated from the compression
-testbench's top level as about 13 % under the idle one at fast_hot (36.0 mW drawn less
-15.2 mW delivered, against 23.8 mW idle) and 10 % under at fast_cold, so the operating point
-is the hotter case. This estimate is not a simulation of the thermal node under drive.
+testbench's top level, with the stage's current from its feed coil and its supply taken as VCC
+less the drops in the supply line and in Lc3. It comes to about 13 % under the idle one at
+fast_hot (36.0 mW drawn less 15.2 mW delivered, against 23.8 mW idle) and 10 % under at
+fast_cold, so the operating point is the hotter case. This estimate is not a simulation of the thermal node under drive.
 
 Figures are from the compression testbench of the whole sign-off run, extracted core, at every
 corner.

@@ -320,3 +320,11 @@ The first PMOS-source testbench ran 3 ns after the supply step, like the idle te
 read the source 3.6 % high at slow_cold, because the mirror's 90 pF of gate settles through
 the input device's 1.9 mS with a time constant near 50 ns. It now runs 400 ns, and its post
 fails the run unless every current has settled to 0.05 % over the last 50 ns.
+
+## Reference pad beside the plane
+
+The EREF pad, where the reference's emitter is stitched to ground, was drawn 4.3 um below
+the reference, above the top edge of the plane, so three quarters of it had no Metal1 under
+it and the modelled stitch of 25 Via1 could not be placed. A probe of the GDS for what lies
+over and under each pin found it. Under the Cin plates the plane now reaches up to the
+reference, and the whole pad stands on ground metal.

@@ -58,13 +58,14 @@ feeds Riso1 and Riso2.
 
 ## Ground plane
 
-A Metal1 plane fills the core from the bottom ties up to the top edge of the pad band. It
+A Metal1 plane fills the core from the bottom ties up to the top edge of the pad band, and
+under the Cin plates up to the reference, where the EREF pad stands on it. It
 keeps 0.7 um from every other Metal1 shape (the kit's wide-metal space is 0.6 um) and 0.3 um
 from the transistor and resistor cells, and it stays off the Cblk plate, so RFOUT is not
 loaded by it. Below the pads it is doubled on Metal2 wherever the wiring leaves room, and
 joined to it by rows of Via1 every 6 um. The kit asks for a slit in any Metal1 or Metal2 wider
 than 30 um (rule Slt.c), so both carry 2 um holes on a 20 um grid, none of them in a return
-column. The plane takes 10,953 um2 of Metal1 and 10,175 um2 of Metal2 with 10,740 Via1.
+column. The plane takes 11,018 um2 of Metal1 and 10,175 um2 of Metal2 with 10,740 Via1.
 
 The plane is GND. It joins the six substrate ties on the bottom bus, which are stacked up to
 the Metal5 ground bus, and it carries substrate ties of its own under every pad (three under
@@ -246,7 +247,10 @@ can't tell them apart, and the compression testbench reads their thermal nodes b
 - The VCC rail and the supply side of Riso1 and Riso2 lie over and beside the Metal5 ground
   bus and the plane, and the extraction puts 90 fF of wiring capacitance between VCC and GND,
   which only helps the decoupling.
-- B1, B2, B3A and B3B are landed from above at integration. B2 lies in the 6.9 um gap between
-  the driver straps, clear of other metal up to TopMetal2. B1 lies under the edge of Q1's strap,
-  and B3A and B3B on the output base bars under their straps, so their lines must come in on
-  Metal5 or below from the side, which the line model (TopMetal2) does not describe.
+- Not every split pin can take its line as modelled. A probe of the GDS for shapes over each
+  pin box finds the collector pins, C23T, OUTM, E1 to E3 and B2 clear up to TopMetal2. B1 lies
+  under the edge of Q1's strap, and B3A and B3B on the output base bars under the emitter
+  stacks and straps. B1A, C12B and C23B lie on capacitor bottom plates partly or wholly under
+  the MIM and its top plate (C23B wholly). Their lines, which the model takes as TopMetal2
+  lines landing from above, would have to come in on Metal5 or below from the side, or the
+  pins move out from under the other nets. This is listed in `signoff/pending`.
