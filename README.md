@@ -61,7 +61,7 @@ current-density table.
 
 Every figure below is from the extracted layout: the core's C-only extraction with the
 coils, lines and returns of `spice/orapa60_top.spice`, from the run `make signoff` of revision
-be08fad, whose `build/signoff/orapa60/spec/table.md` lists them. Later revisions change no
+aed4417, whose `build/signoff/orapa60/spec/table.md` lists them. Later revisions change no
 circuit, layout or limit. Worst is the worst of the five corners (tt, slow_cold, slow_hot,
 fast_cold, fast_hot), and S21, S11, S22, K and delta are each the worst with the emitter
 returns and the lines at half and twice their estimate.
@@ -91,7 +91,7 @@ returns and the lines at half and twice their estimate.
 
 OP1dB is 8.2 dBm at tt and 9.7 dBm at fast_cold. The transients run at the idle junction
 temperature, because their 1.5 ns is short against the thermal time constant of the devices.
-The model's error is 0.62 to 0.89 dB over the five corners, reported and not bound away from
+The model's error is 0.61 to 0.89 dB over the five corners, reported and not bound away from
 tt. The project's own rows also hold S21, S11, S22, K and delta with the emitter returns, and
 S21 and K with the lines, at half and twice their estimate (every corner, all met). With all
 three returns scaled together, K first reaches 1 at fast_cold at about 12.6 times the drawn

@@ -73,28 +73,28 @@ inductance has not been simulated.
 ## Electrical characteristics
 
 <!-- characteristics: written by `make datasheet` from the sign-off run; edit orapa60/characteristics.py -->
-From the `make signoff` run of revision be08fad (verdict PASS), on the extracted core. Min and max are over the five corners, or over the mismatch samples where the condition says so, and typ is tt.
+From the `make signoff` run of revision aed4417 (verdict PASS), on the extracted core. Min and max are over the five corners, or over the mismatch samples where the condition says so, and typ is tt.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
 | Power gain | 60 GHz, -30 dBm available, transient | 17.1 | 22.2 | 27.0 | dB | at least 14 |
 | S21 | 60 GHz, returns and lines at half and twice | 16.2 | 21.2 | 25.8 | dB | at least 14 |
-| S21 over mismatch | 20 samples each at tt and slow_hot | 15.7 |  | 21.9 | dB | at least 14 |
+| S21 over mismatch | 20 samples each at tt and slow_hot | 15.7 |  | 21.8 | dB | at least 14 |
 | S21 | 57 GHz, nominal returns and lines | 18.2 | 23.3 | 27.9 | dB | no limit |
 | S21 | 64 GHz, nominal returns and lines | 15.6 | 20.9 | 25.7 | dB | no limit |
 | S21 peak frequency | 1 to 120 GHz, nominal returns and lines | 37.5 | 40.0 | 43.0 | GHz | no limit |
-| S11 | 57 to 64 GHz, worst | -21.4 | -19.0 | -16.5 | dB | at most -7 |
-| S22 | 57 to 64 GHz, worst | -13.4 | -11.0 | -9.12 | dB | at most -7 |
+| S11 | 57 to 64 GHz, worst | -21.3 | -19.0 | -16.5 | dB | at most -7 |
+| S22 | 57 to 64 GHz, worst | -13.4 | -11.0 | -9.11 | dB | at most -7 |
 | Rollett K | 1 to 120 GHz, least | 6.08 | 9.49 | 13.9 |  | above 1 |
 | abs(delta) | 1 to 120 GHz, largest | 0.886 | 0.894 | 0.898 |  | below 1 |
-| OP1dB | 60 GHz, eight-level sweep | 5.68 | 8.19 | 9.72 | dBm | at least 3 |
+| OP1dB | 60 GHz, eight-level sweep | 5.68 | 8.19 | 9.71 | dBm | at least 3 |
 | Psat | largest output of the sweep | 9.68 | 11.1 | 12.0 | dBm | at least 8 at tt (stretch) |
 | Peak PAE | same sweep | 13.7 | 17.3 | 19.3 | % | at least 8 at the slow corners |
 | PAE at 6 dB back-off | same sweep | 1.82 | 2.94 | 3.88 | % | at least 3 (stretch) |
 | DC power | undriven | 48.3 | 53.3 | 57.2 | mW | at most 70 at tt |
-| Input stage current | undriven, share of 6 x IREF | 97.4 | 102.1 | 104.1 | % | no limit |
-| Driver stage current | undriven, share of 18 x IREF | 97.9 | 102.5 | 104.6 | % | no limit |
-| Output stage current | undriven, share of 18 x IREF | 99.3 | 104.8 | 107.8 | % | no limit |
+| Input stage current | undriven, share of 6 x IREF | 97.4 | 102.1 | 104.1 | % | 95 to 105 (aim, stretch) |
+| Driver stage current | undriven, share of 18 x IREF | 97.9 | 102.5 | 104.6 | % | 95 to 105 (aim, stretch) |
+| Output stage current | undriven, share of 18 x IREF | 99.3 | 104.8 | 107.8 | % | 95 to 105 (aim, stretch) |
 | Output power, undriven | after a supply step | -107.6 | -105.4 | -102.7 | dBm | at most -40 |
 | Collector peak | output devices, over the sweep | 1.86 | 2.14 | 2.37 | V | at most 3.8 (BVcbo, least) |
 | Collector-base peak | output devices, over the sweep | 1.31 | 1.54 | 1.78 | V | no limit |
@@ -102,13 +102,14 @@ From the `make signoff` run of revision be08fad (verdict PASS), on the extracted
 | Junction rise | output devices, over the sweep | 15.6 | 17.3 | 18.8 | K | at most 20 |
 | Junction rise | driver devices, over the sweep | 14.3 | 16.0 | 17.5 | K | no limit |
 | Output base current | least over the sweep | 6.08 | 16.2 | 37.7 | uA | at least 0 |
-| Output base current | top level of the sweep | 15.6 | 40.4 | 71.0 | uA | no limit |
-| Model OP1dB less the transistors' | block testbenches at each corner | 0.616 | 0.748 | 0.885 | dB | within 1 at tt |
+| Output base current | top level of the sweep | 15.5 | 40.4 | 71.0 | uA | no limit |
+| Model OP1dB less the transistors' | block testbenches at each corner | 0.611 | 0.748 | 0.885 | dB | within 1 at tt |
 <!-- end of characteristics -->
 
 Every figure of the table is judged by the sign-off command against the specification's limit,
-except Psat and PAE at back-off, which are stretch figures, the model's error away from tt, and
-the rows marked no limit, which are reported only. PAE at 6 dB back-off misses its stretch goal of 3 % at the slow and typical
+except Psat and PAE at back-off, which are stretch figures, the stage currents, whose 5 % aim
+is a stretch row, the model's error away from tt, and the rows marked no limit, which are
+reported only. PAE at 6 dB back-off misses its stretch goal of 3 % at the slow and typical
 corners.
 
 ## Bias and supply
@@ -228,10 +229,10 @@ each cut's mismatch factor to return to available power. The closed-form budget
 from the same stage figures.
 
 In the sign-off run of the table above, the model's OP1dB is within 0.75 dB of the
-transistors' at tt (row model_op1db, limit 1 dB), and within 0.62 to 0.89 dB at the five
+transistors' at tt (row model_op1db, limit 1 dB), and within 0.61 to 0.89 dB at the five
 corners. The model reads high at every corner. A cascade of separate curves leaves out how the stages interact under drive (each block's source
 and load impedances are its small-signal ones), and a Rapp curve has one knee, while the
-driver compresses gradually from well below its 1 dB point. Its own OP1dB at tt is 8.94 dBm
+driver compresses gradually from well below its 1 dB point. Its own OP1dB at tt is 8.93 dBm
 (row model_own_op1db, which a planted fault with one-emitter output devices must and does fail).
 
 The model also writes the records that CI does not run, with `make records`, each a CSV file in
@@ -241,12 +242,12 @@ The model also writes the records that CI does not run, with `make records`, eac
 - `fine_tt.csv` and `fine_slow_hot.csv`: the transistors' output against available input at
   0.25 dB steps beside the model's.
 
-The records in the repository were made by `make records` on revision be08fad, the revision
+The records in the repository were made by `make records` on revision aed4417, the revision
 of the sign-off run above. At tt the model's OP1dB reads 0.64, 0.73 and 0.86 dB above the
 transistors' at 57, 60 and 64 GHz, and the small-signal gains agree within 0.1 dB at every
 tone, both falling by about 2.4 dB across the band. Over the fine sweeps from -30 to 0 dBm of
 available input, the model's output lies between 0.06 dB under and 0.34 dB over the
-transistors' at tt, and between 0.03 dB under and 0.51 dB over at slow_hot, where the
+transistors' at tt, and between 0.03 dB under and 0.50 dB over at slow_hot, where the
 transistors' OP1dB is 5.68 dBm and the model's 6.57 dBm.
 
 ## Curves

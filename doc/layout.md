@@ -235,7 +235,7 @@ pieces or a plane not on GND.
 
 In `signoff run signoff/orapa60.toml` every testbench simulates that extraction: each run
 folder's `cells.spice` is headed "orapa60_core, extracted by Magic" and holds 198 wiring
-capacitors (520 fF in all), with the flat device names (`Xout_XQ3a`) that the testbenches
+capacitors (521 fF in all), with the flat device names (`Xout_XQ3a`) that the testbenches
 probe. The two driver devices lose their names there (X25 and X26), because the extraction
 can't tell them apart, and the compression testbench reads their thermal nodes by those names.
 
