@@ -10,4 +10,4 @@ Rsrc src rfin 50
 * antenna port
 Rload rfout 0 50
 
-Xdut rfin rfout vcc iref 0 orapa60
+Xdut rfin rfout vcc iref vcc 0 orapa60

@@ -6,7 +6,7 @@ Rsup vline vcc 0.5
 Iref vdd iref 1m
 Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
-Xdut rfin rfout vcc iref 0 orapa60
+Xdut rfin rfout vcc iref vcc 0 orapa60
 
 .control
 sp lin 239 1G 120G

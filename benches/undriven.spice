@@ -7,4 +7,4 @@ Lsup vdd vline 50p
 Rsup vline vcc 0.5
 Rsrc rfin 0 50
 Rload rfout 0 50
-Xdut rfin rfout vcc iref 0 orapa60
+Xdut rfin rfout vcc iref vcc 0 orapa60

@@ -92,9 +92,9 @@ Rr3 E3G GND {ret_r3}
 Rr0 EREF GND {ret_r0}
 .ends bias_network
 
-.subckt orapa60 RFIN RFOUT VCC IREF GND
+.subckt orapa60 RFIN RFOUT VCC IREF EN GND
 Xcore RFIN B1A B1 E1 C1 VCC1 C12B B2 E2 C2 VCC2 C23T C23B B3A B3B E3 C3A C3B OUTM RFOUT VCC IREF
-+ EREF GND orapa60_core
++ EREF EN GND orapa60_core
 Xinput B1A B1 E1 C1 VCC1 GND input_network
 Xdriver E2 C2 VCC2 GND driver_network
 Xoutput C23T C23B B3A B3B E3 C3A C3B OUTM VCC GND output_network

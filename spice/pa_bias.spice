@@ -1,5 +1,5 @@
 * orapa60 bias: diode-connected reference at 1 mA per emitter, and supply decoupling
-.subckt pa_bias IREF EREF VCC VCC1 VCC2 E2 E3 GND
+.subckt pa_bias IREF REP FEED EREF VCC VCC1 VCC2 E2 E3 GND
 
 * reference, one emitter at IREF = 1 mA; its collector is the bias bus
 XQref IREF BREF EREF GND npn13G2 Nx=1
@@ -9,11 +9,14 @@ XQref IREF BREF EREF GND npn13G2 Nx=1
 * because it also lifts the low-beta corners, where the stages run low, more than the
 * high-beta ones, where they run high (idle testbench, Rref and the reference's return fitted
 * together for the least worst stage error over the five corners)
-XRref IREF BREF GND rppd w=0.5u l=16.35u
+XRref REP BREF GND rppd w=0.5u l=16.35u
 
-* bias bus decoupling, 1 pF (2.7 ohm at 60 GHz). Above a few GHz it holds the bus alone,
-* because the reference's base is fed through Rref and the diode no longer shunts the bus
-XCbus IREF GND cap_cmim w=14.6u l=45.44u
+* feed decoupling, 1 pF (2.7 ohm at 60 GHz), on the stages' side of the switch. Above a few
+* GHz it holds the feeds alone, because the switch and Rref isolate them from the diode
+XCbus FEED GND cap_cmim w=14.6u l=45.44u
+
+* the reference's own bus, 0.1 pF, against what the switch couples back from the feeds
+XCref IREF GND cap_cmim w=7.7u l=7.7u
 
 * rail isolation for the input and driver feeds (about 11 and 5.5 ohm)
 XRiso1 VCC VCC1 GND rppd w=30u l=1u

@@ -1,0 +1,24 @@
+* orapa60 bias switch: EN turns the stages' feeds on and off while the reference keeps its IREF
+.subckt pa_switch EN IREF FEED REP VCC GND
+
+* weak pull-down, so an open EN is standby; about 5 uA from the EN driver when high
+XMpd EN VCC GND GND sg13_lv_nmos w=0.15u l=5u
+
+* EN inverter. It drives about 0.2 pF of switch and clamp gate in about 0.2 ns
+XMinp ENB EN VCC VCC sg13_lv_pmos w=2u l=0.13u
+XMinn ENB EN GND GND sg13_lv_nmos w=1u l=0.13u
+
+* Series switch from the reference's bus to the feeds, one 2 um finger for each of the 42
+* stage emitters. It carries only the stages' base current (0.05 to 0.3 mA) and drops about
+* 4 mV at slow_cold. Its n-well stays on VCC, above both ends in every state
+XMsw FEED ENB IREF VCC sg13_lv_pmos w=84u l=0.13u ng=42
+
+* replica of one switch finger for the reference's one emitter, always on, in series with
+* Rref: it carries the reference's base current, 1/42 of the stages', and so drops what the
+* switch drops
+XMrep REP GND IREF VCC sg13_lv_pmos w=2u l=0.13u
+
+* feed clamp: holds the stages' bases at ground in standby and pulls Cbus down at turn-off
+XMcl FEED ENB GND GND sg13_lv_nmos w=8u l=0.13u ng=2
+
+.ends pa_switch
