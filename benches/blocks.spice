@@ -1,10 +1,10 @@
 * the drawn core and its off-core networks with every pin on a named node, and no
 * interstage line: each block testbench wires the two cuts (c12b to b2, c2 to c23t) itself
-Xcore rfin b1a b1 e1 c1 vcc1 c12b b2 e2 c2 vcc2 c23t c23b b3a b3b e3 c3a c3b outm rfout vcc iref
+Xcore rfin b1a b1 e1 c1 vcc1 c12b b2 e2 c2 vcc2 c23t c23b b3a b3b e3 c3a c3b outm rfout vccd iref
 + eref 0 orapa60_core
 Xinput b1a b1 e1 c1 vcc1 0 input_network
-Xdriver e2 c2 vcc2 0 driver_network
-Xoutput c23t c23b b3a b3b e3 c3a c3b outm vcc 0 output_network
+Xdriver c1 e2 c2 vcc2 0 driver_network
+Xoutput c23t c23b b3a b3b e3 c3a c3b outm vcc vccd 0 output_network
 Xbias eref 0 bias_network
 
 * Thevenin source of the block under test: its EMF ramped up, and zs_r + j(w zs_l - 1/(w zs_c))

@@ -1,4 +1,5 @@
 # orapa60_core drawn from the kit's PCells with straight metal
+import json
 import math
 import os
 import sys
@@ -153,7 +154,9 @@ IREF_BUS = (Y - 6.9, Y - 5.9)       # above the pads, below the Rst and Rs2 pads
 CAP_TOP = PAD[0] - 1.0
 GND_TOP = 2.4
 RAIL_TOP = 3.6
-STRIP = 4.0                         # VCC1 and VCC2 strips on TopMetal2
+STRIP = 4.0                         # the gaps left of Q1 and of Q2a, where the supply strips once ran
+LINE = 2.0                          # width of a line or lead drawn at integration, TopMetal2's least
+CLEAR = 2.0                         # TopMetal2 space, kept around every line
 
 # capacitor shapes (w along x, l along y), the same as in the schematic; the signal
 # capacitors keep the height of the row and grow along x
@@ -236,15 +239,36 @@ def land_on_plate(cap, x1, x2, y1, tag):
     via_array("TopVia2", 0.9, 1.06, (x1 + 0.5, y1 + 0.5, x2 - 0.5, cap["top"][3] - 0.5), tag)
 
 
+def landing(name, region, bottom, tag=None):
+    """A split pin taken from above: a via stack from bottom up to a TopMetal2 pin over region."""
+    stack(region, bottom, "TopMetal2", tag)
+    return pin(name, "TopMetal2", *region)
+
+
+def line(param, points, width=LINE, nodes=None):
+    """A line or lead that orapa60_top.spice models and integration draws on TopMetal2, from
+    a pin centre through its corners; its length is the sum of the straight runs."""
+    length = sum(math.hypot(x2 - x1, y2 - y1) for (x1, y1), (x2, y2) in zip(points, points[1:]))
+    lines.append({"param": param, "points": [[round(x, 3), round(y, 3)] for x, y in points], "width": width,
+                  "length": length, "nodes": nodes})
+    return length
+
+
 pins = {}
 pad_boxes = {}
+lines = []
 
 # input: Cin on the RFIN edge, the VCC1 strip, Q1 with Rst and Rb1 under its base bar
 cin = cmim(0.0, HEIGHT - CIN[1] - 1.2, *CIN)
 box("TopMetal1", 0.0, cin["top"][1], cin["top"][2], cin["top"][3])
 pins["RFIN"] = pin("RFIN", "TopMetal1", 0.0, cin["top"][1], 1.0, cin["top"][3])
-pins["B1A"] = pin("B1A", "Metal5", cin["bottom"][2] - 1.0, cin["bottom"][1] + 0.2, cin["bottom"][2], cin["bottom"][1] + 1.2)
 VCC1_X = cin["bottom"][2] + 0.8
+# B1A and B1 in the gap between Cin and Q1, each on a stack up to TopMetal2 that keeps the
+# TopMetal1 space from the Cin plate and Q1's strap: B1A on a tab of the Cin bottom plate at
+# the top edge, B1 on a Metal1 bar out of the left end of Rst, under the Q1 strap
+GAP = (cin["top"][2] + 1.64, VCC1_X + STRIP + 0.3 - 1.64)
+box("Metal5", cin["bottom"][2] - 0.5, HEIGHT - 5.34, GAP[1], HEIGHT)
+pins["B1A"] = landing("B1A", (GAP[0], HEIGHT - 5.34, GAP[1], HEIGHT), "Metal5", "b1a")
 
 q1 = npn(VCC1_X + STRIP + 0.3 + 0.925, Y, 6)
 rst_low, rst_high = rppd(q1["x"] - 1.575, Y - 4.95, 12.4, 0.5)
@@ -252,7 +276,8 @@ base_feed(q1, rst_high)
 rb1_low, rb1_high = rppd(q1["base"][2] + 1.5, Y - 4.95 - 0.69, 0.5, 1.19)
 box("Metal1", rst_high[2] - 0.5, rst_high[1], rb1_high[2], rst_high[3])
 to_iref(rb1_low)
-pins["B1"] = pin("B1", "Metal1", rst_low[0], rst_low[1], rst_low[0] + 1.0, rst_low[3])
+box("Metal1", GAP[0], rst_low[1], rst_low[0] + 0.5, rst_low[3])
+pins["B1"] = landing("B1", (GAP[0], rst_low[1], GAP[1], rst_low[1] + 2.0), "Metal1", "b1")
 collector_stack(q1, "c1")
 emitter_stack(q1, "e1")
 
@@ -280,9 +305,13 @@ box("Metal1", rs2b_high[2] - 0.5, rs2b_high[1], rb2b_high[2], rs2b_high[3])
 box("Metal1", rs2a_low[2] - 0.5, rs2a_low[1], rs2b_low[0] + 0.5, rs2a_low[3])
 to_iref(rb2a_low)
 to_iref(rb2b_low)
-pins["B2"] = pin("B2", "Metal1", X_DRIVER - 0.5, rs2a_low[1], X_DRIVER + 0.5, rs2a_low[3])
-c12_right = c12["bottom"][2]
-pins["C12B"] = pin("C12B", "Metal5", c12_right - 1.2, c12["bottom"][1] + 0.2, c12_right - 0.2, c12["bottom"][1] + 1.2)
+# B2 on a stack over the joint of the Rs2 halves, between the driver devices, and C12B on a
+# tab below the C12 plate at the same height, so the C12B-B2 line is straight; both keep the
+# TopMetal1 space above the pad band, C12B also from the C12 plate and the Cbus tab
+LANDING = (PAD[1] + 1.66, PAD[1] + 3.66)
+box("Metal2", X_DRIVER - 1.0, rs2a_low[1], X_DRIVER + 1.0, LANDING[1])
+via_array("Via1", 0.19, 0.29, (X_DRIVER - 0.95, rs2a_low[1] + 0.05, X_DRIVER + 0.95, rs2a_low[3] - 0.05), "b2")
+pins["B2"] = landing("B2", (X_DRIVER - 1.0, LANDING[0], X_DRIVER + 1.0, LANDING[1]), "Metal2", "b2")
 for device in (q2a, q2b):
     collector_stack(device, "c2")
     emitter_stack(device, "e2")
@@ -297,12 +326,22 @@ PAIR_PITCH = 43.0
 X_OUTPUT = q2b["box"][2] + 2.0 + 3.35 + 7.4 + PAIR_PITCH / 2
 q3a = npn(X_OUTPUT - PAIR_PITCH / 2 - 7.4, Y, 9)
 q3b = npn(X_OUTPUT + PAIR_PITCH / 2 - 7.4, Y, 9)
+base_landings = {}
 for device, name, collector in ((q3a, "B3A", "C3A"), (q3b, "B3B", "C3B")):
     low, high = rppd(device["centre"] - 0.25, Y - 4.95 - 0.2, 0.5, 0.70)
     base_feed(device, high)
     to_iref(low)
+    # the base bar brought out on Metal1 toward C23, past the strap by the TopMetal1 space, to
+    # a stack up to TopMetal2 that stands above C23B's landing
     bx1, by1, bx2, by2 = device["base"]
-    pins[name] = pin(name, "Metal1", device["centre"] - 0.5, by1, device["centre"] + 0.5, by2)
+    if device is q3a:
+        x1 = device["bar"][1] + 1.72
+        box("Metal1", bx2 - 0.1, by1, x1 + 0.5, by2)
+    else:
+        x1 = device["bar"][0] - 1.72 - 3.0
+        box("Metal1", x1 + 2.5, by1, bx1 + 0.1, by2)
+    base_landings[name] = (x1, x1 + 3.0)
+    pins[name] = landing(name, (x1, LANDING[1] + 2.0, x1 + 3.0, LANDING[1] + 4.0), "Metal1", name.lower())
     collector_stack(device, "c3")
     emitter_stack(device, "e3")
     x = device["centre"]
@@ -312,10 +351,16 @@ pins["E3"] = emitter_pad("E3", q3a["bar"][0], q3b["bar"][1])
 # the driver's pad reaches from the VCC2 strip to the E3 pad, for a low-resistance stitch
 pins["E2"] = emitter_pad("E2", VCC2_X + STRIP + 0.4, q3a["bar"][0] - 1.64)
 
-# C23 on the pair's axis, C23B level with the base bars, C23T at the corner nearest the driver
+# C23 on the pair's axis, C23T at the corner nearest the driver
 c23 = cmim(X_OUTPUT - C23[0] / 2 - 0.6, HEIGHT - C23[1] - 1.2, *C23)
-base_y = (q3a["base"][1] + q3a["base"][3]) / 2
-pins["C23B"] = pin("C23B", "Metal5", X_OUTPUT - 0.5, base_y - 0.5, X_OUTPUT + 0.5, base_y + 0.5)
+# C23B on two tabs of the bottom plate, one under each base landing, so both base lines are
+# equal and short; each tab keeps the TopMetal1 space from the top plate and the pad band
+c23b_pins = []
+for x1, x2 in base_landings.values():
+    near = c23["bottom"][0] + 1.0 if x1 < X_OUTPUT else c23["bottom"][2] - 1.0
+    box("Metal5", min(x1, near), LANDING[0], max(x2, near), c23["bottom"][1] + 0.5)
+    c23b_pins.append(landing("C23B", (x1, LANDING[0], x2, LANDING[1]), "Metal5", "c23b"))
+pins["C23B"] = c23b_pins[0]
 pins["C23T"] = pin("C23T", "TopMetal1", c23["top"][0], c23["top"][3] - 1.0, c23["top"][0] + 1.0, c23["top"][3])
 VCC_X = max(q3b["bar"][1], q3b["centre"] + 3.0) + 0.3
 VCC_WIDTH = 8.0
@@ -348,6 +393,11 @@ assert cd2["bottom"][0] >= cbus["bottom"][2] + 1.2
 assert max(cap["top"][3] for cap in (cbus, cd2, cd3)) <= PAD[0] - TAB - 1.64 + 0.001 and cbus["bottom"][3] <= CAP_TOP + 0.001
 decoupling_to_pad(cd2, pad_boxes["E2"][0], pad_boxes["E2"][2], "cd2")
 decoupling_to_pad(cd3, pad_boxes["E3"][0], pad_boxes["E3"][2], "cd3")
+
+# C12B on a tab below the C12 plate, level with B2, left of the Cbus tab by the TopMetal1 space
+C12B_X = cbus["top"][0] + 0.3 - 1.7
+box("Metal5", C12B_X - 2.0, LANDING[0], C12B_X, c12["bottom"][1] + 0.5)
+pins["C12B"] = landing("C12B", (C12B_X - 2.0, LANDING[0], C12B_X, LANDING[1]), "Metal5", "c12b")
 
 # reference under the Cin plates, Rref under its base, the emitter down to its own pad (EREF)
 qref = npn(cin["bottom"][2] - 4.6, Y, 1)
@@ -418,24 +468,27 @@ stack((RSN1_X + 0.02, GND_TOP - 0.5, RSN1_X + RSN1_WIDTH - 0.02, sn_low[3]), "Me
 stack((RSN1_X + 0.02, sn_high[1], min(RSN1_X + RSN1_WIDTH, csn1["bottom"][2] - 0.5), CAP_LOW + 0.5), "Metal1", "Metal5")
 box("TopMetal1", RISO1_X, 0.0, VCC_X + VCC_WIDTH, RAIL_TOP)
 
-# supply strips on TopMetal2 from the top edge down to their capacitors
-box("TopMetal2", VCC1_X, cd1["top"][3] - 3.0, VCC1_X + STRIP, HEIGHT)
-land_on_plate(cd1, VCC1_X, VCC1_X + STRIP, cd1["top"][3] - 3.0, "VCC1")
-pins["VCC1"] = pin("VCC1", "TopMetal2", VCC1_X, HEIGHT - 1.0, VCC1_X + STRIP, HEIGHT)
+# supply pins on TopMetal2 over their decoupling plates. The strip from each up to the top
+# edge, where its feed coil attaches, is a lead that integration draws and orapa60_top.spice
+# models, so the core draws none of it. VCC1 lands on the Csn1 plate (joined to Cd1's) and
+# its lead runs up over C12's left end, VCC2's lead over C12's middle and then right below
+# the pads to Cd2, so neither crosses the C12B-B2 line; each keeps the TopMetal2 space from
+# the C1 pad, from the other and from C12B
+VCC1_LEAD = (q1["bar"][1] + CLEAR, q1["bar"][1] + CLEAR + 2.2)
+VCC2_LEAD = (VCC1_LEAD[1] + CLEAR, C12B_X - 2.0 - CLEAR)
+land_on_plate(csn1, VCC1_LEAD[0], VCC1_LEAD[1], csn1["top"][3] - 6.0, "VCC1")
+pins["VCC1"] = pin("VCC1", "TopMetal2", VCC1_LEAD[0], csn1["top"][3] - 6.0, VCC1_LEAD[1], csn1["top"][3])
 
-# VCC2 turns right below the pads, so it never runs over the E2 return column
 VCC2_LANDING = (cd2["top"][0] + 1.0, cd2["top"][0] + 7.0)
-VCC2_RUN = (PAD[0] - 3.0, PAD[0] - 0.3)
-box("TopMetal2", VCC2_X, VCC2_RUN[0], VCC2_X + STRIP, HEIGHT)
-box("TopMetal2", VCC2_X, VCC2_RUN[0], VCC2_LANDING[1], VCC2_RUN[1])
-box("TopMetal2", VCC2_LANDING[0], cd2["top"][3] - 3.0, VCC2_LANDING[1], VCC2_RUN[1])
+VCC2_RUN = (PAD[0] - 3.0 - 0.15, PAD[0] - 0.15)
 land_on_plate(cd2, VCC2_LANDING[0], VCC2_LANDING[1], cd2["top"][3] - 3.0, "VCC2")
-pins["VCC2"] = pin("VCC2", "TopMetal2", VCC2_X, HEIGHT - 1.0, VCC2_X + STRIP, HEIGHT)
+pins["VCC2"] = pin("VCC2", "TopMetal2", VCC2_LANDING[0], cd2["top"][3] - 3.0, VCC2_LANDING[1], cd2["top"][3])
 
-box("TopMetal2", VCC_X, 0.0, VCC_X + VCC_WIDTH, HEIGHT)
+# VCC keeps its strip from Cd3 down to the rail, which feeds Riso1 and Riso2
+box("TopMetal2", VCC_X, 0.0, VCC_X + VCC_WIDTH, cd3["top"][3])
 via_array("TopVia2", 0.9, 1.06, (VCC_X + 0.5, 0.5, VCC_X + VCC_WIDTH - 0.5, RAIL_TOP - 0.5), "VCC")
 via_array("TopVia2", 0.9, 1.06, (VCC_X + 0.5, cd3["top"][3] - 4.0, cd3["top"][2] - 0.5, cd3["top"][3] - 0.5), "VCC_cd3")
-pins["VCC"] = pin("VCC", "TopMetal2", VCC_X, HEIGHT - 1.0, VCC_X + VCC_WIDTH, HEIGHT)
+pins["VCC"] = pin("VCC", "TopMetal2", VCC_X, cd3["top"][3] - 4.0, VCC_X + VCC_WIDTH, cd3["top"][3])
 
 
 # emitter returns. Each strap and each column is a straight bar whose partial self-inductance
@@ -577,26 +630,44 @@ for piece in stitched.decompose_trapezoids_to_region(1).each():
             y = y1 + 0.2 + 6.0 * row
             via_array("Via1", 0.19, 0.29, (x1 + 0.2, y, x2 - 0.2, min(y + 0.9, y2 - 0.2)), "plane")
 
+# the lines and leads that orapa60_top.spice models, from pin centre to pin centre or up to
+# the top edge, where a coil attaches. Outside the core, the C3A and C3B lines run 1 um above
+# the edge to C3, midway between them, and the C2-C23T line 5 um above it, so each keeps the
+# TopMetal2 space from the other and from the C3A pad, and the two cross once, over C23T
+def up(name, rise=0.0):
+    return (pins[name][0], HEIGHT + rise)
+
+
+C3_RUN = 1.0
+C2_RUN = C3_RUN + LINE + CLEAR
+line("len_c12", [pins["C12B"], pins["B2"]], nodes=["C12B", "B2"])
+line("len_c2", [pins["C2"], up("C2", C2_RUN), up("C23T", C2_RUN), pins["C23T"]], nodes=["C2", "C23T"])
+for base, c23b in zip(("B3A", "B3B"), c23b_pins):
+    line("len_c23", [c23b, pins[base]], nodes=["C23B", base])
+for collector in ("C3A", "C3B"):
+    line("len_c3", [pins[collector], up(collector, C3_RUN), (X_OUTPUT, HEIGHT + C3_RUN)], nodes=[collector, "C3"])
+for name in ("C1", "C2", "OUTM"):
+    line(f"lead_{name.lower()}", [pins[name], up(name)], nodes=[name, name + "F"])
+line("lead_vcc1", [pins["VCC1"], up("VCC1")], VCC1_LEAD[1] - VCC1_LEAD[0], ["VCC1", "VCC1F"])
+run = (VCC2_RUN[0] + VCC2_RUN[1]) / 2
+x_up = (VCC2_LEAD[0] + VCC2_LEAD[1]) / 2
+line("lead_vcc2", [pins["VCC2"], (pins["VCC2"][0], run), (x_up, run), (x_up, HEIGHT)], VCC2_LEAD[1] - VCC2_LEAD[0],
+     ["VCC2", "VCC2F"])
+line("lead_vcc", [pins["VCC"], up("VCC")], VCC_WIDTH, ["VCC", "VCCF"])
+CROSSINGS = [["len_c2", "len_c3"]]   # modelled as cross_c3
+
 # write
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
+with open(OUTPUT.replace(".gds", ".lines.json"), "w") as handle:
+    json.dump({"top": HEIGHT, "clear": CLEAR, "lines": lines, "crossings": CROSSINGS}, handle, indent=1)
 
 
-def distance(first, second):
-    return math.hypot(pins[first][0] - pins[second][0], pins[first][1] - pins[second][1])
-
-
-def to_top_edge(name):
-    return HEIGHT - pins[name][1]
-
-
-print(f"split len_c12 = {distance('C12B', 'B2'):.1f} um")
-print(f"split len_c2 = {distance('C2', 'C23T'):.1f} um")
-print(f"split len_c23 = {max(distance('C23B', 'B3A'), distance('C23B', 'B3B')):.1f} um")
-print(f"split len_c3 = {max(to_top_edge('C3A'), to_top_edge('C3B')) + distance('C3A', 'C3B') / 2:.1f} um")
-print(f"lead lead_c1 = {to_top_edge('C1'):.1f} um")
-print(f"lead lead_c2 = {to_top_edge('C2'):.1f} um")
-print(f"lead lead_outm = {to_top_edge('OUTM'):.1f} um")
+for param in dict.fromkeys(entry["param"] for entry in lines):
+    lengths = [entry["length"] for entry in lines if entry["param"] == param]
+    widths = sorted({entry["width"] for entry in lines if entry["param"] == param})
+    print(f"{'split' if param.startswith('len') else 'lead'} {param} = {max(lengths):.1f} um, "
+          f"{len(lengths)} line{'s' if len(lengths) > 1 else ''} {'/'.join(f'{w:g}' for w in widths)} um wide")
 bbox = top.bbox()
 print(f"core {bbox.width() / 1000:.2f} x {bbox.height() / 1000:.2f} um, {bbox.width() * bbox.height() / 1e6:.0f} um2")
 for name, figures in returns.items():

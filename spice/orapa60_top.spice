@@ -7,10 +7,13 @@
 * from half to twice their value, since neither is extracted
 .param ret_scale=1 wire_scale=1
 
-* split signal wires, with the pin-to-pin lengths that layout/orapa60_core.py prints. Each
-* output collector runs up to the top edge and then half the C3A-C3B distance to C3, where
-* Ls and Lc3 attach
-.param len_c12=27.4 len_c2=52.2 len_c23=21.5 len_c3=23.1 lead_c1=1.6 lead_c2=1.6 lead_outm=2.9
+* split signal wires and leads, with the lengths of the paths that layout/orapa60_core.py
+* prints and writes beside the GDS (tests/gds_lines.py walks them). Each output collector runs
+* 1 um above the top edge and then half the C3A-C3B distance to C3, where Ls and Lc3 attach;
+* the C2-C23T line goes up, 5 um above the edge and down onto C23T. Each supply lead runs from
+* its pin on the decoupling plate up to the top edge, where its feed coil attaches
+.param len_c12=31.8 len_c2=65.1 len_c23=4.0 len_c3=24.1 lead_c1=1.6 lead_c2=1.6 lead_outm=2.9
+.param lead_vcc1=21.5 lead_vcc2=64.9 lead_vcc=20.5
 
 * emitter ground returns, as the layout script prints them: each device's TopMetal1 strap down
 * to its stage's pad, then the column under the pad, 4.93 um from TopMetal1 down to the Metal1
@@ -26,6 +29,11 @@
 * 10 um lines crossing on TopMetal1 and TopMetal2 (1.3 fF of plate across 2.8 um of oxide,
 * plus the fringe of four edges)
 .param cross_c3=6f
+
+* the VCC1 and VCC2 leads pass over the C12 top plate and the C1 bridge (TopMetal1) near the
+* top edge: 0.5 and 0.6 fF, the plate of 2.2 x 5.0 and 3.0 x 5.0 um across 2.8 um of oxide
+* (0.15 and 0.20 fF) with the fringe of the lead's edges about as much again, rounded up
+.param cross_vcc1=0.5f cross_vcc2=0.6f
 
 * coils
 .param l_b=112.6p l_e=16.9p l_c1=71p l_c2=188.6p l_c3=105p l_s=62p
@@ -45,29 +53,34 @@
 XLb B1A B1 coil l={l_b}
 XLe E1 E1R coil l={l_e}
 
-* Lc1 resonates the input stage's collector node
+* Lc1 resonates the input stage's collector node; its cold end reaches the decoupling over
+* the VCC1 lead
 XLd1 C1 C1F GND line len={lead_c1} scale={wire_scale}
-XLc1 VCC1 C1F coil l={l_c1}
+XLc1 VCC1F C1F coil l={l_c1}
+XLv1 VCC1 VCC1F GND line len={lead_vcc1} scale={wire_scale}
+Cxv1 C1 VCC1F {cross_vcc1}
 
 XLr1 E1R E1G coil l={ret_scale*ret_l1*1p} q=30
 Rr1 E1G GND {ret_r1}
 
 .ends input_network
 
-.subckt driver_network E2 C2 VCC2 GND
+.subckt driver_network C1 E2 C2 VCC2 GND
 
 * Lc2 with C23 matches the output stage's few-ohm input to the driver, which then sees
 * about 6 ohm (real part at slow_hot, worked from the output block's input impedance that
 * the model testbench prints)
 XLd2 C2 C2F GND line len={lead_c2} scale={wire_scale}
-XLc2 VCC2 C2F coil l={l_c2}
+XLc2 VCC2F C2F coil l={l_c2}
+XLv2 VCC2 VCC2F GND line len={lead_vcc2} scale={wire_scale}
+Cxv2 C1 VCC2F {cross_vcc2}
 
 XLr2 E2 E2G coil l={ret_scale*ret_l2*1p} q=30
 Rr2 E2G GND {ret_r2}
 
 .ends driver_network
 
-.subckt output_network C23T C23B B3A B3B E3 C3A C3B OUTM VCC GND
+.subckt output_network C23T C23B B3A B3B E3 C3A C3B OUTM VCC VCCD GND
 
 * base lines from C23
 XLw3a C23B B3A GND line len={len_c23} scale={wire_scale}
@@ -80,6 +93,9 @@ XLc3x C3AX C3 GND line len={len_c3/2} scale={wire_scale}
 Cx3 C23T C3AX {cross_c3}
 XLc3b C3B C3 GND line len={len_c3} scale={wire_scale}
 XLc3 VCC C3 coil l={l_c3}
+* the supply enters at the top edge, where Lc3 attaches, and reaches the core's VCC pin on
+* Cd3 over the VCC lead
+XLv3 VCCD VCC GND line len={lead_vcc} scale={wire_scale}
 XLs C3 OUTMF coil l={l_s}
 XLd3 OUTMF OUTM GND line len={lead_outm} scale={wire_scale}
 
@@ -93,11 +109,11 @@ Rr0 EREF GND {ret_r0}
 .ends bias_network
 
 .subckt orapa60 RFIN RFOUT VCC IREF GND
-Xcore RFIN B1A B1 E1 C1 VCC1 C12B B2 E2 C2 VCC2 C23T C23B B3A B3B E3 C3A C3B OUTM RFOUT VCC IREF
+Xcore RFIN B1A B1 E1 C1 VCC1 C12B B2 E2 C2 VCC2 C23T C23B B3A B3B E3 C3A C3B OUTM RFOUT VCCD IREF
 + EREF GND orapa60_core
 Xinput B1A B1 E1 C1 VCC1 GND input_network
-Xdriver E2 C2 VCC2 GND driver_network
-Xoutput C23T C23B B3A B3B E3 C3A C3B OUTM VCC GND output_network
+Xdriver C1 E2 C2 VCC2 GND driver_network
+Xoutput C23T C23B B3A B3B E3 C3A C3B OUTM VCC VCCD GND output_network
 Xbias EREF GND bias_network
 
 * interstage lines, where the block testbenches cut the amplifier
