@@ -35,8 +35,9 @@
 * (0.15 and 0.20 fF) with the fringe of the lead's edges about as much again, rounded up
 .param cross_vcc1=0.5f cross_vcc2=0.6f
 
-* coils
-.param l_b=112.6p l_e=16.9p l_c1=71p l_c2=188.6p l_c3=105p l_s=62p
+* coils; each feed coil is its tuned value less its supply lead at 0.5 pH/um (10.8, 32.5 and
+* 10.3 pH), so the coil and lead together keep the inductance that was tuned to the decoupling
+.param l_b=112.6p l_e=16.9p l_c1=60.3p l_c2=156.1p l_c3=94.7p l_s=62p
 
 * Every coil and the signal capacitors were tuned on the extracted core over the five
 * corners, the four passive-against-transistor crossings and each feed decoupling halved at
