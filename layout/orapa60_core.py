@@ -250,7 +250,7 @@ def line(param, points, width=LINE, nodes=None):
     a pin centre through its corners; its length is the sum of the straight runs."""
     length = sum(math.hypot(x2 - x1, y2 - y1) for (x1, y1), (x2, y2) in zip(points, points[1:]))
     lines.append({"param": param, "points": [[round(x, 3), round(y, 3)] for x, y in points], "width": width,
-                  "length": length, "nodes": nodes})
+                  "length": round(length, 3), "nodes": nodes, "pins": [node if node in pins else None for node in nodes]})
     return length
 
 
@@ -660,7 +660,8 @@ CROSSINGS = [["len_c2", "len_c3"]]   # modelled as cross_c3
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
 with open(OUTPUT.replace(".gds", ".lines.json"), "w") as handle:
-    json.dump({"top": HEIGHT, "clear": CLEAR, "lines": lines, "crossings": CROSSINGS}, handle, indent=1)
+    json.dump({"top": HEIGHT, "clear": CLEAR, "lines": lines, "crossings": CROSSINGS, "landings": ["B1A", "B1"]},
+              handle, indent=1)
 
 
 for param in dict.fromkeys(entry["param"] for entry in lines):
