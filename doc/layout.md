@@ -46,15 +46,17 @@ The capacitor top plates keep 1.64 um below the tabs.
 
 Each collector is stacked straight up from its Metal1 bar to TopMetal1, and each emitter
 straight down from its Metal2 bar to a TopMetal1 strap that runs 7.7 um down to its pad. From
-Metal2 up the two stacks keep at least 1.5 um apart and never overlap. The extraction of the
-signoff run gives 3.9 fF from C1 to E1, 11.5 fF from C2 to E2 (both driver devices together)
+Metal2 up the two stacks keep at least 1.5 um apart and never overlap. The extraction of that
+run gives 3.9 fF from C1 to E1, 11.5 fF from C2 to E2 (both driver devices together)
 and 5.5 fF from C3A or C3B to E3.
 
-The supplies come down from the top edge on TopMetal2 strips. VCC1 lands on Cd1 between Cin and
-Q1. VCC2 comes down between C12 and the driver, turns right below the pad band and lands on
-Cd2, so it never crosses the E2 pad. VCC comes down between Q3b and Cblk, 0.3 um clear of both
-Q3b's collector bar and its 6 um TopMetal2 pad, lands on Cd3 and continues to the rail that
-feeds Riso1 and Riso2.
+The supply pins sit on their decoupling plates, and the core draws no strip from them up to
+the top edge. Each feed coil attaches at the top edge and reaches its pin over a lead that is
+drawn at integration and modelled in `spice/orapa60_top.spice`, like the signal lines. VCC1 lands
+on the Csn1 plate (joined to Cd1's) and its lead runs straight up over the left end of C12.
+VCC2 lands on the left end of Cd2, and its lead runs left below the pad band and up over the
+middle of C12, so neither lead crosses the C12B-B2 line. VCC lands on Cd3 between Q3b and Cblk,
+and its 8 um TopMetal2 strip continues from there down to the rail that feeds Riso1 and Riso2.
 
 ## Ground plane
 
@@ -71,7 +73,7 @@ The plane is GND. It joins the six substrate ties on the bottom bus, which are s
 the Metal5 ground bus, and it carries substrate ties of its own under every pad (three under
 E1, six under E2 and eight under E3). The reference's emitter pad, the Csh stack and the
 bottom plates of Cd1 and Cbus stand on it or on the ground bus. Cd2 and Cd3 sit over it with
-their bottom plates on E2 and E3, which gives the extraction 38 fF from E2 and 43 fF from E3
+their bottom plates on E2 and E3, which gives the extraction 38 fF from E2 and 42 fF from E3
 to GND, far above the returns' own resonance.
 
 ## Capacitors
@@ -97,7 +99,7 @@ fill the band. The schematic carries the same w and l. The values are estimates 
 | Pins | Layer | Place |
 |---|---|---|
 | RFIN | TopMetal1 | left edge, the Cin top plate |
-| VCC1, VCC2, VCC | TopMetal2 | top edge, the supply strips left of Q1, left of Q2a and right of Q3b |
+| VCC1, VCC2, VCC | TopMetal2 | the landings on the Csn1, Cd2 and Cd3 plates, with 3, 3 and 6 TopVia2 |
 | C1 | TopMetal2 | right end of Q1's collector bar, beside the C12 top plate |
 | C2 | TopMetal2 | the driver pair's collector bar, on its axis |
 | C3A, C3B | TopMetal2 | centre of each output device's collector bar |
@@ -105,38 +107,60 @@ fill the band. The schematic carries the same w and l. The values are estimates 
 | OUTM | TopMetal1 | top left corner of the Cblk top plate |
 | E1, E2, E3 | TopMetal1 | the stage pads in the pad band, each the footprint of its return column |
 | EREF | Metal2 | the reference's emitter pad, under the Cin plates |
-| B1A, C12B, C23B | Metal5 | the Cin, C12 and C23 bottom plates |
-| B1, B2 | Metal1 | the low pads of Rst and of the two Rs2 halves |
-| B3A, B3B | Metal1 | the output base bars |
+| B1A | TopMetal2 | a stack on a tab of the Cin bottom plate, at the top edge between Cin and Q1 |
+| B1 | TopMetal2 | a stack below B1A, on a Metal1 bar from the left end of Rst |
+| C12B | TopMetal2 | a stack on a tab below the C12 bottom plate, left of the Cbus tab |
+| B2 | TopMetal2 | a stack on the joint of the two Rs2 halves, between the driver devices |
+| B3A, B3B | TopMetal2 | a stack beside each output device on the side of C23, on its base bar brought out on Metal1 |
+| C23B | TopMetal2 | two stacks, one under B3A and one under B3B, on tabs of the C23 bottom plate |
 | IREF | Metal3 | left edge, under Cin |
 | GND | Metal5 | bottom edge |
 | RFOUT | Metal5 | right edge, the Cblk bottom plate |
 
-## Split signal wires and feed leads
+## Split signal wires and leads
 
 The pin pairs C12B-B2, C2-C23T, C23B-B3A/B3B and C3A-C3B are separate nets in the core. The
-line between each pair, and the lead from C1, C2 and OUTM up to the top edge, is modelled in
+line between each pair, and the lead from each collector pin, OUTM and each supply pin up to
+the top edge where a coil attaches, is drawn at integration on TopMetal2 and modelled in
 `spice/orapa60_top.spice` (`spice/line.spice`: a 10 um TopMetal2 line about 14 um over the
-Metal1 ground, 0.5 pH and 0.1 fF per um). The lengths below are printed by `make layout`, and
-the sparam testbench also runs every line at half and twice its inductance.
+Metal1 ground, 0.5 pH and 0.1 fF per um). Every split pin that takes a line or a coil is a
+TopMetal2 pad on a via stack down to its net, with nothing of another net above it, so the
+line lands on it from above. `make layout` prints each length and writes the paths, corner by
+corner, to `build/gds/orapa60_core.lines.json`. The table holds the lengths of revision
+8bff3c1's `make layout`. The sparam testbench also runs every line and lead at half and
+twice its inductance.
 
-| Line | Pins | Length | Parameter |
-|---|---|---|---|
-| Driver base | C12B to B2 | 27.4 um | len_c12 |
-| Driver output | C2 to C23T | 52.2 um | len_c2 |
-| Output bases | C23B to B3A and to B3B | 21.5 um each | len_c23 |
-| Output collectors | C3A or C3B up to the edge, then half of the 43 um to C3 | 23.1 um each | len_c3 |
-| Input feed | C1 up to the top edge | 1.6 um | lead_c1 |
-| Driver feed | C2 up to the top edge | 1.6 um | lead_c2 |
-| Output match | OUTM up to the top edge | 2.9 um | lead_outm |
+| Line | Path | Width | Length | Parameter |
+|---|---|---|---|---|
+| Driver base | C12B straight across to B2, 1.7 um above the pad band | 2 um | 31.8 um | len_c12 |
+| Driver output | C2 up to 5 um above the top edge, along it, and down onto C23T | 2 um | 65.1 um | len_c2 |
+| Output bases | C23B straight up to B3A, and to B3B | 2 um | 4.0 um each | len_c23 |
+| Output collectors | C3A or C3B up to 1 um above the edge, then half of the 43 um to C3 | 2 um | 24.1 um each | len_c3 |
+| Input feed | C1 up to the top edge | 2 um | 1.6 um | lead_c1 |
+| Driver feed | C2 up to the top edge | 2 um | 1.6 um | lead_c2 |
+| Output match | OUTM up to the top edge | 2 um | 2.9 um | lead_outm |
+| Input supply | VCC1 straight up over C12 to the top edge | 2.2 um | 21.5 um | lead_vcc1 |
+| Driver supply | VCC2 up into the gap below the pads, left, and up over C12 | 3 um | 64.9 um | lead_vcc2 |
+| Output supply | VCC up to the top edge, where the supply also enters | 8 um | 20.5 um | lead_vcc |
 
-C2 to C23T is the one long line, because C23 must stay centred between the output devices so
-that both base lines are equal. It passes over the C3A-C3 line near the top edge, and
-`spice/orapa60_top.spice` models that crossing as 6 fF between the C23T end and the middle of
-the C3A line. For two 10 um lines on TopMetal1 and TopMetal2 the plate alone gives 1.3 fF
-across the 2.8 um of oxide, and the fringe of the four edges about as much again, so 6 fF is
-the upper end of the estimate. Csh joins the Cblk top plate over 3.4 um of TopMetal1, the one
-unmodelled RF wire longer than a plate edge.
+Every path keeps the TopMetal2 space (2 um) from the core's shapes of other nets and from the
+other lines. The C23B landings stand right under the base landings, because C23 has no room
+for a stack below its plates (the TopMetal1 space to the pad band and to its own top plate
+leaves 0.5 um), so each base line is a 4 um hop and C23 stays centred between the devices.
+
+C2 to C23T is the one long signal line. It runs above the top edge, over the C3A-C3 line,
+which lies 1 um above the edge, and `spice/orapa60_top.spice` models that one crossing as 6 fF
+between the C23T end and the middle of the C3A line. For two 10 um lines on TopMetal1 and
+TopMetal2 the plate alone gives 1.3 fF across the 2.8 um of oxide, and the fringe of the four
+edges about as much again, so 6 fF is the upper end of the estimate. The VCC1 and VCC2 leads
+pass over the C12 top plate and the C1 bridge on TopMetal1, modelled as 0.5 and 0.6 fF from C1
+to the top of each lead by the same estimate. Csh joins the Cblk top plate over 3.4 um of
+TopMetal1, the one unmodelled RF wire longer than a plate edge.
+
+Each feed coil is its tuned value less its supply lead (Lc1 60.3 pH, Lc2 156.1 pH, Lc3
+94.7 pH), so the coil and the lead together keep the inductance that was tuned against the
+decoupling. Lines narrower than 10 um have more inductance per um than the model takes (about
+0.8 pH/um at 2 um), which the twice variant covers.
 
 ## Emitter returns
 
@@ -208,9 +232,9 @@ leaves at most 14.7 mA for the input stage and 27.3 mA for the driver, 13.6 mA p
 | Input collector | 14.7 mA | TopMetal1 bar 11.1 um | Via1 to Via4 46 each, TopVia1 12, TopVia2 2 | 16.8 mA (TopVia1) | 14 % |
 | Input emitter | 14.7 mA | TopMetal1 strap 11.1 um | PCell Via1 48, Via2 69, Via3 and Via4 138, TopVia1 36 | 19.2 mA (Via1) | 31 % |
 | Return stitches, placed at integration | 31.0 (E3), 27.3 (E2), 14.7 mA (E1) | the pads, 3 um high | Via1 744, 588 and 228, TopVia1 210, 165 and 63 | 88 mA (E1, TopVia1) | 500 % or more |
-| VCC strip and rail | 33.5 mA | TopMetal2 8.0 um, TopMetal1 rail 3.6 um | TopVia2 4 | 40 mA (TopVia2) | 19 % |
-| Riso1 and VCC1 | 14.7 mA | rppd 30 um, TopMetal2 4.0 um | TopVia2 2 | 20 mA (TopVia2) | 36 % |
-| Riso2 and VCC2 | 27.3 mA | rppd 60 um, TopMetal2 4.0 um | TopVia2 3 | 30 mA (TopVia2) | 10 % |
+| VCC lead, strip and rail | 33.5 mA | TopMetal2 8.0 um, TopMetal1 rail 3.6 um | TopVia2 4 | 40 mA (TopVia2) | 19 % |
+| Riso1 and VCC1 | 14.7 mA | rppd 30 um, lead 2.2 um on TopMetal2 | TopVia2 3 | 30 mA (TopVia2) | 104 % |
+| Riso2 and VCC2 | 27.3 mA | rppd 60 um, lead 3.0 um on TopMetal2 | TopVia2 3 | 30 mA (TopVia2) | 10 % |
 | Reference emitter (EREF) | 1 mA | Metal2 0.6 um | PCell Via1 8, stitch Via1 25 | 1.2 mA (Metal2) | 20 % |
 | Reference collector (IREF) | 1 mA | Metal3 1.0 um | Via1 4, Via2 4 | 1.6 mA (vias) | 60 % |
 
@@ -224,8 +248,8 @@ emitter (same document, section 3.1), against at most 1.7 mA average under full 
 
 ## Verification
 
-`signoff run signoff/orapa60_core.toml` (the whole run of this revision) passes drc (the kit's
-KLayout deck, about 35 s with the plane's vias), lvs and pex, its one row (undriven output power
+`signoff run signoff/orapa60_core.toml` (its whole run on revision c7073b3) passes drc (the
+kit's KLayout deck, about 30 s with the plane's vias), lvs and pex, its one row (undriven output power
 on the extracted core, every corner), and its planted fault:
 `tests/faults/layout_output_bases_joined.patch` joins B3A and B3B with a Metal1 strip, and LVS
 fails on it. Density and antenna rules are not run on this cell. `make test` draws the layout
@@ -233,24 +257,31 @@ and runs `tests/gds_returns.py` on it, which finds the three columns clear and o
 and fails on hand-made GDS cases with a wire, a via or a MIM in a column, no plane, a plane in
 pieces or a plane not on GND.
 
+`make test` also runs `tests/gds_lines.py` on the drawn core with the path table that `make
+layout` writes beside it. For every line and lead it checks that each end lies on the pin it
+names, that no TopMetal2 of another net lies within the line's width plus the 2 um space of
+its path, that no two lines come that close unless they share a node or their crossing is
+modelled, and that `spice/orapa60_top.spice` takes the path's length within 0.05 um. For every
+pin that a line or a coil takes (B1A and B1 for Lb) it checks that no shape of another net,
+and no MIM, lies over the pin from its layer up. It finds every line and pin of the core clear,
+and fails on hand-made cases with a foreign pad on or beside a line, a pin under a foreign
+TopMetal1 or under a MIM, two lines crossing unmodelled, a model length or a path end that is
+wrong, a modelled line with no path, a missing label, a missing GDS or a missing path table.
+
 In `signoff run signoff/orapa60.toml` every testbench simulates that extraction: each run
-folder's `cells.spice` is headed "orapa60_core, extracted by Magic" and holds 198 wiring
-capacitors (521 fF in all), with the flat device names (`Xout_XQ3a`) that the testbenches
+folder's `cells.spice` is headed "orapa60_core, extracted by Magic" and holds 192 wiring
+capacitors (524 fF in all in the core configuration's run of revision c7073b3), with the flat device names (`Xout_XQ3a`) that the testbenches
 probe. The two driver devices lose their names there (X25 and X26), because the extraction
 can't tell them apart, and the compression testbench reads their thermal nodes by those names.
 
 ## Open points
 
-- The supply strips to the decoupling capacitors are drawn and not modelled: VCC2 runs about
-  60 um on TopMetal2 to Cd2, VCC1 about 27 um to Cd1 and VCC about 23 um to Cd3. They sit in
-  the decoupling loops, not in the signal path.
 - The VCC rail and the supply side of Riso1 and Riso2 lie over and beside the Metal5 ground
-  bus and the plane, and the extraction puts 90 fF of wiring capacitance between VCC and GND,
+  bus and the plane, and the extraction puts 89 fF of wiring capacitance between VCC and GND,
   which only helps the decoupling.
-- Not every split pin can take its line as modelled. A probe of the GDS for shapes over each
-  pin box finds the collector pins, C23T, OUTM, E1 to E3 and B2 clear up to TopMetal2. B1 lies
-  under the edge of Q1's strap, and B3A and B3B on the output base bars under the emitter
-  stacks and straps. B1A, C12B and C23B lie on capacitor bottom plates partly or wholly under
-  the MIM and its top plate (C23B wholly). Their lines, which the model takes as TopMetal2
-  lines landing from above, would have to come in on Metal5 or below from the side, or the
-  pins move out from under the other nets. This is listed in `signoff/pending`.
+- The leads of Lb from B1A and B1 are part of the coil and not modelled apart from it. B1A
+  sits at the top edge and B1 5.3 um below it in the same 2.4 um gap, so B1's lead must leave
+  the gap sideways over Q1's strap or over Cin.
+- The lines above the top edge (C2-C23T and the C3A-C3B run) share that space with the coils,
+  which the line check does not see. The VCC lead takes the supply from the top edge, where
+  Lc3 attaches.
