@@ -9,6 +9,8 @@ sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
+import bias_switch
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build/gds/orapa60_core.gds")
 
@@ -149,7 +151,7 @@ COLLECTOR = (Y + 2.27, Y + 4.63)    # collector TopMetal1 and TopMetal2, 1.5 um 
 EMITTER_TOP = COLLECTOR[0] - 1.64   # emitter TopMetal1 keeps the TopMetal1 space below it
 COLLECTOR_LOW = Y + 3.21            # top of the collector's Metal1 to Metal5
 EMITTER_LOW = Y - 2.2               # emitter Metal3 to Metal5 reach down to here
-IREF_BUS = (Y - 6.9, Y - 5.9)       # above the pads, below the Rst and Rs2 pads
+FEED_BUS = (Y - 6.9, Y - 5.9)       # the stages' feed bus (FEED), above the pads, below the Rst and Rs2 pads
 CAP_TOP = PAD[0] - 1.0
 GND_TOP = 2.4
 RAIL_TOP = 3.6
@@ -214,11 +216,12 @@ def base_feed(device, pad, x1=None, x2=None):
 
 
 def to_iref(pad):
-    """Metal1 from a resistor's lower pad down into the IREF bus, which stays well above the plane."""
+    """Metal1 from a bias feed's lower pad down into the stages' feed bus (FEED, behind the bias
+    switch from IREF), which stays well above the plane."""
     x1, y1, x2, y2 = pad
-    low = min(y1, IREF_BUS[1] - 0.35)
+    low = min(y1, FEED_BUS[1] - 0.35)
     box("Metal1", x1, low, x2, y2)
-    via_array("Via1", 0.19, 0.22, (x1 + 0.05, low + 0.05, x2 - 0.05, IREF_BUS[1] - 0.05))
+    via_array("Via1", 0.19, 0.22, (x1 + 0.05, low + 0.05, x2 - 0.05, FEED_BUS[1] - 0.05))
 
 
 def decoupling_to_pad(cap, pad_x1, pad_x2, tag):
@@ -355,31 +358,31 @@ xr = qref["x"]
 RREF_LENGTH = 16.35
 rref_low, rref_high = rppd(xr + 1.2, Y - 3.82 - RREF_LENGTH - 0.43, 0.5, RREF_LENGTH)
 box("Metal1", xr + 0.4, rref_high[1], rref_high[2], qref["base"][3])
-box("Metal1", rref_low[0], rref_low[1], xr + 2.4, rref_low[3])
-box("Metal1", xr + 2.0, rref_low[1], xr + 2.4, IREF_BUS[1])
-via_array("Via1", 0.19, 0.22, (xr + 2.0, IREF_BUS[0] + 0.05, xr + 2.4, IREF_BUS[1] - 0.05))
+# Rref's lower end is REP, the replica's drain, which the bias switch block brings up from under it
 
-# reference collector: IREF, over on Metal3 to the bus and out to the IREF pin on the left edge
+# reference collector: IREF, over on Metal3 and out to the IREF pin on the left edge, level with
+# the feed bus; the bias switch block takes IREF down from this Metal3 to the switch and to Cref
+IREF_METAL3 = FEED_BUS
 qx1, qx2 = qref["bar"]
 box("Metal1", qx1, qref["y"] + 1.02, qx2, COLLECTOR[0] + 0.53)
 box("Metal2", qx1, COLLECTOR[0], qx2, COLLECTOR[0] + 0.53)
 via_array("Via1", 0.19, 0.29, (qx1 + 0.05, COLLECTOR[0] + 0.05, qx2 - 0.05, COLLECTOR[0] + 0.48), "qref")
 box("Metal3", qx1, COLLECTOR[0], xr + 3.5, COLLECTOR[0] + 1.0)
 via_array("Via2", 0.19, 0.29, (qx1 + 0.05, COLLECTOR[0] + 0.05, qx2 - 0.05, COLLECTOR[0] + 0.48), "qref")
-box("Metal3", xr + 2.5, IREF_BUS[0], xr + 3.5, COLLECTOR[0] + 1.0)
-box("Metal3", 0.0, IREF_BUS[0], xr + 3.5, IREF_BUS[1])
-via_array("Via2", 0.19, 0.29, (xr + 2.55, IREF_BUS[0] + 0.05, xr + 3.45, IREF_BUS[1] - 0.05))
-pins["IREF"] = pin("IREF", "Metal3", 0.0, IREF_BUS[0], 1.0, IREF_BUS[1])
+box("Metal3", xr + 2.5, IREF_METAL3[0], xr + 3.5, COLLECTOR[0] + 1.0)
+box("Metal3", 0.0, IREF_METAL3[0], xr + 3.5, IREF_METAL3[1])
+pins["IREF"] = pin("IREF", "Metal3", 0.0, IREF_METAL3[0], 1.0, IREF_METAL3[1])
 
 # Cbus top plate up to a via stack on the bus, clear of the E1 pad
 tab_x1 = cbus["top"][0] + 0.3
 tab_x2 = tab_x1 + 2.5
-box("TopMetal1", tab_x1, cbus["top"][3] - 1.0, tab_x2, IREF_BUS[1] + 0.4)
-stack((tab_x1, IREF_BUS[0], tab_x2, IREF_BUS[1]), "Metal2", "Metal5", draw=METALS[2:5])
-via_array("TopVia1", 0.42, 0.42, (tab_x1 + 0.42, IREF_BUS[0] + 0.1, tab_x2 - 0.42, IREF_BUS[1] - 0.1))
+box("TopMetal1", tab_x1, cbus["top"][3] - 1.0, tab_x2, FEED_BUS[1] + 0.4)
+stack((tab_x1, FEED_BUS[0], tab_x2, FEED_BUS[1]), "Metal2", "Metal5", draw=METALS[2:5])
+via_array("TopVia1", 0.42, 0.42, (tab_x1 + 0.42, FEED_BUS[0] + 0.1, tab_x2 - 0.42, FEED_BUS[1] - 0.1))
 
-# IREF bus under every base feed
-box("Metal2", xr + 2.0, IREF_BUS[0], q3b["centre"] + 1.0, IREF_BUS[1])
+# the stages' feed bus (FEED) under every base feed, from the bias switch's riser right of Cin
+assert bias_switch.FEED_X[0] >= cin["bottom"][2] + 0.5 and bias_switch.FEED_X[1] <= q1["bar"][0] - 1.0
+box("Metal2", bias_switch.FEED_X[0], FEED_BUS[0], q3b["centre"] + 1.0, FEED_BUS[1])
 
 # ground bus and substrate ties along the bottom edge; Cd1, Cbus and Csh drop onto it
 box("Metal5", 0.0, 0.0, WIDTH, GND_TOP)
@@ -409,6 +412,11 @@ isolation(RISO1_X, 30.0, cd1, "VCC1")
 RISO2_X = cd2["bottom"][0] + 0.5
 isolation(RISO2_X, 60.0, cd2, "VCC2")
 box("Metal5", cbus["bottom"][0], 0.0, min(cbus["bottom"][2], RISO2_X - 0.4), cbus["bottom"][1])
+
+# bias switch block under Cd1 and Rref's lower end, and Cref (layout/bias_switch.py); its VCC
+# comes from the Metal4 of Riso1's supply side
+switch = bias_switch.draw(sys.modules[__name__], rref_low, IREF_METAL3, FEED_BUS, cbus, cd2,
+                          (RISO1_X + 0.02, GND_TOP + 0.21, RISO1_X + 30.0 - 0.02, RAIL_TOP - 0.13))
 
 # VCC1 damping resistor on the rail, between the Csn1 plate and the ground bus
 RSN1_X = RISO1_X + 30.0 + 1.5
