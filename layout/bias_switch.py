@@ -208,7 +208,9 @@ def draw(core, rref_pad, iref_metal3, feed_bus, cbus, cd2, vcc_tap):
     core.stack(ground, "Metal1", "Metal5", "cref_gnd")
     core.ground.insert(db.Box(*(nm(v) for v in ground)))
 
-    # the plane keeps out of the block but overlaps the rail's lower half
-    block = (0.0, RAIL[0] + 0.7, right + 0.3, drain[1] + 0.4)
+    # the plane keeps out of the block but overlaps the rail's lower half. It also keeps a strip
+    # along the left edge, its one way into the part under Cin that holds the EREF pad, because
+    # Rref and the block close that part off everywhere else
+    block = (x_inverter - 1.5, RAIL[0] + 0.7, right + 0.3, drain[1] + 0.4)
     core.devices.insert(db.Box(*(nm(v) for v in block)))
     return {"block": block, "cref": cref, "drain_width": drain[1] - drain[0], "source_width": source[1] - source[0]}
