@@ -1,7 +1,8 @@
 # orapa60_core layout
 
 The core is drawn by `layout/orapa60_core.py`, which places the kit's PCells (npn13G2, rppd,
-cmim, ptap1) and joins them with straight metal. `make layout` writes
+cmim, ptap1, and pmos, nmos and ntap1 for the bias switch, drawn by `layout/bias_switch.py`)
+and joins them with straight metal. `make layout` writes
 `build/gds/orapa60_core.gds` in about three seconds and prints every length, inductance,
 resistance and via count that `spice/orapa60_top.spice` takes from it. `make picture` draws
 `doc/orapa60_core.png`.
@@ -23,13 +24,14 @@ devices are 2 um apart, and so are the driver and output pairs. The output devic
 apart centre to centre, so the gap between them is one device width (21.5 um), because each
 output device's junction sits 16 to 19 K above ambient (junction_rise row). Both pairs are
 mirrored about their shared node. The reference Qref stands under the Cin plates at the
-stages' height and in their orientation, with Rref under its base bar.
+stages' height and in their orientation, with Rref under its base bar. The bias switch lies
+under the Cd1 plates, right under the lower end of Rref.
 
 Under the row, from the top down, lie three bands:
 
 - The feed band holds the series base resistors (Rst under Q1, and one half of Rs2 under each
   driver device), the bias feeds (Rb1 right of Q1, Rb2a and Rb2b at the outer ends of Rs2,
-  Rb3a and Rb3b under the output bases) and the IREF bus on Metal2, which runs 0.9 um below
+  Rb3a and Rb3b under the output bases) and the stages' feed bus (FEED) on Metal2, which runs 0.9 um below
   the Rst and Rs2 pads, so B1 and B2 stay clear of it.
 - The pad band holds one TopMetal1 pad for each stage (E1, E2, E3), 3 um high. Each pad is
   the footprint of its stage's return column. Nothing but the pad lies in it from TopMetal1
@@ -56,6 +58,34 @@ Cd2, so it never crosses the E2 pad. VCC comes down between Q3b and Cblk, 0.3 um
 Q3b's collector bar and its 6 um TopMetal2 pad, lands on Cd3 and continues to the rail that
 feeds Riso1 and Riso2.
 
+## Bias switch
+
+The power-down switch of the bias sits in a block of about 34 x 10 um under the Cd1 plates,
+whose Metal5 bottom plate is GND, so nothing on the supply plate above couples into it. Its
+PMOS devices stand in one row in one n-well on VCC: the EN inverter's PMOS, a well tie, one
+half of the series switch (21 fingers of 2 um), the replica, the other half and a second well
+tie. The replica is one more finger in the switch's row and orientation, 0.6 um from either
+half, and its drain lies right under Rref's lower pad, so REP runs 2.6 um straight up into it.
+Sources and drains both leave the row upwards. Each source stripe has a Via1 onto a Metal2
+bar (IREF), the drains join a Metal1 bar over each half (FEED), and the two FEED bars are
+joined over the replica on Metal2. The gates are contacted on poly bars under the row, where
+ENB runs on Metal1. Under the row lie the VCC track on Metal2, the inverter's NMOS, the 5 um
+pull-down and a GND rail with four substrate ties, which reaches out of the block into the
+plane. The feed clamp (two fingers of 4 um) stands right of the well, its drain in the FEED
+bar. Every device has the schematic's size. The switch is drawn as two PCells of 21 fingers,
+which LVS merges into the schematic's one device of 42 fingers, and the extraction simulates
+it as 42 devices of 2 um.
+
+IREF comes down on Metal3 from the pin's own Metal3 under Cin onto the source bar, and runs on
+east on Metal3 under Csn1 and Cbus to Cref. Cref stands in the free band between Cbus and
+Cd2, its top plate on a TopMetal1 tab over a via stack that the Metal3 reaches, and its
+bottom plate on a 3 um extension stacked down to the plane, as Csh's is. FEED rises on Metal4
+from the right half's drain bar to the left end of the feed bus, 0.5 um right of the Cin
+plates, which keeps Qref's collector, the IREF pin and the switch's source off the feed bus.
+EN is a Metal3 pin on the left edge, 21 um below IREF, and VCC comes up the left edge on
+Metal4 from the supply side of Riso1. In the core run of this revision the extraction couples
+IREF to FEED by 14 fF, most of it inside the switch, and B1A to IREF by 3 fF.
+
 ## Ground plane
 
 A Metal1 plane fills the core from the bottom ties up to the top edge of the pad band, and
@@ -65,12 +95,16 @@ from the transistor and resistor cells, and it stays off the Cblk plate, so RFOU
 loaded by it. Below the pads it is doubled on Metal2 wherever the wiring leaves room, and
 joined to it by rows of Via1 every 6 um. The kit asks for a slit in any Metal1 or Metal2 wider
 than 30 um (rule Slt.c), so both carry 2 um holes on a 20 um grid, none of them in a return
-column. The plane takes 11,018 um2 of Metal1 and 10,175 um2 of Metal2 with 10,740 Via1.
+column. It keeps out of the bias switch block, except for a strip along the left edge. That
+strip is the plane's one way into its part under Cin, which holds the EREF pad, because Rref
+and the block close that part off everywhere else. The plane takes 10,657 um2 of Metal1 and
+9,749 um2 of Metal2 with 11,293 Via1.
 
 The plane is GND. It joins the six substrate ties on the bottom bus, which are stacked up to
 the Metal5 ground bus, and it carries substrate ties of its own under every pad (three under
-E1, six under E2 and eight under E3). The reference's emitter pad, the Csh stack and the
-bottom plates of Cd1 and Cbus stand on it or on the ground bus. Cd2 and Cd3 sit over it with
+E1, six under E2 and eight under E3) and the four on the bias switch's GND rail. The
+reference's emitter pad, the Csh and Cref stacks and the bottom plates of Cd1 and Cbus stand
+on it or on the ground bus. Cd2 and Cd3 sit over it with
 their bottom plates on E2 and E3, which gives the extraction 38 fF from E2 and 43 fF from E3
 to GND, far above the returns' own resonance.
 
@@ -88,6 +122,7 @@ fill the band. The schematic carries the same w and l. The values are estimates 
 | Csh | 4.6 x 4.6 | 32 fF |
 | Cblk | 25.77 x 25.77 | 1.0 pF |
 | Cbus | 14.6 x 45.44 | 1.0 pF |
+| Cref | 7.7 x 7.7 | 90 fF |
 | Cd1 | 30.02 x 33.2 | 1.5 pF |
 | Csn1 | 17.5 x 45.44 | 1.2 pF, with Rsn1 (rppd 33.5 x 0.5 um, 5.8 ohm) |
 | Cd2, Cd3 | 43.91 x 45.44 | 3.0 pF |
@@ -109,6 +144,7 @@ fill the band. The schematic carries the same w and l. The values are estimates 
 | B1, B2 | Metal1 | the low pads of Rst and of the two Rs2 halves |
 | B3A, B3B | Metal1 | the output base bars |
 | IREF | Metal3 | left edge, under Cin |
+| EN | Metal3 | left edge, under Cd1, 21 um below IREF |
 | GND | Metal5 | bottom edge |
 | RFOUT | Metal5 | right edge, the Cblk bottom plate |
 
@@ -213,13 +249,18 @@ leaves at most 14.7 mA for the input stage and 27.3 mA for the driver, 13.6 mA p
 | Riso2 and VCC2 | 27.3 mA | rppd 60 um, TopMetal2 4.0 um | TopVia2 3 | 30 mA (TopVia2) | 10 % |
 | Reference emitter (EREF) | 1 mA | Metal2 0.6 um | PCell Via1 8, stitch Via1 25 | 1.2 mA (Metal2) | 20 % |
 | Reference collector (IREF) | 1 mA | Metal3 1.0 um | Via1 4, Via2 4 | 1.6 mA (vias) | 60 % |
+| Bias switch, IREF side | 0.3 mA | Metal3 2.0 um down to the switch, Metal2 source bar 0.4 um | Via2 4, Via1 23 (one a source) | 0.8 mA (Metal2 bar) | 167 % |
+| Bias switch, FEED side | 0.3 mA | Metal1 drain bars 0.8 um, Metal2 bridge 0.8 um, Metal4 riser 1.0 um, feed bus Metal2 1.0 um | Via1 4 at each end of the bridge, Via1 to Via3 8 each at the riser, Via2 and Via3 4 each at the bus | 0.8 mA (Metal1 bars) | 167 % |
 
 The driver's collector pads are 5 um wide and hold two TopVia2 each, one fewer than the output
 pads, so TopVia2 sets the driver's collector limit. The row of TopVia2 that drops the VCC
 strip onto the rail carries the input and driver feeds together, which is why the strip is
 8 um wide and holds four. The output stage's current leaves the core at the VCC pin for Lc3, so
-it never flows in the rail. The damping branch Csn1 and Rsn1, the decoupling ties and the IREF
-bus (base currents only, under 0.2 mA) carry no DC of note. The npn13G2 allows 3.5 mA per
+it never flows in the rail. The bias switch and the feed bus carry only the stages' base
+current, at most about 0.3 mA by the bias block's own estimate (`spice/pa_switch.spice`), and
+each finger of the switch a 42nd of it. The replica and Rref carry the reference's base current,
+a few uA. The damping branch Csn1 and Rsn1, the decoupling ties, Cref and the switch's EN,
+ENB, VCC and GND wiring carry no DC of note. The npn13G2 allows 3.5 mA per
 emitter (same document, section 3.1), against at most 1.7 mA average under full drive.
 
 ## Verification
@@ -234,10 +275,34 @@ and fails on hand-made GDS cases with a wire, a via or a MIM in a column, no pla
 pieces or a plane not on GND.
 
 In `signoff run signoff/orapa60.toml` every testbench simulates that extraction: each run
-folder's `cells.spice` is headed "orapa60_core, extracted by Magic" and holds 198 wiring
-capacitors (521 fF in all), with the flat device names (`Xout_XQ3a`) that the testbenches
-probe. The two driver devices lose their names there (X25 and X26), because the extraction
-can't tell them apart, and the compression testbench reads their thermal nodes by those names.
+folder's `cells.spice` is headed "orapa60_core, extracted by Magic" and holds 230 wiring
+capacitors (587 fF in all in the core run of this revision, `orapa60_core.wiring_fF`), with
+the flat device names (`Xout_XQ3a`) that the testbenches probe. The two driver devices lose
+their names there (X74 and X75 since the bias switch was drawn), because the extraction can't
+tell them apart, and the compression testbench reads their thermal nodes by those names.
+
+The switch barely moves the on-state figures of the extracted core. The table compares
+single-corner runs (`signoff sim signoff/orapa60.toml BENCH --corner CORNER`) of this revision
+with the same runs of revision 0755682, the last one without the switch. S21, S11, S22 and K
+are the worst with the returns and the lines at half and twice their estimate, K's nominal
+value in parentheses.
+
+| Figure | Corner | Without the switch | With the switch |
+|---|---|---|---|
+| Stage current against its copy ratio, input, driver and output (idle) | tt | 102.1, 102.5, 104.9 % | 101.7, 101.9, 104.3 % |
+| DC power, undriven (idle) | tt | 53.3 mW | 53.1 mW |
+| S21 at 60 GHz (nominal) | tt | 21.21 dB (22.30 dB) | 21.18 dB (22.27 dB) |
+| S11, S22, 57 to 64 GHz | tt | -19.0, -11.0 dB | -19.0, -11.1 dB |
+| Rollett K, 1 to 120 GHz | tt | 9.49 (11.87) | 9.51 (11.71) |
+| S21 at 60 GHz | fast_cold | 25.81 dB | 25.80 dB |
+| S11, S22, 57 to 64 GHz | fast_cold | -17.1, -9.1 dB | -17.1, -9.1 dB |
+| Rollett K, 1 to 120 GHz | fast_cold | 6.08 (7.80) | 6.01 (7.04) |
+| OP1dB at 60 GHz | slow_hot | 5.68 dBm | 5.38 dBm |
+
+The two losses come from the switch itself and not from its drawing. On the schematic the same
+runs give OP1dB at slow_hot of 6.28 and 6.03 dBm, and K's nominal value at fast_cold (at
+12.5 GHz) of 7.18 and 6.13. At slow_hot the stages already idle 1.6 % lower with the switch
+(48.4 and 47.6 mW), on the schematic as on the extraction.
 
 ## Open points
 
