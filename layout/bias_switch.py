@@ -213,4 +213,4 @@ def draw(core, rref_pad, iref_metal3, feed_bus, cbus, cd2, vcc_tap):
     # Rref and the block close that part off everywhere else
     block = (x_inverter - 1.5, RAIL[0] + 0.7, right + 0.3, drain[1] + 0.4)
     core.devices.insert(db.Box(*(nm(v) for v in block)))
-    return {"block": block, "cref": cref, "drain_width": drain[1] - drain[0], "source_width": source[1] - source[0]}
+    return block

@@ -415,7 +415,7 @@ box("Metal5", cbus["bottom"][0], 0.0, min(cbus["bottom"][2], RISO2_X - 0.4), cbu
 
 # bias switch block under Cd1 and Rref's lower end, and Cref (layout/bias_switch.py); its VCC
 # comes from the Metal4 of Riso1's supply side
-switch = bias_switch.draw(sys.modules[__name__], rref_low, IREF_METAL3, FEED_BUS, cbus, cd2,
+switch_block = bias_switch.draw(sys.modules[__name__], rref_low, IREF_METAL3, FEED_BUS, cbus, cd2,
                           (RISO1_X + 0.02, GND_TOP + 0.21, RISO1_X + 30.0 - 0.02, RAIL_TOP - 0.13))
 
 # VCC1 damping resistor on the rail, between the Csn1 plate and the ground bus
@@ -621,3 +621,6 @@ print(f"return Csh = {bar_inductance(STITCH_HEIGHT, x2 - x1, y2 - y1):.2f} pH: s
 print(f"plane Metal1 {plane.area() / 1e6:.0f} um2, Metal2 {stitched.area() / 1e6:.0f} um2, Via1 {via_count.get(('plane', 'Via1'), 0)}")
 for tag in sorted({tag for tag, _ in via_count}):
     print(f"vias {tag}: " + ", ".join(f"{name} {count}" for (each, name), count in sorted(via_count.items()) if each == tag))
+x1, y1, x2, y2 = switch_block
+print(f"bias switch block {x2 - x1:.1f} x {y2 - y1:.1f} um at {x1:.2f}, {y1:.2f} um, EN pin on the left edge at y = "
+      f"{pins['EN'][1]:.2f} um")
