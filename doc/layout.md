@@ -86,6 +86,29 @@ EN is a Metal3 pin on the left edge, 21 um below IREF, and VCC comes up the left
 Metal4 from the supply side of Riso1. In the core run of this revision the extraction couples
 IREF to FEED by 14 fF, most of it inside the switch, and B1A to IREF by 3 fF.
 
+The switch barely moves the on-state figures of the extracted core. The table compares
+single-corner runs (`signoff sim signoff/orapa60.toml BENCH --corner CORNER`) of this revision
+with the same runs of revision 0755682, the last one without the switch. S21, S11, S22 and K
+are the worst with the returns and the lines at half and twice their estimate, K's nominal
+value in parentheses.
+
+| Figure | Corner | Without the switch | With the switch |
+|---|---|---|---|
+| Stage current against its copy ratio, input, driver and output (idle) | tt | 102.1, 102.5, 104.9 % | 101.7, 101.9, 104.3 % |
+| DC power, undriven (idle) | tt | 53.3 mW | 53.1 mW |
+| S21 at 60 GHz (nominal) | tt | 21.21 dB (22.30 dB) | 21.18 dB (22.27 dB) |
+| S11, S22, 57 to 64 GHz | tt | -19.0, -11.0 dB | -19.0, -11.1 dB |
+| Rollett K, 1 to 120 GHz | tt | 9.49 (11.87) | 9.51 (11.71) |
+| S21 at 60 GHz | fast_cold | 25.81 dB | 25.80 dB |
+| S11, S22, 57 to 64 GHz | fast_cold | -17.1, -9.1 dB | -17.1, -9.1 dB |
+| Rollett K, 1 to 120 GHz | fast_cold | 6.08 (7.80) | 6.01 (7.04) |
+| OP1dB at 60 GHz | slow_hot | 5.68 dBm | 5.38 dBm |
+
+The two losses come from the switch itself and not from its drawing. On the schematic the same
+runs give OP1dB at slow_hot of 6.28 and 6.03 dBm, and K's nominal value at fast_cold (at
+12.5 GHz) of 7.18 and 6.13. At slow_hot the stages already idle 1.6 % lower with the switch
+(48.4 and 47.6 mW), on the schematic as on the extraction.
+
 ## Ground plane
 
 A Metal1 plane fills the core from the bottom ties up to the top edge of the pad band, and
@@ -97,14 +120,14 @@ joined to it by rows of Via1 every 6 um. The kit asks for a slit in any Metal1 o
 than 30 um (rule Slt.c), so both carry 2 um holes on a 20 um grid, none of them in a return
 column. It keeps out of the bias switch block, except for a strip along the left edge. That
 strip is the plane's one way into its part under Cin, which holds the EREF pad, because Rref
-and the block close that part off everywhere else. The plane takes 10,657 um2 of Metal1 and
-9,749 um2 of Metal2 with 11,293 Via1.
+and the block close that part off everywhere else. The block's GND rail carries four more
+substrate ties, which the plane joins, and Cref's stack stands on the plane. The plane takes
+10,657 um2 of Metal1 and 9,749 um2 of Metal2 with 11,293 Via1.
 
 The plane is GND. It joins the six substrate ties on the bottom bus, which are stacked up to
 the Metal5 ground bus, and it carries substrate ties of its own under every pad (three under
-E1, six under E2 and eight under E3) and the four on the bias switch's GND rail. The
-reference's emitter pad, the Csh and Cref stacks and the bottom plates of Cd1 and Cbus stand
-on it or on the ground bus. Cd2 and Cd3 sit over it with
+E1, six under E2 and eight under E3). The reference's emitter pad, the Csh stack and the
+bottom plates of Cd1 and Cbus stand on it or on the ground bus. Cd2 and Cd3 sit over it with
 their bottom plates on E2 and E3, which gives the extraction 38 fF from E2 and 43 fF from E3
 to GND, far above the returns' own resonance.
 
@@ -280,29 +303,6 @@ capacitors (587 fF in all in the core run of this revision, `orapa60_core.wiring
 the flat device names (`Xout_XQ3a`) that the testbenches probe. The two driver devices lose
 their names there (X74 and X75 since the bias switch was drawn), because the extraction can't
 tell them apart, and the compression testbench reads their thermal nodes by those names.
-
-The switch barely moves the on-state figures of the extracted core. The table compares
-single-corner runs (`signoff sim signoff/orapa60.toml BENCH --corner CORNER`) of this revision
-with the same runs of revision 0755682, the last one without the switch. S21, S11, S22 and K
-are the worst with the returns and the lines at half and twice their estimate, K's nominal
-value in parentheses.
-
-| Figure | Corner | Without the switch | With the switch |
-|---|---|---|---|
-| Stage current against its copy ratio, input, driver and output (idle) | tt | 102.1, 102.5, 104.9 % | 101.7, 101.9, 104.3 % |
-| DC power, undriven (idle) | tt | 53.3 mW | 53.1 mW |
-| S21 at 60 GHz (nominal) | tt | 21.21 dB (22.30 dB) | 21.18 dB (22.27 dB) |
-| S11, S22, 57 to 64 GHz | tt | -19.0, -11.0 dB | -19.0, -11.1 dB |
-| Rollett K, 1 to 120 GHz | tt | 9.49 (11.87) | 9.51 (11.71) |
-| S21 at 60 GHz | fast_cold | 25.81 dB | 25.80 dB |
-| S11, S22, 57 to 64 GHz | fast_cold | -17.1, -9.1 dB | -17.1, -9.1 dB |
-| Rollett K, 1 to 120 GHz | fast_cold | 6.08 (7.80) | 6.01 (7.04) |
-| OP1dB at 60 GHz | slow_hot | 5.68 dBm | 5.38 dBm |
-
-The two losses come from the switch itself and not from its drawing. On the schematic the same
-runs give OP1dB at slow_hot of 6.28 and 6.03 dBm, and K's nominal value at fast_cold (at
-12.5 GHz) of 7.18 and 6.13. At slow_hot the stages already idle 1.6 % lower with the switch
-(48.4 and 47.6 mW), on the schematic as on the extraction.
 
 ## Open points
 
