@@ -416,7 +416,7 @@ box("Metal5", cbus["bottom"][0], 0.0, min(cbus["bottom"][2], RISO2_X - 0.4), cbu
 # bias switch block under Cd1 and Rref's lower end, and Cref (layout/bias_switch.py); its VCC
 # comes from the Metal4 of Riso1's supply side
 switch_block = bias_switch.draw(sys.modules[__name__], rref_low, IREF_METAL3, FEED_BUS, cbus, cd2,
-                          (RISO1_X + 0.02, GND_TOP + 0.21, RISO1_X + 30.0 - 0.02, RAIL_TOP - 0.13))
+                                (RISO1_X + 0.02, GND_TOP + 0.21, RISO1_X + 30.0 - 0.02, RAIL_TOP - 0.13))
 
 # VCC1 damping resistor on the rail, between the Csn1 plate and the ground bus
 RSN1_X = RISO1_X + 30.0 + 1.5
