@@ -7,7 +7,7 @@ orapa60 iref_source: undriven, IREF from the ideal 1 mA source and then from a P
 
 * reference sources, one driving the pin in each run
 Iideal vdd feed {1m*(1-use_pmos)}
-Xpmos vcc pmos_out 0 pmos_source
+Xpmos vcc pmos_out 0 vcc pmos_source
 Vpin feed iref 0
 
 * The mirror stays biased in the ideal run and its output is parked behind 1 Tohm, so both
