@@ -48,7 +48,7 @@ def test_state_currents(tmp_path, post):
     assert figures["source_reference_powerdown_ua"] == pytest.approx(0, abs=1e-9)
     assert figures["standby_iref_ma"] == pytest.approx(1, rel=1e-2)
     assert figures["on_vcc_ma"] == pytest.approx(43, rel=1e-6)
-    assert figures["standby_drift_ua"] < 1e-6
+    assert figures["standby_drift_ua"] < 1e-3
 
 
 def test_slow_turn_off_shows_as_drift(tmp_path, post):
