@@ -6,7 +6,10 @@ Rsup vline vcc 0.5
 Iref vdd iref 1m
 Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
-Xdut rfin rfout vcc iref vcc 0 orapa60
+* EN high, or low for standby (enable = 0)
+.param enable=1
+Ven en 0 {enable*vdd}
+Xdut rfin rfout vcc iref en 0 orapa60
 
 .control
 sp lin 239 1G 120G
@@ -32,5 +35,12 @@ alterparam wire_scale=2
 reset
 sp lin 239 1G 120G
 write sparam_wire_double.raw s_1_1 s_2_1 s_1_2 s_2_2
+alterparam wire_scale=1
+
+* standby isolation
+alterparam enable=0
+reset
+sp lin 239 1G 120G
+write sparam_standby.raw s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

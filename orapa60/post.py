@@ -88,6 +88,12 @@ def run_sparam(args, folder):
     lines += [figure(f"{key}_nominal", value) for key, value in nominal.items()]
     lines += [figure("s21_peak_db", peak_db), figure("s21_peak_ghz", peak_hz / 1e9)]
     lines += [figure(f"s21_{edge / 1e9:g}_db", sparam.s21_db(net, edge)) for edge in BAND_HZ]
+
+    # the off runs (EN low): their largest S21 over the band
+    for name in args.off:
+        off = sparam.read_network(folder / f"sparam_{name}.raw")
+        lines.append(figure(f"s21_max_db_{name}", sparam.worst_transmission_db(off, *BAND_HZ)))
+        lines.append(figure(f"s21_db_{name}", sparam.s21_db(off, args.f0)))
     return lines
 
 
@@ -232,6 +238,9 @@ def parser():
     small = kinds.add_parser("sparam", parents=[common])
     small.add_argument("--variants", nargs="*", default=[],
                        help="more runs, read from sparam_NAME.raw; the worst of each figure is printed")
+    small.add_argument("--off", nargs="*", default=[],
+                       help="runs with the amplifier off, read from sparam_NAME.raw; their "
+                            "largest S21 over the band is printed")
     small.set_defaults(run=run_sparam)
 
     amplify = kinds.add_parser("amplify", parents=[common])

@@ -50,6 +50,12 @@ def s21_db(net, frequency=60e9):
     return float(values[0])
 
 
+def worst_transmission_db(net, start=57e9, stop=64e9):
+    """Largest |S21| in dB over the band, edges included."""
+    _, values = _band_samples(net.f, _db(net.s[:, 1, 0]), start, stop)
+    return float(np.max(values))
+
+
 def worst_match_db(net, port, start=57e9, stop=64e9):
     """Largest |S11| (port 1) or |S22| (port 2) in dB over the band, edges included."""
     _, values = _band_samples(net.f, _db(net.s[:, port - 1, port - 1]), start, stop)
