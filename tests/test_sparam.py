@@ -203,3 +203,25 @@ def test_sparam_groups_give_their_own_worst(tmp_path):
     assert figures["s21_db_ret"] == pytest.approx(17.0, abs=1e-4)
     assert figures["s11_max_db_ret"] == pytest.approx(-9.0, abs=1e-4)
     assert figures["s21_db_wire"] == pytest.approx(20.0, abs=1e-4)
+
+
+def test_standby_run_gives_its_largest_s21_and_leaves_the_rest(tmp_path):
+    # the off run's S21 rises 1 dB a GHz through the band, so its worst is at 64 GHz
+    write_amplifier(tmp_path / "sparam.raw", 18.0, -12.0, 0.01)
+    frequency = np.arange(1, 121) * 1e9
+    write_raw(tmp_path / "sparam_standby.raw", {
+        "frequency": frequency.astype(complex), "s_1_1": from_db(-3) + 0j * frequency,
+        "s_2_1": from_db(-90 + frequency / 1e9) + 0j, "s_1_2": 0.001 + 0j * frequency,
+        "s_2_2": from_db(-3) + 0j * frequency}, plotname="SP Analysis")
+    status, figures, _, stderr = run_post(tmp_path, "sparam", "--off", "standby")
+    assert status == 0, stderr
+    assert figures["s21_max_db_standby"] == pytest.approx(-26, abs=1e-6)
+    assert figures["s21_db_standby"] == pytest.approx(-30, abs=1e-6)
+    assert figures["s21_db"] == pytest.approx(18.0, abs=1e-4)
+    assert figures["s11_max_db"] == pytest.approx(-12.0, abs=1e-4)
+
+
+def test_standby_run_missing_fails(tmp_path):
+    write_amplifier(tmp_path / "sparam.raw", 18.0, -12.0, 0.01)
+    status, figures, _, stderr = run_post(tmp_path, "sparam", "--off", "standby")
+    assert status == 1 and not figures and "sparam_standby.raw" in stderr
