@@ -13,13 +13,14 @@ import matplotlib.pyplot as plt
 from matplotlib.lines import Line2D
 import numpy as np
 
+from orapa60 import rawfile, tone, wakeup
 from orapa60.compression import REFERENCE_DBM
 from orapa60.post import LEVELS
 from orapa60.touchstone import CORNERS, ROOT, RUN, SOURCE, check_run, read_networks, run_file
 
 OUT = ROOT / "doc" / "datasheet"
 MODEL_CURVE = Path("spec") / "model" / "tt" / "model_curve.csv"
-FIGURES = ("sparameters", "compression", "model")
+FIGURES = ("sparameters", "compression", "model", "wakeup")
 COLOURS = {"tt": "black", "slow_cold": "tab:blue", "slow_hot": "tab:red",
            "fast_cold": "tab:green", "fast_hot": "tab:orange"}
 SPAN_HZ = (40e9, 80e9)
@@ -29,6 +30,10 @@ DPI = 100
 
 COLUMNS = ("pavail_dbm", "pout_dbm", "gain_db", "pdc_mw", "pae_pct")
 MODEL_COLUMNS = ("pavs_dbm", "pout_dbm")
+
+# the wake-up testbench's run at the input 1 dB level, typical corner
+WAKEUP_RUN = "p1db/wakeup.raw"
+WAKEUP_VECTORS = ("vout", "ven", "isup")
 
 # gain_db is printed from the unrounded powers, so it can differ from the printed ones by 0.015 dB
 GAIN_ROUNDING_DB = 0.02
@@ -217,6 +222,36 @@ def draw_model(curve, table):
     return figure
 
 
+def read_wakeup(run):
+    check_run(run)
+    return rawfile.load(run_file(run, "wakeup", "tt", WAKEUP_RUN), "time", *WAKEUP_VECTORS)
+
+
+def draw_wakeup(plot, f0=tone.F0):
+    """Timing diagram: EN, the output's 60 GHz envelope and VCC's current against time."""
+    time = plot["time"]
+    ends, amplitude, _ = wakeup.sliding(time, plot["vout"], f0, periods=2)
+    current_ends, _, current = wakeup.sliding(time, plot["isup"], f0, periods=1)
+    envelope = np.array([tone.load_dbm(value) for value in amplitude])
+
+    figure, (enable, output, supply) = plt.subplots(3, 1, sharex=True, figsize=SIZE_IN)
+    enable.plot(time * 1e9, plot["ven"], color="black", lw=1.0)
+    output.plot(ends * 1e9, envelope, color="tab:blue", lw=1.0)
+    supply.plot(current_ends * 1e9, current * 1e3, color="tab:red", lw=1.0)
+    for axes, label in ((enable, "EN (V)"), (output, "Output (dBm)"), (supply, "VCC (mA)")):
+        axes.set_ylabel(label, fontsize=8)
+        axes.grid(True, lw=0.4)
+        axes.tick_params(labelsize=7)
+    supply.set_xlabel("Time (ns)", fontsize=8)
+    supply.set_xlim(0, time[-1] * 1e9)
+    enable.set_title(f"Wake-up and turn-off at the input 1 dB level, tt, {SOURCE}", fontsize=9)
+    figure.text(0.01, 0.01, "Output: 60 GHz power over a two-period sliding window. "
+                "VCC: one-period mean. IREF from the testbench's PMOS mirror.",
+                fontsize=7, color="0.3")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    return figure
+
+
 # command line
 
 def parser():
@@ -245,6 +280,8 @@ def main(argv=None):
         if "model" in args.figures:
             curve = read_model_curve(model_curve)
             typical = read_level_table(run_file(args.run, "compression", "tt", "post.log"))
+        if "wakeup" in args.figures:
+            timing = read_wakeup(args.run)
 
         if "sparameters" in args.figures:
             figures["sparameters"] = draw_sparameters(networks)
@@ -252,6 +289,8 @@ def main(argv=None):
             figures["compression"] = draw_compression(tables)
         if "model" in args.figures:
             figures["model"] = draw_model(curve, typical)
+        if "wakeup" in args.figures:
+            figures["wakeup"] = draw_wakeup(timing)
     except (ValueError, OSError) as error:
         plt.close("all")
         print(f"orapa60.datasheet: {error}", file=sys.stderr)

@@ -52,7 +52,19 @@ def run(tmp_path):
         levels.mkdir(parents=True)
         lines = ["gain_ss_db = 21.65", "op1db_dbm = 7.7", HEADER, *level_rows(number)]
         (levels / "post.log").write_text("\n".join(lines) + "\n")
+    write_wakeup(folder / "spec" / "wakeup" / "tt" / "p1db")
     return folder
+
+
+def write_wakeup(folder):
+    """A run with EN high from 1 to 5 ns, the output and VCC's current following it."""
+    folder.mkdir(parents=True)
+    time = np.linspace(0, 6e-9, 6 * 64 * 60 + 1)
+    on = (time > 1e-9) & (time < 5e-9)
+    write_raw(folder / "wakeup.raw", {
+        "time": time, "ven": 1.2 * on,
+        "vout": np.where(on, 0.5, 0.005) * np.sin(2 * np.pi * 60e9 * time),
+        "isup": np.where(on, 0.045, 1e-9)})
 
 
 @pytest.fixture
@@ -124,6 +136,12 @@ def test_missing_corner_file_stops_the_script(run, model_curve, tmp_path, capsys
     (run / "spec" / "sparam" / "tt" / "sparam.raw").unlink()
     assert draw(run, tmp_path / "datasheet", "--model-curve", model_curve) == 1
     assert "corner tt of the sparam bench has no sparam.raw" in capsys.readouterr().err
+
+
+def test_wakeup_without_its_run_stops_the_script(run, model_curve, tmp_path, capsys):
+    (run / "spec" / "wakeup" / "tt" / "p1db" / "wakeup.raw").unlink()
+    assert draw(run, tmp_path / "datasheet", "--model-curve", model_curve) == 1
+    assert "wakeup" in capsys.readouterr().err
 
 
 def test_missing_run_folder_stops_the_script(tmp_path, capsys):

@@ -1,0 +1,204 @@
+"""Wake-up testbench: standby to on and back at -30 dBm, at the corner's input 1 dB level and
+at full drive, on one netlist and corner: python3 -m orapa60.wakebench."""
+
+import argparse
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from orapa60 import compression, modelbench, rawfile, tone, wakeup
+from orapa60.modelbench import BenchError, Netlist, settings_for, simulate
+from orapa60.post import EMITTERS, PostError, R0, figure
+
+DECK = "benches/wakeup.sp"
+SMALL_DBM = -30.0
+EXPECTED_OP1DB_DBM = 6.5
+FULL_DRIVE_OVER_IP1DB_DB = 8.0
+OUTPUT_DEVICE_EMITTERS = 9
+
+# EN rises once the tone has settled and falls once the stages have warmed up
+RISE_NS = 0.3
+ON_NS = 20.0
+AFTER_FALL_NS = 2.0
+EDGE_NS = 0.1
+
+# the sliding window, the settled reference before the fall, and how still it must be
+WINDOW_PERIODS = 2
+REFERENCE_PERIODS = 20
+REFERENCE_GUARD_NS = 0.1
+DRIFT_SPAN_NS = 5.0
+DRIFT_GAIN_DB = 0.1
+DRIFT_PHASE_DEG = 1.0
+GAIN_TOLERANCE_DB = 0.5
+PHASE_TOLERANCE_DEG = 5.0
+OFF_DROP_DB = 30.0
+BASE_PERIODS = 20
+LEVEL_TOLERANCE_DB = 0.2
+
+VECTORS = ("vsrc", "vout", "ven", "isup", "vdd", "isource", "viref", "ic1", "ic2", "ic3",
+           "vc1", "vc2", "ib1", "ib2", "iq1", "iq2")
+STAGE_CURRENTS = {"input": "ic1", "driver": "ic2", "output": "ic3"}
+
+
+def output_devices(cells):
+    """Names of the two output devices under the core: flat in an extraction, nested in the schematic."""
+    text = Path(cells).read_text(errors="replace").lower()
+    core = re.search(r"^\.subckt\s+orapa60_core\b(.*?)^\.ends", text, re.S | re.M)
+    if core is None:
+        raise BenchError(f"{cells} holds no orapa60_core")
+    instances = {line.split()[0] for line in core[1].splitlines() if line.startswith("x")}
+    if {"xout_xq3a", "xout_xq3b"} <= instances:
+        return "xout_xq3a", "xout_xq3b"
+    if "xout" in instances:
+        return "xout.xq3a", "xout.xq3b"
+    raise BenchError(f"{cells} has neither the extraction's xout_xq3a nor the schematic's xout")
+
+
+def probes(devices):
+    """Settings that name the output devices' base and collector currents for the deck."""
+    names = {}
+    for index, device in enumerate(devices, start=1):
+        names[f"ib{index}x"] = f'"@q.xdut.xcore.{device}.qnpn13g2[ib]"'
+        names[f"iq{index}x"] = f'"@q.xdut.xcore.{device}.qnpn13g2[ic]"'
+    return names
+
+
+def one_db_level(netlist, folder, f0):
+    """The corner's input 1 dB level, from short steady runs placed as the compression testbench's."""
+    reference = modelbench.run_levels(netlist, folder / "reference", f0, [compression.REFERENCE_DBM])
+    gain = compression.small_signal_gain(*reference)
+    placed = compression.placement(gain, EXPECTED_OP1DB_DBM)[:len(compression.KNEE_OFFSETS_DB) + 1]
+    knee = modelbench.run_levels(netlist, folder / "knee", f0, placed)
+    pavs = np.concatenate((reference[0], knee[0]))
+    pout = np.concatenate((reference[1], knee[1]))
+    op1db, ip1db = compression.one_db_point(pavs, pout)
+    return gain, op1db, ip1db
+
+
+def run_edges(netlist, folder, f0, level_dbm, devices):
+    tstep = 1 / (modelbench.STEPS_PER_PERIOD * f0)
+    settings = settings_for(f0, pin_dbm=level_dbm, t_rise=RISE_NS * 1e-9,
+                            t_fall=(RISE_NS + ON_NS) * 1e-9, edge=EDGE_NS * 1e-9,
+                            **probes(devices),
+                            tstop=f"{(RISE_NS + ON_NS + AFTER_FALL_NS) * 1e-9:.6g}",
+                            tmax=f"{tstep:.6g}")
+    simulate(DECK, netlist, folder, settings, ["wakeup.raw"])
+    return rawfile.load(folder / "wakeup.raw", "time", *VECTORS)
+
+
+def edge_figures(plot, f0, level_dbm):
+    """Wake-up, turn-off and the output stage's limits of one run."""
+    time = plot["time"]
+    high = float(np.max(plot["ven"]))
+    rise = wakeup.crossing(time, plot["ven"], high / 2, rising=True)
+    fall = wakeup.crossing(time, plot["ven"], high / 2, rising=False, after=rise)
+
+    ends, output, _ = wakeup.sliding(time, plot["vout"], f0, WINDOW_PERIODS)
+    _, source, _ = wakeup.sliding(time, plot["vsrc"], f0, WINDOW_PERIODS)
+    settled_end = fall - REFERENCE_GUARD_NS * 1e-9
+    if settled_end - DRIFT_SPAN_NS * 1e-9 - REFERENCE_PERIODS / f0 < rise:
+        raise PostError("the on window is too short for a settled reference")
+    transfer = output / source
+    settled = wakeup.reference(ends, transfer, settled_end, REFERENCE_PERIODS, f0)
+    gain, phase = wakeup.relative(transfer, settled)
+
+    # the reference must be still: the same periods DRIFT_SPAN_NS earlier lie close to it
+    earlier = wakeup.reference(ends, transfer, settled_end - DRIFT_SPAN_NS * 1e-9,
+                               REFERENCE_PERIODS, f0)
+    drift_db, drift_deg = (float(value[0]) for value in wakeup.relative([earlier], settled))
+    if abs(drift_db) > DRIFT_GAIN_DB or abs(drift_deg) > PHASE_TOLERANCE_DEG / 5:
+        raise PostError(f"the gain moved {drift_db:.3f} dB and {drift_deg:.2f} degrees over the "
+                        f"last {DRIFT_SPAN_NS:g} ns before the fall, so it is not settled")
+
+    available = tone.available_dbm(wakeup.reference(ends, source, settled_end,
+                                                    REFERENCE_PERIODS, f0), R0)
+    if abs(available - level_dbm) > LEVEL_TOLERANCE_DB:
+        raise PostError(f"the source has {available:.2f} dBm available, not {level_dbm:.2f}")
+    pout = tone.load_dbm(wakeup.reference(ends, output, settled_end, REFERENCE_PERIODS, f0), R0)
+
+    wake = wakeup.settling_time(ends, gain, phase, rise, settled_end - REFERENCE_PERIODS / f0,
+                                GAIN_TOLERANCE_DB, PHASE_TOLERANCE_DEG)
+    off = wakeup.fall_time(ends, gain, fall, OFF_DROP_DB)
+    before = ends < rise
+    standby_db = float(np.max(gain[before])) if np.any(before) else float("nan")
+
+    # limits: stage currents as one-period means, base currents as means over the compression
+    # testbench's 20 periods from the EN rise to the fall, and the collectors' instantaneous
+    # peak over the whole run
+    emitter_ma = max(
+        1e3 * float(np.max(wakeup.sliding(time, plot[name], f0, 1)[2])) / EMITTERS[stage]
+        for stage, name in STAGE_CURRENTS.items())
+    base_ua = []
+    for name in ("ib1", "ib2"):
+        base_ends, _, base = wakeup.sliding(time, plot[name], f0, BASE_PERIODS)
+        on = (base_ends > rise) & (base_ends <= fall)
+        base_ua.append(1e6 * float(np.min(base[on])))
+    return {
+        "wake_ns": 1e9 * wake,
+        "off_ns": 1e9 * off,
+        "gain_db": pout - available,
+        "pout_dbm": pout,
+        "pavail_dbm": available,
+        "standby_gain_db": standby_db,
+        "ic_emitter_peak_ma": emitter_ma,
+        "ic_device_peak_ma": 1e3 * max(float(np.max(plot[name])) for name in ("iq1", "iq2"))
+        / OUTPUT_DEVICE_EMITTERS,
+        "ib_out_min_ua": min(base_ua),
+        "vc_peak_v": max(float(np.max(plot[name])) for name in ("vc1", "vc2")),
+        "drift_db": drift_db,
+        "drift_deg": drift_deg,
+    }
+
+
+def bench(args):
+    netlist = Netlist.from_environment()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
+    devices = output_devices(netlist.cells)
+
+    gain, op1db, ip1db = one_db_level(netlist, folder / "levels", args.f0)
+    levels = {"small": SMALL_DBM, "p1db": ip1db, "full": ip1db + FULL_DRIVE_OVER_IP1DB_DB}
+    runs = {}
+    for name, level in levels.items():
+        plot = run_edges(netlist, folder / name, args.f0, level, devices)
+        runs[name] = edge_figures(plot, args.f0, level)
+
+    # the wake-up and turn-off rows cover the two signal levels, the limits every run
+    timed = ("small", "p1db")
+    lines = [
+        figure("wake_ns", max(runs[name]["wake_ns"] for name in timed)),
+        figure("off_ns", max(runs[name]["off_ns"] for name in timed)),
+        figure("ic_emitter_peak_ma", max(run["ic_emitter_peak_ma"] for run in runs.values())),
+        figure("ib_out_min_ua", min(run["ib_out_min_ua"] for run in runs.values())),
+        figure("vc_peak_v", max(run["vc_peak_v"] for run in runs.values())),
+        figure("ic_device_peak_ma", max(run["ic_device_peak_ma"] for run in runs.values())),
+        figure("gain_ss_db", gain),
+        figure("op1db_dbm", op1db),
+        figure("ip1db_dbm", ip1db),
+    ]
+    for name, run in runs.items():
+        lines += [figure(f"{key}_{name}", value) for key, value in run.items()]
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lines.append(figure("cpu_s", usage.ru_utime + usage.ru_stime))
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m orapa60.wakebench")
+    parser.add_argument("--f0", type=float, default=tone.F0, help="tone frequency in Hz")
+    args = parser.parse_args(argv)
+    try:
+        lines = bench(args)
+    except (BenchError, PostError, wakeup.WakeupError, compression.CompressionError,
+            rawfile.RawFileError, tone.ToneError) as error:
+        print(f"orapa60.wakebench: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
