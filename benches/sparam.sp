@@ -6,9 +6,10 @@ Rsup vline vcc 0.5
 Iref vdd iref 1m
 Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
-* EN high, or low for standby (enable = 0)
+* EN on VCC, or on ground for standby (enable = 0)
 .param enable=1
-Ven en 0 {enable*vdd}
+Ron vcc en {enable ? 1m : 1T}
+Roff en 0 {enable ? 1T : 1m}
 Xdut rfin rfout vcc iref en 0 orapa60
 
 .control

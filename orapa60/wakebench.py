@@ -154,10 +154,88 @@ def edge_figures(plot, f0, level_dbm):
     }
 
 
+# power-down: the source's own start, found first without a tone, then the tone from when the
+# output stage reaches START_SHARE of its final current until it has stayed within
+# SETTLED_SHARE of it for SETTLED_NS
+PREVIEW_NS = 1000.0
+PREVIEW_STEP_NS = 1.0
+FINAL_NS = 50.0
+START_SHARE = 0.8
+SETTLED_SHARE = 0.02
+SETTLED_NS = 10.0
+
+
+def preview_powerdown(netlist, folder, f0, devices):
+    """Start and settled times of the output stage's current when EN and the source start together."""
+    settings = settings_for(f0, pin_dbm=SMALL_DBM, t_tone=1.0, powerdown=1,
+                            t_rise=RISE_NS * 1e-9, t_fall=1.0, edge=EDGE_NS * 1e-9,
+                            **probes(devices), tstop=f"{PREVIEW_NS * 1e-9:.6g}",
+                            tmax=f"{PREVIEW_STEP_NS * 1e-9:.6g}")
+    simulate(DECK, netlist, folder, settings, ["wakeup.raw"])
+    plot = rawfile.load(folder / "wakeup.raw", "time", "ic3")
+    time, current = plot["time"], plot["ic3"]
+    final = tone.window_mean(time, current, tone.last_seconds(time, FINAL_NS * 1e-9), 1e9)
+    if not final > 0:
+        raise PostError("the output stage carries no current at the end of the power-down preview")
+    start = wakeup.crossing(time, current, START_SHARE * final, rising=True)
+    outside = np.flatnonzero(np.abs(current - final) > SETTLED_SHARE * final)
+    settled = float(time[outside[-1]]) if outside.size else start
+    if settled > (PREVIEW_NS - FINAL_NS) * 1e-9:
+        raise PostError(f"the output stage is not within {100 * SETTLED_SHARE:g} % of its final "
+                        f"current before the last {FINAL_NS:g} ns of the preview")
+    return start, settled
+
+
+def powerdown_bench(args, netlist, folder, devices):
+    start, settled = preview_powerdown(netlist, folder / "preview", args.f0, devices)
+    tone_start = start - 2e-9
+    stop = settled + SETTLED_NS * 1e-9
+    settings = settings_for(args.f0, pin_dbm=SMALL_DBM, t_tone=tone_start, t_fine=tone_start - 0.1e-9,
+                            powerdown=1, t_rise=RISE_NS * 1e-9, t_fall=1.0, edge=EDGE_NS * 1e-9,
+                            **probes(devices), tstop=f"{stop:.6g}",
+                            tmax=f"{PREVIEW_STEP_NS * 1e-9:.6g}")
+    simulate(DECK, netlist, folder / "tone", settings, ["wakeup.raw"])
+    plot = rawfile.load(folder / "tone" / "wakeup.raw", "time", *VECTORS)
+    time = plot["time"]
+    high = float(np.max(plot["ven"]))
+    rise = wakeup.crossing(time, plot["ven"], high / 2, rising=True)
+
+    # the tone's windows only, the settled reference at the end of the run
+    first = tone_start + 0.2e-9
+    ends, output, _ = wakeup.sliding(time, plot["vout"], args.f0, WINDOW_PERIODS, start=first)
+    _, source, _ = wakeup.sliding(time, plot["vsrc"], args.f0, WINDOW_PERIODS, start=first)
+    transfer = output / source
+    settled_end = float(ends[-1])
+    reference = wakeup.reference(ends, transfer, settled_end, REFERENCE_PERIODS, args.f0)
+    earlier = wakeup.reference(ends, transfer, settled_end - DRIFT_SPAN_NS * 1e-9,
+                               REFERENCE_PERIODS, args.f0)
+    drift_db, drift_deg = (float(value[0]) for value in wakeup.relative([earlier], reference))
+    if abs(drift_db) > DRIFT_GAIN_DB or abs(drift_deg) > DRIFT_PHASE_DEG:
+        raise PostError(f"the gain moved {drift_db:.3f} dB and {drift_deg:.2f} degrees over the "
+                        f"last {DRIFT_SPAN_NS:g} ns, so it is not settled")
+    gain, phase = wakeup.relative(transfer, reference)
+    if abs(gain[0]) <= GAIN_TOLERANCE_DB and abs(phase[0]) <= PHASE_TOLERANCE_DEG:
+        raise PostError("the output is already settled when the tone starts, so the wake-up "
+                        "time is not resolved")
+    wake = wakeup.settling_time(ends, gain, phase, rise, settled_end - REFERENCE_PERIODS / args.f0,
+                                GAIN_TOLERANCE_DB, PHASE_TOLERANCE_DEG)
+    return [
+        figure("wake_powerdown_ns", 1e9 * wake),
+        figure("stage_start_ns", 1e9 * (start - rise)),
+        figure("stage_settled_ns", 1e9 * (settled - rise)),
+        figure("drift_db", drift_db),
+        figure("drift_deg", drift_deg),
+    ]
+
+
 def bench(args):
     netlist = Netlist.from_environment()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
     devices = output_devices(netlist.cells)
+    if args.powerdown:
+        lines = powerdown_bench(args, netlist, folder, devices)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return lines + [figure("cpu_s", usage.ru_utime + usage.ru_stime)]
 
     gain, op1db, ip1db = one_db_level(netlist, folder / "levels", args.f0)
     levels = {"small": SMALL_DBM, "p1db": ip1db, "full": ip1db + FULL_DRIVE_OVER_IP1DB_DB}
@@ -189,6 +267,8 @@ def bench(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m orapa60.wakebench")
     parser.add_argument("--f0", type=float, default=tone.F0, help="tone frequency in Hz")
+    parser.add_argument("--powerdown", action="store_true",
+                        help="wake from power-down: the IREF source starts at the EN rise")
     args = parser.parse_args(argv)
     try:
         lines = bench(args)
