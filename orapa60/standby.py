@@ -1,10 +1,4 @@
-"""Post script of the standby bench: python3 -m orapa60.standby [options].
-
-One transient holds the three states in the order a user meets them: on, standby (EN low, the
-IREF source running) and power-down (EN low, the source stopped). Each state's current is the
-mean over a window at the end of that state, and its drift, how far that mean moved from the mean
-over the window before, shows whether it is settled there.
-"""
+"""Post script of the standby testbench: python3 -m orapa60.standby [options]."""
 
 import argparse
 import sys
