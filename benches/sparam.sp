@@ -6,7 +6,11 @@ Rsup vline vcc 0.5
 Iref vdd iref 1m
 Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
-Xdut rfin rfout vcc iref vcc 0 orapa60
+* EN on VCC, or on ground for standby (enable = 0)
+.param enable=1
+Ron vcc en {enable ? 1m : 1T}
+Roff en 0 {enable ? 1T : 1m}
+Xdut rfin rfout vcc iref en 0 orapa60
 
 .control
 sp lin 239 1G 120G
@@ -32,5 +36,12 @@ alterparam wire_scale=2
 reset
 sp lin 239 1G 120G
 write sparam_wire_double.raw s_1_1 s_2_1 s_1_2 s_2_2
+alterparam wire_scale=1
+
+* standby isolation
+alterparam enable=0
+reset
+sp lin 239 1G 120G
+write sparam_standby.raw s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end
