@@ -249,7 +249,7 @@ def line(param, points, width=LINE, nodes=None):
     """A line or lead that orapa60_top.spice models and integration draws on TopMetal2, from
     a pin centre through its corners; its length is the sum of the straight runs."""
     length = sum(math.hypot(x2 - x1, y2 - y1) for (x1, y1), (x2, y2) in zip(points, points[1:]))
-    lines.append({"param": param, "points": [[round(x, 3), round(y, 3)] for x, y in points], "width": width,
+    lines.append({"param": param, "points": [[round(x, 3), round(y, 3)] for x, y in points], "width": round(width, 3),
                   "length": round(length, 3), "nodes": nodes, "pins": [node if node in pins else None for node in nodes]})
     return length
 
@@ -632,16 +632,21 @@ for piece in stitched.decompose_trapezoids_to_region(1).each():
 
 # the lines and leads that orapa60_top.spice models, from pin centre to pin centre or up to
 # the top edge, where a coil attaches. Outside the core, the C3A and C3B lines run 1 um above
-# the edge to C3, midway between them, and the C2-C23T line 5 um above it, so each keeps the
+# the edge to C3, midway between them, and the C2-C23T line above them, so each keeps the
 # TopMetal2 space from the other and from the C3A pad, and the two cross once, over C23T
 def up(name, rise=0.0):
     return (pins[name][0], HEIGHT + rise)
 
 
+# The two interstage lines are drawn wider than LINE for less inductance. C12B-B2 has room up
+# to 7 um before it nears the VCC2 lead. The C2-C23T leg down onto C23T is held to the width
+# that keeps the TopMetal2 space from C3, where Lc3 and Ls attach (5 um)
+C12_WIDTH = 6.0
+C2_WIDTH = math.floor(20 * (X_OUTPUT - pins["C23T"][0] - CLEAR)) / 10
 C3_RUN = 1.0
-C2_RUN = C3_RUN + LINE + CLEAR
-line("len_c12", [pins["C12B"], pins["B2"]], nodes=["C12B", "B2"])
-line("len_c2", [pins["C2"], up("C2", C2_RUN), up("C23T", C2_RUN), pins["C23T"]], nodes=["C2", "C23T"])
+C2_RUN = C3_RUN + (LINE + C2_WIDTH) / 2 + CLEAR
+line("len_c12", [pins["C12B"], pins["B2"]], C12_WIDTH, ["C12B", "B2"])
+line("len_c2", [pins["C2"], up("C2", C2_RUN), up("C23T", C2_RUN), pins["C23T"]], C2_WIDTH, ["C2", "C23T"])
 for base, c23b in zip(("B3A", "B3B"), c23b_pins):
     line("len_c23", [c23b, pins[base]], nodes=["C23B", base])
 for collector in ("C3A", "C3B"):

@@ -47,7 +47,7 @@ def corridor(points, width):
 
 
 def model_params(path):
-    """The numeric .param values of a SPICE file, and the parameter that sizes each line instance."""
+    """The numeric .param values of a SPICE file, and the length and width parameters of each line instance."""
     params, used = {}, []
     with open(path) as handle:
         for text in handle:
@@ -56,7 +56,8 @@ def model_params(path):
                     params[name] = float(value)
             match = re.match(r"^X\S+\s.*\bline\s+len=\{(\w+)", text)
             if match:
-                used.append(match[1])
+                width = re.search(r"\sw=\{(\w+)\}", text)
+                used.append((match[1], width[1] if width else None))
     return params, used
 
 
@@ -171,6 +172,13 @@ def check(gds, lines_path, model):
             reasons.append(f"{entry['param']} is not a parameter of the model")
         elif abs(params[entry["param"]] - length) > 0.051:
             reasons.append(f"the model takes {params[entry['param']]:g} um")
+        for width in dict.fromkeys(width for param, width in used if param == entry["param"]):
+            if width is None:
+                reasons.append("the model takes no width")
+            elif width not in params:
+                reasons.append(f"{width} is not a parameter of the model")
+            elif abs(params[width] - entry["width"]) > 0.005:
+                reasons.append(f"the model takes it {params[width]:g} um wide")
         paths.append((entry, band))
         summary = f"line {entry['param']} {'-'.join(node for node in entry['nodes'])} {length:.1f} um"
         if reasons:
@@ -192,7 +200,7 @@ def check(gds, lines_path, model):
                 print(f"lines {first['param']} and {second['param']} meet {where(overlap)} with no modelled crossing")
                 status = 1
 
-    for param in dict.fromkeys(used):
+    for param in dict.fromkeys(param for param, _ in used):
         if param not in {entry["param"] for entry in table["lines"]}:
             print(f"model line {param} has no path in the line table")
             status = 1
@@ -216,7 +224,8 @@ def write_case(folder, name, change=None):
         if text in parts["labels"]:
             top.shapes(layout.layer(*PIN_LAYERS[where])).insert(db.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
 
-    parts = {"labels": ["A", "B", "C"], "b_layer": "Metal1", "params": {"len_ab": 20.0, "lead_c": 9.0},
+    parts = {"labels": ["A", "B", "C"], "b_layer": "Metal1",
+             "params": {"len_ab": 20.0, "lead_c": 9.0, "w_len_ab": 2.0, "w_lead_c": 2.0},
              "lines": [{"param": "len_ab", "points": [[1.0, 11.0], [21.0, 11.0]], "width": 2.0,
                         "nodes": ["A", "B"], "pins": ["A", "B"]},
                        {"param": "lead_c", "points": [[11.0, 21.0], [11.0, 30.0]], "width": 2.0,
@@ -235,7 +244,8 @@ def write_case(folder, name, change=None):
     with open(os.path.join(folder, name + ".spice"), "w") as handle:
         handle.write(".param " + " ".join(f"{key}={value:g}" for key, value in parts["params"].items()) + "\n")
         for entry in parts["lines"] + parts["extra"]:
-            handle.write(f"XL{entry['param']} {entry['nodes'][0]} {entry['nodes'][1]} GND line len={{{entry['param']}}}\n")
+            handle.write(f"XL{entry['param']} {entry['nodes'][0]} {entry['nodes'][1]} GND line len={{{entry['param']}}} "
+                         f"w={{w_{entry['param']}}}\n")
 
 
 def foreign_on_line(parts, box, pin):
@@ -275,7 +285,7 @@ def own_stack(parts, box, pin):
 def crossing(parts, box, pin):
     parts["lines"].append({"param": "len_de", "points": [[5.0, 2.0], [5.0, 18.0]], "width": 2.0,
                            "nodes": ["D", "E"], "pins": [None, None]})
-    parts["params"]["len_de"] = 16.0
+    parts["params"].update(len_de=16.0, w_len_de=2.0)
 
 
 def modelled_crossing(parts, box, pin):
@@ -287,9 +297,13 @@ def wrong_length(parts, box, pin):
     parts["params"]["len_ab"] = 25.0
 
 
+def wrong_width(parts, box, pin):
+    parts["params"]["w_len_ab"] = 10.0
+
+
 def unmodelled_line(parts, box, pin):
     parts["extra"] = [{"param": "len_zz", "nodes": ["Z", "Y"]}]
-    parts["params"]["len_zz"] = 3.0
+    parts["params"].update(len_zz=3.0, w_len_zz=2.0)
 
 
 def off_pin(parts, box, pin):
@@ -304,8 +318,8 @@ def no_b_label(parts, box, pin):
 CASES = {"clean": None, "foreign_on_line": foreign_on_line, "foreign_beside_line": foreign_beside_line,
          "own_on_line": own_on_line, "foreign_under_line": foreign_under_line, "covered_pin": covered_pin,
          "pin_under_mim": pin_under_mim, "own_stack": own_stack, "crossing": crossing,
-         "modelled_crossing": modelled_crossing, "wrong_length": wrong_length, "unmodelled_line": unmodelled_line,
-         "off_pin": off_pin, "no_b_label": no_b_label}
+         "modelled_crossing": modelled_crossing, "wrong_length": wrong_length, "wrong_width": wrong_width,
+         "unmodelled_line": unmodelled_line, "off_pin": off_pin, "no_b_label": no_b_label}
 
 
 def main():

@@ -24,6 +24,7 @@ CASES = {
     "covered_pin": {"pin B": "covered by TopMetal1 4.00 um2"},
     "pin_under_mim": {"pin B": "covered by MIM 1.00 um2"},
     "wrong_length": {"line len_ab": "the model takes 25 um"},
+    "wrong_width": {"line len_ab": "the model takes it 10 um wide"},
     "off_pin": {"line len_ab": "A has no pin shape at 5.00, 11.00 um"},
     "no_b_label": {"pin B": "no B label on a pin layer", "line len_ab": "no B label on a pin layer"},
     "crossing": {"line len_de": "clear"},
