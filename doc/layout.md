@@ -2,7 +2,7 @@
 
 The core is drawn by `layout/orapa60_core.py`, which places the kit's PCells (npn13G2, rppd,
 cmim, ptap1) and joins them with straight metal. `make layout` writes
-`build/gds/orapa60_core.gds` in about three seconds and prints every length, inductance,
+`build/gds/orapa60_core.gds` in about three seconds and prints every length, width, inductance,
 resistance and via count that `spice/orapa60_top.spice` takes from it. `make picture` draws
 `doc/orapa60_core.png`.
 
@@ -122,31 +122,49 @@ fill the band. The schematic carries the same w and l. The values are estimates 
 The pin pairs C12B-B2, C2-C23T, C23B-B3A/B3B and C3A-C3B are separate nets in the core. The
 line between each pair, and the lead from each collector pin, OUTM and each supply pin up to
 the top edge where a coil attaches, is drawn at integration on TopMetal2 and modelled in
-`spice/orapa60_top.spice` (`spice/line.spice`: a 10 um TopMetal2 line about 14 um over the
-Metal1 ground, 0.5 pH and 0.1 fF per um). Every split pin that takes a line or a coil is a
-TopMetal2 pad on a via stack down to its net, with nothing of another net above it, so the
-line lands on it from above. `make layout` prints each length and writes the paths, corner by
-corner, to `build/gds/orapa60_core.lines.json`. The table holds the lengths of revision
-8bff3c1's `make layout`. The sparam testbench also runs every line and lead at half and
-twice its inductance.
+`spice/orapa60_top.spice`. Every split pin that takes a line or a coil is a TopMetal2 pad on a
+via stack down to its net, with nothing of another net above it, so the line lands on it from
+above. `make layout` prints each length and width and writes the paths, corner by corner, to
+`build/gds/orapa60_core.lines.json`, and each line instance in the model takes that length
+and width as parameters.
 
-| Line | Path | Width | Length | Parameter |
-|---|---|---|---|---|
-| Driver base | C12B straight across to B2, 1.7 um above the pad band | 2 um | 31.8 um | len_c12 |
-| Driver output | C2 up to 5 um above the top edge, along it, and down onto C23T | 2 um | 65.1 um | len_c2 |
-| Output bases | C23B straight up to B3A, and to B3B | 2 um | 4.0 um each | len_c23 |
-| Output collectors | C3A or C3B up to 1 um above the edge, then half of the 43 um to C3 | 2 um | 24.1 um each | len_c3 |
-| Input feed | C1 up to the top edge | 2 um | 1.6 um | lead_c1 |
-| Driver feed | C2 up to the top edge | 2 um | 1.6 um | lead_c2 |
-| Output match | OUTM up to the top edge | 2 um | 2.9 um | lead_outm |
-| Input supply | VCC1 straight up over C12 to the top edge | 2.2 um | 21.5 um | lead_vcc1 |
-| Driver supply | VCC2 up into the gap below the pads, left, and up over C12 | 3 um | 64.9 um | lead_vcc2 |
-| Output supply | VCC up to the top edge, where the supply also enters | 8 um | 20.5 um | lead_vcc |
+`spice/line.spice` models a line as a thin strip over the Metal1 ground plane. In the kit's
+typical stack (sg13g2_typ.itf) the bottom of TopMetal2 lies h = 9.73 um above the top of
+Metal1, and a strip of width w then has
+
+    L' = 0.2 ln(8h/w + w/4h) pH/um,   C' = eps_r / (c^2 L'),  eps_r = 4.1 (oxide)
+
+with Q = 30 and half of the capacitance at each end. Taking the strip as thin gives a little
+more inductance than the 3 um thick TopMetal2 has. For example, a 2 um line has 0.733 pH and
+0.062 fF per um, and an 8 um line 0.459 pH and 0.099 fF per um. The sparam testbench also runs
+every line and lead at half and twice its inductance.
+
+The table holds the lengths and widths from `make layout` of revision 2ca4383, with L and C
+worked from them by the formula above.
+
+| Line | Path | Width | Length | L | C | Parameters |
+|---|---|---|---|---|---|---|
+| Driver base | C12B straight across to B2, 1.7 um above the pad band | 6 um | 31.8 um | 16.4 pH | 2.8 fF | len_c12, w_c12 |
+| Driver output | C2 up to 6.5 um above the top edge, along it, and down onto C23T | 5 um | 68.1 um | 37.5 pH | 5.6 fF | len_c2, w_c2 |
+| Output bases | C23B straight up to B3A, and to B3B | 2 um | 4.0 um each | 2.9 pH | 0.25 fF | len_c23, w_c23 |
+| Output collectors | C3A or C3B up to 1 um above the edge, then half of the 43 um to C3 | 2 um | 24.1 um each | 17.7 pH | 1.5 fF | len_c3, w_c3 |
+| Input feed | C1 up to the top edge | 2 um | 1.6 um | 1.2 pH | 0.1 fF | lead_c1, w_lead |
+| Driver feed | C2 up to the top edge | 2 um | 1.6 um | 1.2 pH | 0.1 fF | lead_c2, w_lead |
+| Output match | OUTM up to the top edge | 2 um | 2.9 um | 2.1 pH | 0.18 fF | lead_outm, w_lead |
+| Input supply | VCC1 straight up over C12 to the top edge | 2.2 um | 21.5 um | 15.3 pH | 1.4 fF | lead_vcc1, w_vcc1 |
+| Driver supply | VCC2 up into the gap below the pads, left, and up over C12 | 2.99 um | 64.9 um | 42.3 pH | 4.5 fF | lead_vcc2, w_vcc2 |
+| Output supply | VCC up to the top edge, where the supply also enters | 8 um | 20.5 um | 9.4 pH | 2.0 fF | lead_vcc, w_vcc |
 
 Every path keeps the TopMetal2 space (2 um) from the core's shapes of other nets and from the
-other lines. The C23B landings stand right under the base landings, because C23 has no room
-for a stack below its plates (the TopMetal1 space to the pad band and to its own top plate
-leaves 0.5 um), so each base line is a 4 um hop and C23 stays centred between the devices.
+other lines. Most lines are drawn at LINE (2 um, TopMetal2's least width). The two interstage
+lines are wider, because they carry the most inductance and have room. C12B-B2 is 6 um wide,
+and it could grow to 7 um before it comes within the space of the VCC2 lead. The leg of
+C2-C23T down onto C23T passes 4.5 um left of C3, where Lc3 and Ls attach, so that line is held
+to 5 um to keep the space from C3. The leads cannot be widened: VCC1 and VCC2 already fill
+their gaps beside the C1 pad and C12B, and the short collector and OUTM leads gain nothing.
+The C23B landings stand right under the base landings, because C23 has no room for a stack
+below its plates (the TopMetal1 space to the pad band and to its own top plate leaves 0.5 um),
+so each base line is a 4 um hop and C23 stays centred between the devices.
 
 C2 to C23T is the one long signal line. It runs above the top edge, over the C3A-C3 line,
 which lies 1 um above the edge, and `spice/orapa60_top.spice` models that one crossing as 6 fF
@@ -157,10 +175,28 @@ pass over the C12 top plate and the C1 bridge on TopMetal1, modelled as 0.5 and 
 to the top of each lead by the same estimate. Csh joins the Cblk top plate over 3.4 um of
 TopMetal1, the one unmodelled RF wire longer than a plate edge.
 
-Each feed coil is its tuned value less its supply lead (Lc1 60.3 pH, Lc2 156.1 pH, Lc3
-94.7 pH), so the coil and the lead together keep the inductance that was tuned against the
-decoupling. Lines narrower than 10 um have more inductance per um than the model takes (about
-0.8 pH/um at 2 um), which the twice variant covers.
+Each feed coil is its tuned total less its supply lead (Lc1 55.7 pH, Lc2 146.2 pH, Lc3
+95.5 pH), so the coil and the lead together keep the inductance that was tuned against the
+decoupling (71.1, 188.6 and 105.0 pH).
+
+With twice its estimate, the C2-C23T line resonates with C23 near 51 GHz, which sets S22 at
+fast_cold in that variant. With the lines modelled from their widths and Ls at the 62 pH
+of the earlier tune, S22 there reached -6.97 dB. Ls is now 68 pH. In the sparam runs of
+revision 2ca4383 on the extracted core (`signoff sim`, every corner), the worst figures are:
+
+| Figure | 10 um model, Ls 62 pH | Width model, Ls 68 pH | Where |
+|---|---|---|---|
+| S21 at 60 GHz, worst variant | 16.14 dB | 16.30 dB | slow_hot |
+| S21 at 60 GHz, 20 mismatch samples | 15.59 dB | 15.77 dB | slow_hot |
+| S11, 57 to 64 GHz | -14.12 dB | -13.49 dB | fast_hot |
+| S22, 57 to 64 GHz | -8.11 dB | -7.07 dB | fast_cold, lines at twice |
+| Rollett K, 1 to 120 GHz | 6.32 | 4.93 | fast_cold |
+| abs(delta), 1 to 120 GHz | 0.899 | 0.898 | fast_cold |
+| S21 peak less S21 at 60 GHz | 4.49 dB | 4.30 dB | slow_cold, slow_hot |
+
+The left column is revision 8195539, run the same way. S22 at fast_cold with every line at
+twice its estimate keeps only 0.07 dB to the specification's -7 dB, so a longer C2-C23T line
+or a narrower one would need a new tune.
 
 ## Emitter returns
 
@@ -248,7 +284,7 @@ emitter (same document, section 3.1), against at most 1.7 mA average under full 
 
 ## Verification
 
-`signoff run signoff/orapa60_core.toml` (its whole run on revision c7073b3) passes drc (the
+`signoff run signoff/orapa60_core.toml` (its whole run on revision 2ca4383) passes drc (the
 kit's KLayout deck, about 30 s with the plane's vias), lvs and pex, its one row (undriven output power
 on the extracted core, every corner), and its planted fault:
 `tests/faults/layout_output_bases_joined.patch` joins B3A and B3B with a Metal1 strip, and LVS
@@ -261,12 +297,13 @@ pieces or a plane not on GND.
 layout` writes beside it. For every line and lead it checks that each end lies on the pin it
 names, that no TopMetal2 of another net lies within the line's width plus the 2 um space of
 its path, that no two lines come that close unless they share a node or their crossing is
-modelled, and that `spice/orapa60_top.spice` takes the path's length within 0.05 um. For every
+modelled, and that every instance of the line in `spice/orapa60_top.spice` takes the path's
+length within 0.05 um and its width within 0.005 um. For every
 pin that a line or a coil takes (B1A and B1 for Lb) it checks that no shape of another net,
 and no MIM, lies over the pin from its layer up. It finds every line and pin of the core clear,
 and fails on hand-made cases with a foreign pad on or beside a line, a pin under a foreign
-TopMetal1 or under a MIM, two lines crossing unmodelled, a model length or a path end that is
-wrong, a modelled line with no path, a missing label, a missing GDS or a missing path table.
+TopMetal1 or under a MIM, two lines crossing unmodelled, a model length, a model width or a
+path end that is wrong, a modelled line with no path, a missing label, a missing GDS or a missing path table.
 
 In `signoff run signoff/orapa60.toml` every testbench simulates that extraction: each run
 folder's `cells.spice` is headed "orapa60_core, extracted by Magic" and holds 192 wiring
