@@ -8,14 +8,16 @@ XMpd EN VCC GND GND sg13_lv_nmos w=0.15u l=5u
 XMinp ENB EN VCC VCC sg13_lv_pmos w=2u l=0.13u
 XMinn ENB EN GND GND sg13_lv_nmos w=1u l=0.13u
 
-* Series switch from the reference's bus to the feeds, one 2 um finger for each of the 42
+* Series switch from the reference's bus to the feeds, 2 um of width for each of the 42
 * stage emitters. It carries only the stages' base current (0.05 to 0.3 mA) and drops about
-* 4 mV at slow_cold. Its n-well stays on VCC, above both ends in every state
-XMsw FEED ENB IREF VCC sg13_lv_pmos w=84u l=0.13u ng=42
+* 4 mV at slow_cold. Eight fingers of 10.5 um have the on-resistance of 42 fingers of 2 um
+* within 3 %, and the extraction gives one device a finger, which every transient pays for.
+* Its n-well stays on VCC, above both ends in every state
+XMsw FEED ENB IREF VCC sg13_lv_pmos w=84u l=0.13u ng=8
 
-* replica of one switch finger for the reference's one emitter, always on, in series with
-* Rref: it carries the reference's base current, 1/42 of the stages', and so drops what the
-* switch drops
+* replica of the switch at 1/42 of its width for the reference's one emitter, always on, in
+* series with Rref: it carries the reference's base current, 1/42 of the stages', and so
+* drops what the switch drops
 XMrep REP GND IREF VCC sg13_lv_pmos w=2u l=0.13u
 
 * feed clamp: holds the stages' bases at ground in standby and pulls Cbus down at turn-off
