@@ -37,6 +37,7 @@ GAIN_TOLERANCE_DB = 0.5
 PHASE_TOLERANCE_DEG = 5.0
 OFF_DROP_DB = 30.0
 BASE_PERIODS = 20
+RAMP_SHARE = 0.9
 LEVEL_TOLERANCE_DB = 0.2
 
 VECTORS = ("vsrc", "vout", "ven", "isup", "vdd", "isource", "viref", "ic1", "ic2", "ic3",
@@ -126,17 +127,27 @@ def edge_figures(plot, f0, level_dbm):
     before = ends < rise
     standby_db = float(np.max(gain[before])) if np.any(before) else float("nan")
 
-    # limits: stage currents as one-period means, base currents as means over the compression
-    # testbench's 20 periods from the EN rise to the fall, and the collectors' instantaneous
-    # peak over the whole run
+    # limits: stage currents as one-period means, the collectors' instantaneous peak over the
+    # whole run, and base currents as means over the compression testbench's 20 periods. The
+    # base current is held from where the output stage first reaches RAMP_SHARE of its settled
+    # current until the fall. Before that the base gives back charge as the swing builds and
+    # its mean dips below zero for a few hundred ps, which is reported on its own
     emitter_ma = max(
         1e3 * float(np.max(wakeup.sliding(time, plot[name], f0, 1)[2])) / EMITTERS[stage]
         for stage, name in STAGE_CURRENTS.items())
-    base_ua = []
+    stage_ends, _, stage = wakeup.sliding(time, plot["ic3"], f0, 1)
+    settled_stage = float(np.mean(stage[(stage_ends <= settled_end)
+                                        & (stage_ends > settled_end - REFERENCE_PERIODS / f0)]))
+    ramped = wakeup.crossing(stage_ends, stage, RAMP_SHARE * settled_stage, rising=True, after=rise)
+    base_ua, ramp_ua = [], []
     for name in ("ib1", "ib2"):
         base_ends, _, base = wakeup.sliding(time, plot[name], f0, BASE_PERIODS)
-        on = (base_ends > rise) & (base_ends <= fall)
+        on = (base_ends > ramped) & (base_ends <= fall)
+        ramp = (base_ends > rise) & (base_ends <= ramped)
         base_ua.append(1e6 * float(np.min(base[on])))
+        if not np.any(ramp):
+            raise PostError("no base current window ends between the EN rise and the stage's ramp")
+        ramp_ua.append(1e6 * float(np.min(base[ramp])))
     return {
         "wake_ns": 1e9 * wake,
         "off_ns": 1e9 * off,
@@ -148,6 +159,8 @@ def edge_figures(plot, f0, level_dbm):
         "ic_device_peak_ma": 1e3 * max(float(np.max(plot[name])) for name in ("iq1", "iq2"))
         / OUTPUT_DEVICE_EMITTERS,
         "ib_out_min_ua": min(base_ua),
+        "ib_out_ramp_min_ua": min(ramp_ua),
+        "ramp_ns": 1e9 * (ramped - rise),
         "vc_peak_v": max(float(np.max(plot[name])) for name in ("vc1", "vc2")),
         "drift_db": drift_db,
         "drift_deg": drift_deg,
@@ -251,6 +264,7 @@ def bench(args):
         figure("off_ns", max(runs[name]["off_ns"] for name in timed)),
         figure("ic_emitter_peak_ma", max(run["ic_emitter_peak_ma"] for run in runs.values())),
         figure("ib_out_min_ua", min(run["ib_out_min_ua"] for run in runs.values())),
+        figure("ib_out_ramp_min_ua", min(run["ib_out_ramp_min_ua"] for run in runs.values())),
         figure("vc_peak_v", max(run["vc_peak_v"] for run in runs.values())),
         figure("ic_device_peak_ma", max(run["ic_device_peak_ma"] for run in runs.values())),
         figure("gain_ss_db", gain),

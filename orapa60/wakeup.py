@@ -1,6 +1,7 @@
 """Gain, phase and current against time through the EN edges of a transient with one tone."""
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from orapa60 import tone
 
@@ -19,7 +20,15 @@ def uniform(time, values, f0, start=None, stop=None):
         raise WakeupError(f"{(stop - start) * 1e12:.4g} ps holds no whole period of f0")
     count = periods * tone.POINTS_PER_PERIOD
     grid = start + np.arange(count) / (tone.POINTS_PER_PERIOD * f0)
-    return grid, np.interp(grid, time, np.asarray(values, dtype=float))
+    values = np.asarray(values, dtype=float)
+
+    # A current that swings milliamperes at f0 about a mean of microamperes is read through a
+    # cubic spline of the run's own points, because straight lines between them bias the mean
+    # by about a thousandth of the swing where the solver's steps follow the phase
+    distinct = np.concatenate(([True], np.diff(time) > 0))
+    if np.count_nonzero(distinct) < 4:
+        raise WakeupError("the run has fewer than four time points")
+    return grid, CubicSpline(time[distinct], values[distinct])(grid)
 
 
 def sliding(time, values, f0, periods=2, start=None, stop=None, hop=tone.POINTS_PER_PERIOD // 4):
