@@ -11,10 +11,10 @@
 * above ambient)
 .save v(xdut.c3a) v(xdut.c3b) v(xdut.b3a) v(xdut.b3b) v(xdut.e3)
 .save v(xdut.xcore.xout_xq3a.t) v(xdut.xcore.xout_xq3b.t)
-* driver thermal nodes. The extraction numbers the two driver devices X74 and X75, and a
+* driver thermal nodes. The extraction numbers the two driver devices X40 and X41, and a
 * redrawn core may number them otherwise. The run then stops at the missing vector, and the
 * new names are in the run's cells.spice.
-.save v(xdut.xcore.x74.t) v(xdut.xcore.x75.t)
+.save v(xdut.xcore.x40.t) v(xdut.xcore.x41.t)
 
 .control
 let offsets = vector(8)
@@ -49,8 +49,8 @@ foreach level 0 1 2 3 4 5 6 7
   let ve = v(xdut.e3)
   let rise1 = v(xdut.xcore.xout_xq3a.t)
   let rise2 = v(xdut.xcore.xout_xq3b.t)
-  let driver_rise1 = v(xdut.xcore.x74.t)
-  let driver_rise2 = v(xdut.xcore.x75.t)
+  let driver_rise1 = v(xdut.xcore.x40.t)
+  let driver_rise2 = v(xdut.xcore.x41.t)
   write level{$level}.raw vsrc vout istage isup vdd ib1 ib2 vc1 vc2 vb1 vb2 ve rise1 rise2 driver_rise1 driver_rise2
 
   * gain from the available input to vout (dBm in 50 ohm) by DFT over the last 20 periods
