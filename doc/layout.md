@@ -62,31 +62,53 @@ and its 8 um TopMetal2 strip continues from there down to the rail that feeds Ri
 
 ## Bias switch
 
-The power-down switch of the bias sits in a block of about 34 x 10 um under the Cd1 plates,
-whose Metal5 bottom plate is GND, so nothing on the supply plate above couples into it. Its
-PMOS devices stand in one row in one n-well on VCC: the EN inverter's PMOS, a well tie, one
-half of the series switch (21 fingers of 2 um), the replica, the other half and a second well
-tie. The replica is one more finger in the switch's row and orientation, 0.6 um from either
-half, and its drain lies right under Rref's lower pad, so REP runs 2.6 um straight up into it.
-Sources and drains both leave the row upwards. Each source stripe has a Via1 onto a Metal2
-bar (IREF), the drains join a Metal1 bar over each half (FEED), and the two FEED bars are
-joined over the replica on Metal2. The gates are contacted on poly bars under the row, where
-ENB runs on Metal1. Under the row lie the VCC track on Metal2, the inverter's NMOS, the 5 um
-pull-down and a GND rail with four substrate ties, which reaches out of the block into the
-plane. The feed clamp (two fingers of 4 um) stands right of the well, its drain in the FEED
-bar. Every device has the schematic's size. The switch is drawn as two PCells of 21 fingers,
-which LVS merges into the schematic's one device of 42 fingers, and the extraction simulates
-it as 42 devices of 2 um.
+The power-down switch of the bias sits in a block of 25.2 x 10.4 um under the Cd1 plates,
+whose Metal5 bottom plate is GND, so nothing on the supply plate above couples into it. Every
+device has the schematic's size. The series switch is one PCell of eight fingers of 10.5 um,
+turned by 90 degrees so that its fingers run along x, and the extraction simulates it as eight
+devices. The replica, one 2 um finger, stands 0.6 um above it in the same orientation, with its
+drain right under Rref's lower pad, so REP runs about 1.5 um straight up into it. Its source is
+joined to the switch's top source stripe, and its gate is contacted at its right end and tied
+up out of the block into the plane. All PMOS devices share one n-well on VCC with the EN
+inverter's PMOS, which stands on the left with a well tie, and a second tie right of the
+replica. The well reaches 1 um past that tie, so the buried layer that the kit's deck grows
+inside a wide well ends flush with the tie's own (rule NBL.a).
 
-IREF comes down on Metal3 from the pin's own Metal3 under Cin onto the source bar, and runs on
-east on Metal3 under Csn1 and Cbus to Cref. Cref stands in the free band between Cbus and
-Cd2, its top plate on a TopMetal1 tab over a via stack that the Metal3 reaches, and its
-bottom plate on a 3 um extension stacked down to the plane, as Csh's is. FEED rises on Metal4
-from the right half's drain bar to the left end of the feed bus, 0.5 um right of the Cin
-plates, which keeps Qref's collector, the IREF pin and the switch's source off the feed bus.
-EN is a Metal3 pin on the left edge, 21 um below IREF, and VCC comes up the left edge on
-Metal4 from the supply side of Riso1. In the core run of this revision the extraction couples
-IREF to FEED by 14 fF, most of it inside the switch, and B1A to IREF by 3 fF.
+The switch's source stripes run out to the left onto a 1 um Metal1 bar (IREF) and its drain
+stripes out to the right onto a 1 um Metal1 bar (FEED), so the two combs need no via. The
+gates are joined by a poly bar at their left ends, contacted under the switch, where ENB runs
+on Metal1 from the inverter to the feed clamp (two fingers of 4 um). The clamp stands right of
+the FEED bar, its drain on the riser's Metal2. Under the inverter lie its NMOS, the 5 um
+pull-down and a GND rail with four substrate ties, which reaches out of the block into the
+plane. VCC comes up the left edge on Metal4 from the supply side of Riso1 onto a Metal2 track
+under the row, and a second Metal2 track along the top of the block feeds the right tie.
+
+IREF rises from its bar through Via1 and Via2 onto Metal3, which goes up to the pin's own
+Metal3 under Cin and runs east at the top of the block, under Csn1 and Cbus, to Cref. Cref
+stands in the free band between Cbus and Cd2, its top plate on a TopMetal1 tab over a via
+stack that the Metal3 reaches, and its bottom plate on a 3 um extension stacked down to the
+plane, as Csh's is. FEED rises on Metal4 from its bar to the left end of the feed bus, 0.5 um
+right of the Cin plates, which keeps Qref's collector, the IREF pin and the switch's source
+off the feed bus. EN is a Metal3 pin on the left edge, 21 um below IREF. In the core run of
+revision 58aedcc the extraction couples IREF to FEED by 9.5 fF (14 fF with the 42 fingers) and
+B1A to IREF by 3 fF.
+
+With eight switch devices in place of 42 the extracted core simulates faster. On revision
+58aedcc, `signoff sim signoff/orapa60.toml amplify --corner tt` takes 8.4 s of wall time
+against 13 s with the 42 fingers, and the other figures on the extracted core stay where they
+were:
+
+| Figure (extracted core, revision 58aedcc) | Corner | Value |
+|---|---|---|
+| Stage current against its copy ratio, input, driver and output (idle) | tt | 101.54, 101.83, 104.14 % |
+| DC power, undriven (idle) | tt | 53.0 mW |
+| Gain at -30 dBm available (amplify) | tt | 22.46 dB |
+| S21 at 60 GHz, worst variant (nominal) | fast_cold | 25.79 dB (27.31 dB) |
+| S11, S22, 57 to 64 GHz, worst variant | fast_cold | -13.64, -7.08 dB |
+| Rollett K, 1 to 120 GHz, worst variant (nominal) | fast_cold | 4.89 (8.87) |
+| Standby and power-down supply current (standby) | fast_hot | 0.010, 0.505 uA |
+
+The sparam run had no mismatch samples (`--samples 0`).
 
 The switch barely moves the on-state figures of the extracted core. The table compares
 single-corner runs (`signoff sim signoff/orapa60.toml BENCH --corner CORNER`) of this revision
@@ -124,7 +146,8 @@ column. It keeps out of the bias switch block, except for a strip along the left
 strip is the plane's one way into its part under Cin, which holds the EREF pad, because Rref
 and the block close that part off everywhere else. The block's GND rail carries four more
 substrate ties, which the plane joins, and Cref's stack stands on the plane. The plane takes
-10,657 um2 of Metal1 and 9,749 um2 of Metal2 with 11,293 Via1.
+10,749 um2 of Metal1 and 9,843 um2 of Metal2 with 11,403 Via1 (`make layout` of revision 58aedcc),
+all of it one piece with the EREF pad's part, as read back from the GDS.
 
 The plane is GND. It joins the six substrate ties on the bottom bus, which are stacked up to
 the Metal5 ground bus, and it carries substrate ties of its own under every pad (three under
@@ -303,8 +326,8 @@ scale.
 
 ## Current density
 
-The limits are those of the SG13G2 Process Specification, section 2.15: Metal2 to Metal5
-2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1,
+The limits are those of the SG13G2 Process Specification, section 2.15: Metal1 1 mA/um,
+Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1,
 10 mA per TopVia2, and rppd 1.2 mA per um of width. The currents are the largest averages under
 full drive at any corner, from the compression testbench on the extracted core in the whole
 signoff run of this revision. The output stage drew at most 31.0 mA through Lc3, and the supply
@@ -332,8 +355,8 @@ leaves at most 14.7 mA for the input stage and 27.3 mA for the driver, 13.6 mA p
 | Riso2 and VCC2 | 27.3 mA | rppd 60 um, lead 3.0 um on TopMetal2 | TopVia2 3 | 30 mA (TopVia2) | 10 % |
 | Reference emitter (EREF) | 1 mA | Metal2 0.6 um | PCell Via1 8, stitch Via1 25 | 1.2 mA (Metal2) | 20 % |
 | Reference collector (IREF) | 1 mA | Metal3 1.0 um | Via1 4, Via2 4 | 1.6 mA (vias) | 60 % |
-| Bias switch, IREF side | 0.3 mA | Metal3 2.0 um down to the switch, Metal2 source bar 0.4 um | Via2 4, Via1 23 (one a source) | 0.8 mA (Metal2 bar) | 167 % |
-| Bias switch, FEED side | 0.3 mA | Metal1 drain bars 0.8 um, Metal2 bridge 0.8 um, Metal4 riser 1.0 um, feed bus Metal2 1.0 um | Via1 4 at each end of the bridge, Via1 to Via3 8 each at the riser, Via2 and Via3 4 each at the bus | 0.8 mA (Metal1 bars) | 167 % |
+| Bias switch, IREF side | 0.3 mA, 0.075 mA a stripe | Metal1 source stripes 0.16 um, Metal1 bar 1.0 um, Metal3 2.0 um up to the pin | Via1 18, Via2 22 | 0.16 mA (a Metal1 stripe) | 113 % |
+| Bias switch, FEED side | 0.3 mA, 0.075 mA a stripe | Metal1 drain stripes 0.16 um, Metal1 bar 1.0 um, Metal2 to Metal4 riser 1.0 um, feed bus Metal2 1.0 um | Via1 to Via3 14 each at the riser, Via2 and Via3 4 each at the bus | 0.16 mA (a Metal1 stripe) | 113 % |
 
 The driver's collector pads are 5 um wide and hold two TopVia2 each, one fewer than the output
 pads, so TopVia2 sets the driver's collector limit. The row of TopVia2 that drops the VCC
@@ -341,14 +364,15 @@ strip onto the rail carries the input and driver feeds together, which is why th
 8 um wide and holds four. The output stage's current leaves the core at the VCC pin for Lc3, so
 it never flows in the rail. The bias switch and the feed bus carry only the stages' base
 current, at most about 0.3 mA by the bias block's own estimate (`spice/pa_switch.spice`), and
-each finger of the switch a 42nd of it. The replica and Rref carry the reference's base current,
+each of the switch's eight fingers an eighth of it, which an inner stripe
+takes from two fingers. The replica and Rref carry the reference's base current,
 a few uA. The damping branch Csn1 and Rsn1, the decoupling ties, Cref and the switch's EN,
 ENB, VCC and GND wiring carry no DC of note. The npn13G2 allows 3.5 mA per
 emitter (same document, section 3.1), against at most 1.7 mA average under full drive.
 
 ## Verification
 
-`signoff run signoff/orapa60_core.toml` (its whole run on revision 2ca4383) passes drc (the
+`signoff run signoff/orapa60_core.toml` (its whole run on revision 58aedcc) passes drc (the
 kit's KLayout deck, about 30 s with the plane's vias), lvs and pex, its one row (undriven output power
 on the extracted core, every corner), and its planted fault:
 `tests/faults/layout_output_bases_joined.patch` joins B3A and B3B with a Metal1 strip, and LVS
@@ -370,16 +394,18 @@ TopMetal1 or under a MIM, two lines crossing unmodelled, a model length, a model
 path end that is wrong, a modelled line with no path, a missing label, a missing GDS or a missing path table.
 
 In `signoff run signoff/orapa60.toml` every testbench simulates that extraction: each run
-folder's `cells.spice` is headed "orapa60_core, extracted by Magic" and holds 230 wiring
-capacitors (587 fF in all in the core run of this revision, `orapa60_core.wiring_fF`), with
+folder's `cells.spice` is headed "orapa60_core, extracted by Magic" and holds 225 wiring
+capacitors (582 fF in all in the core run of revision 58aedcc, `orapa60_core.wiring_fF`), with
 the flat device names (`Xout_XQ3a`) that the testbenches probe. The two driver devices lose
-their names there (X74 and X75 since the bias switch was drawn), because the extraction can't
-tell them apart, and the compression testbench reads their thermal nodes by those names.
+their names there (X40 and X41 since the switch was drawn as eight fingers), because the extraction can't
+tell them apart, and the compression testbench reads their thermal nodes by those names. The
+same file holds the bias switch block's 14 sg13_lv devices, eight of them the switch.
 
 ## Open points
 
 - The VCC rail and the supply side of Riso1 and Riso2 lie over and beside the Metal5 ground
-  bus and the plane, and the extraction puts 89 fF of wiring capacitance between VCC and GND,
+  bus and the plane, and the extraction puts 100 fF of wiring capacitance between VCC and GND (core run of revision
+  58aedcc),
   which only helps the decoupling.
 - The leads of Lb from B1A and B1 are part of the coil and not modelled apart from it. B1A
   sits at the top edge and B1 5.3 um below it in the same 2.4 um gap, so B1's lead must leave
