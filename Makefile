@@ -5,7 +5,7 @@ CORNER ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test signoff sim tables layout picture crossings datasheet touchstone records
+.PHONY: test signoff sim tables layout picture crossings datasheet touchstone records powerdown
 
 test: layout
 	$(PYTHON) -m pytest -q tests
@@ -38,3 +38,11 @@ touchstone:
 records:
 	signoff sim signoff/orapa60.toml model --corner tt,slow_hot --samples 0
 	$(PYTHON) -m orapa60.records
+
+# wake-up from power-down with the tone through the IREF source's start, at tt (about 12 minutes)
+POWERDOWN_RUN := build/records/powerdown
+powerdown: layout
+	signoff sim signoff/orapa60.toml wakeup_powerdown --corner tt --samples 0 --at tone=1 --out $(POWERDOWN_RUN)
+	{ echo "# made by \`make powerdown\` at revision $$(git rev-parse --short HEAD), extracted core, tt:"; \
+	  echo "# EN and the IREF source start together, -30 dBm at 60 GHz"; \
+	  grep -h " = " $(POWERDOWN_RUN)/spec/wakeup_powerdown/*/command.log; } > doc/records/wakeup_powerdown_tt.txt

@@ -185,8 +185,9 @@ def preview_powerdown(netlist, folder, f0, devices):
                             **probes(devices), tstop=f"{PREVIEW_NS * 1e-9:.6g}",
                             tmax=f"{PREVIEW_STEP_NS * 1e-9:.6g}")
     simulate(DECK, netlist, folder, settings, ["wakeup.raw"])
-    plot = rawfile.load(folder / "wakeup.raw", "time", "ic3")
+    plot = rawfile.load(folder / "wakeup.raw", "time", "ic3", "ven")
     time, current = plot["time"], plot["ic3"]
+    rise = wakeup.crossing(time, plot["ven"], float(np.max(plot["ven"])) / 2, rising=True)
     final = tone.window_mean(time, current, tone.last_seconds(time, FINAL_NS * 1e-9), 1e9)
     if not final > 0:
         raise PostError("the output stage carries no current at the end of the power-down preview")
@@ -196,11 +197,16 @@ def preview_powerdown(netlist, folder, f0, devices):
     if settled > (PREVIEW_NS - FINAL_NS) * 1e-9:
         raise PostError(f"the output stage is not within {100 * SETTLED_SHARE:g} % of its final "
                         f"current before the last {FINAL_NS:g} ns of the preview")
-    return start, settled
+    return rise, start, settled
 
 
 def powerdown_bench(args, netlist, folder, devices):
-    start, settled = preview_powerdown(netlist, folder / "preview", args.f0, devices)
+    rise, start, settled = preview_powerdown(netlist, folder / "preview", args.f0, devices)
+    currents = [figure("stage_start_ns", 1e9 * (start - rise)),
+                figure("stage_settled_ns", 1e9 * (settled - rise))]
+    if not args.tone:
+        return currents
+
     tone_start = start - 2e-9
     stop = settled + SETTLED_NS * 1e-9
     settings = settings_for(args.f0, pin_dbm=SMALL_DBM, t_tone=tone_start, t_fine=tone_start - 0.1e-9,
@@ -283,6 +289,11 @@ def main(argv=None):
     parser.add_argument("--f0", type=float, default=tone.F0, help="tone frequency in Hz")
     parser.add_argument("--powerdown", action="store_true",
                         help="wake from power-down: the IREF source starts at the EN rise")
+    parser.add_argument("--tone", action="store_true",
+                        default=os.environ.get("SIGNOFF_TONE", "0") not in ("", "0"),
+                        help="with --powerdown, also run the tone through the source's start for "
+                             "the gain and phase (minutes of 60 GHz transient; SIGNOFF_TONE=1, "
+                             "from --at tone=1, sets it)")
     args = parser.parse_args(argv)
     try:
         lines = bench(args)
