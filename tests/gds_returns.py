@@ -1,4 +1,4 @@
-"""Checks that every emitter-return column of a drawn core is clear down to a grounded Metal1 plane."""
+"""Checks that every emitter-return column and the EREF pad of a drawn core stand clear on a grounded Metal1 plane."""
 
 import argparse
 import os
@@ -9,6 +9,7 @@ import klayout.db as db
 STAGES = ["E1", "E2", "E3"]
 PAD, PIN = (126, 0), (126, 2)
 GROUND_PIN = (67, 2)
+REFERENCE, REFERENCE_PIN = "EREF", (10, 2)
 
 # the integration via stack runs from the pad down to Metal1, so nothing may sit between
 BLOCKING = {"Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "MIM": (36, 0)}
@@ -99,7 +100,12 @@ def check_column(footprint, label, layers, ground):
     if others:
         reasons.append(f"TopMetal1 {others} foreign shape{'s' if others > 1 else ''}")
 
-    # Metal1 plane under all of it, on ground
+    return reasons + check_plane(footprint, layers, ground)
+
+
+def check_plane(footprint, layers, ground):
+    """Reasons why the plane does not cover a footprint wholly on ground."""
+    reasons = []
     bare = footprint - layers["Metal1"]
     if not bare.is_empty():
         reasons.append(f"no Metal1 over {square_um(bare.area()):.2f} um2")
@@ -109,8 +115,38 @@ def check_column(footprint, label, layers, ground):
     return reasons
 
 
+def check_reference(footprint, label, layers, ground):
+    """Reasons why the EREF pad cannot be stitched down to the plane, an empty list when it can."""
+    reasons = []
+    if not any(polygon.inside(label) for polygon in layers["Metal2"].each()):
+        reasons.append("label not on Metal2")
+
+    # a Via1 under the pad must land on the plane
+    foreign = layers["Via1"].overlapping(footprint).not_inside(ground).count()
+    if foreign:
+        reasons.append(f"Via1 {foreign} via{'s' if foreign > 1 else ''} off GND")
+    return reasons + check_plane(footprint, layers, ground)
+
+
+def report(kind, name, point, pins, judge, layers, ground):
+    """Print one verdict line and return the exit status."""
+    under = sorted(holding(pins, point), key=lambda polygon: polygon.area())
+    if not under:
+        print(f"{kind} {name} has no pin shape under its label at {point.x / 1000:.2f}, {point.y / 1000:.2f} um")
+        return 1
+    footprint = db.Region(under[0])
+    frame = footprint.bbox()
+    size = f"{frame.width() / 1000:.2f} x {frame.height() / 1000:.2f} um"
+    reasons = judge(footprint, point, layers, ground)
+    if reasons:
+        print(f"{kind} {name} {size} fails: {', '.join(reasons)}")
+        return 1
+    print(f"{kind} {name} {size} clear")
+    return 0
+
+
 def check(path):
-    """Print one line per column and return the exit status."""
+    """Print one line per column and pad and return the exit status."""
     if not os.path.isfile(path):
         print(f"no GDS at {path}")
         return 1
@@ -144,25 +180,21 @@ def check(path):
             print(f"no {stage} column: no {stage} label on the TopMetal1 pin layer")
             status = 1
     for name, point in sorted(labels, key=lambda label: (label[0], label[1].x, label[1].y)):
-        under = sorted(holding(pins, point), key=lambda polygon: polygon.area())
-        if not under:
-            print(f"column {name} has no pin shape under its label at {point.x / 1000:.2f}, {point.y / 1000:.2f} um")
-            status = 1
-            continue
-        footprint = db.Region(under[0])
-        frame = footprint.bbox()
-        reasons = check_column(footprint, point, layers, ground)
-        size = f"{frame.width() / 1000:.2f} x {frame.height() / 1000:.2f} um"
-        if reasons:
-            print(f"column {name} {size} fails: {', '.join(reasons)}")
-            status = 1
-        else:
-            print(f"column {name} {size} clear")
+        status |= report("column", name, point, pins, check_column, layers, ground)
+
+    # reference pad from its label on the Metal2 pin layer
+    references = [point for name, point in texts(layout, top, REFERENCE_PIN) if name == REFERENCE]
+    if not references:
+        print(f"no {REFERENCE} pad: no {REFERENCE} label on the Metal2 pin layer")
+        status = 1
+    pins = boxes(layout, top, REFERENCE_PIN)
+    for point in sorted(references, key=lambda point: (point.x, point.y)):
+        status |= report("pad", REFERENCE, point, pins, check_reference, layers, ground)
     return status
 
 
 # synthetic cases, in um: a GND bus along the bottom, a plane above it tied up through a
-# via stack, and three pads over the plane
+# via stack, and three pads and the EREF pad over the plane
 def write_case(folder, name, change=None):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -187,7 +219,8 @@ def write_case(folder, name, change=None):
                 box(layer, x1, y1, x2, y2)
 
     pads = {"E1": (8.0, 16.0), "E2": (22.0, 36.0), "E3": (42.0, 56.0)}
-    parts = {"plane": [(0.0, 4.0, 60.0, 20.0)], "pads": dict(pads), "labels": list(STAGES), "ground": True}
+    parts = {"plane": [(0.0, 4.0, 60.0, 20.0)], "pads": dict(pads), "labels": list(STAGES), "ground": True,
+             "reference": (24.0, 5.0), "reference_metal": True, "reference_label": True}
     if change:
         change(parts, box, tie)
 
@@ -205,6 +238,12 @@ def write_case(folder, name, change=None):
         box(PIN, x1, 14.0, x2, 17.0)
         if stage in parts["labels"]:
             label(PIN, stage, (x1 + x2) / 2, 15.5)
+    x, y = parts["reference"]
+    if parts["reference_metal"]:
+        box(CHAIN[2][1], x, y, x + 2.6, y + 2.6)
+    box(REFERENCE_PIN, x, y, x + 2.6, y + 2.6)
+    if parts["reference_label"]:
+        label(REFERENCE_PIN, REFERENCE, x + 1.3, y + 1.3)
 
     # routing that passes beside the columns and over them on TopMetal2
     box(BLOCKING["Metal3"], 4.0, 10.0, 58.0, 11.0)
@@ -265,10 +304,35 @@ def no_ground_label(parts, box, tie):
     parts["ground"] = False
 
 
+def reference_stitched(parts, box, tie):
+    box(VIAS["Via1"], 25.0, 6.0, 25.19, 6.19)
+
+
+def reference_off_plane(parts, box, tie):
+    parts["reference"] = (58.7, 5.0)
+
+
+def reference_island(parts, box, tie):
+    # a plane piece of its own, as when the part under Cin is cut off
+    parts["plane"].append((20.0, 22.0, 30.0, 28.0))
+    parts["reference"] = (24.0, 24.0)
+    box(VIAS["Via1"], 25.0, 25.0, 25.19, 25.19)
+
+
+def reference_pin_only(parts, box, tie):
+    parts["reference_metal"] = False
+
+
+def no_reference_label(parts, box, tie):
+    parts["reference_label"] = False
+
+
 CASES = {"clean": None, "metal3_wire": metal3_wire, "via": via, "mim": mim, "edge_touch": edge_touch,
          "no_plane": no_plane, "plane_slot": plane_slot, "floating_plane": floating_plane,
          "tied_over_topmetal2": tied_over_topmetal2, "pad_short": pad_short, "no_e3_label": no_e3_label,
-         "no_ground_label": no_ground_label}
+         "no_ground_label": no_ground_label, "reference_stitched": reference_stitched,
+         "reference_off_plane": reference_off_plane, "reference_island": reference_island,
+         "reference_pin_only": reference_pin_only, "no_reference_label": no_reference_label}
 
 
 def main():

@@ -1,4 +1,4 @@
-"""The emitter-return column check of tests/gds_returns.py, on synthetic cases and on the drawn core."""
+"""The emitter-return column and EREF pad check of tests/gds_returns.py, on synthetic cases and on the drawn core."""
 
 import os
 import subprocess
@@ -10,22 +10,29 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tests" / "gds_returns.py"
 CORE = ROOT / "build" / "gds" / "orapa60_core.gds"
 
-# expected verdict of each column, or a line that must be printed when a column is missing
+# expected verdict of each column and of the EREF pad, or a line that must be printed when one is missing
 CASES = {
-    "clean": {"E1": "clear", "E2": "clear", "E3": "clear"},
-    "edge_touch": {"E1": "clear", "E2": "clear", "E3": "clear"},
-    "tied_over_topmetal2": {"E1": "clear", "E2": "clear", "E3": "clear"},
-    "metal3_wire": {"E1": "clear", "E2": "Metal3 1 shape 7.00 um2", "E3": "clear"},
-    "via": {"E1": "clear", "E2": "clear", "E3": "Via2 1 via"},
-    "mim": {"E1": "MIM 1 shape 3.00 um2", "E2": "clear", "E3": "clear"},
-    "no_plane": {"E1": "no Metal1 over 24.00 um2", "E2": "clear", "E3": "clear"},
-    "plane_slot": {"E1": "clear", "E2": "no Metal1 over 0.50 um2", "E3": "clear"},
-    "floating_plane": {"E1": "clear", "E2": "clear", "E3": "Metal1 off GND over 42.00 um2"},
-    "pad_short": {"E1": "pad misses 9.00 um2, TopMetal1 1 foreign shape", "E2": "clear", "E3": "clear"},
+    "clean": {"E1": "clear", "E2": "clear", "E3": "clear", "EREF": "clear"},
+    "edge_touch": {"E1": "clear", "E2": "clear", "E3": "clear", "EREF": "clear"},
+    "tied_over_topmetal2": {"E1": "clear", "E2": "clear", "E3": "clear", "EREF": "clear"},
+    "metal3_wire": {"E1": "clear", "E2": "Metal3 1 shape 7.00 um2", "E3": "clear", "EREF": "clear"},
+    "via": {"E1": "clear", "E2": "clear", "E3": "Via2 1 via", "EREF": "clear"},
+    "mim": {"E1": "MIM 1 shape 3.00 um2", "E2": "clear", "E3": "clear", "EREF": "clear"},
+    "no_plane": {"E1": "no Metal1 over 24.00 um2", "E2": "clear", "E3": "clear", "EREF": "clear"},
+    "plane_slot": {"E1": "clear", "E2": "no Metal1 over 0.50 um2", "E3": "clear", "EREF": "clear"},
+    "floating_plane": {"E1": "clear", "E2": "clear", "E3": "Metal1 off GND over 42.00 um2", "EREF": "clear"},
+    "pad_short": {"E1": "pad misses 9.00 um2, TopMetal1 1 foreign shape", "E2": "clear", "E3": "clear",
+                  "EREF": "clear"},
+    "reference_stitched": {"E1": "clear", "E2": "clear", "E3": "clear", "EREF": "clear"},
+    "reference_off_plane": {"E1": "clear", "E2": "clear", "E3": "clear", "EREF": "no Metal1 over 3.38 um2"},
+    "reference_island": {"E1": "clear", "E2": "clear", "E3": "clear",
+                         "EREF": "Via1 1 via off GND, Metal1 off GND over 6.76 um2"},
+    "reference_pin_only": {"E1": "clear", "E2": "clear", "E3": "clear", "EREF": "label not on Metal2"},
 }
 MISSING = {
     "no_e3_label": "no E3 column",
     "no_ground_label": "no GND label",
+    "no_reference_label": "no EREF pad",
 }
 
 
@@ -55,7 +62,7 @@ def run(python_exe, gds):
     columns = {}
     for line in done.stdout.splitlines():
         words = line.split()
-        if words and words[0] == "column":
+        if words and words[0] in ("column", "pad"):
             assert words[1] not in columns, done.stdout
             columns[words[1]] = line
     return done, columns
@@ -75,7 +82,8 @@ def test_case_verdicts(python_exe, cases, name):
     assert {stage: verdict(line) for stage, line in columns.items()} == expected, done.stdout
     assert done.returncode == (0 if set(expected.values()) == {"clear"} else 1), done.stdout
     for stage, line in columns.items():
-        assert line.startswith(f"column {stage} {'8.00' if stage == 'E1' else '14.00'} x 3.00 um "), line
+        size = {"E1": "column E1 8.00 x 3.00", "EREF": "pad EREF 2.60 x 2.60"}.get(stage, f"column {stage} 14.00 x 3.00")
+        assert line.startswith(f"{size} um "), line
 
 
 @pytest.mark.parametrize("name", MISSING)
@@ -96,6 +104,6 @@ def test_drawn_core_columns_are_clear(python_exe):
     if not CORE.is_file():
         pytest.fail(f"{CORE} is missing, draw it with make layout")
     done, columns = run(python_exe, CORE)
-    assert sorted(columns) == ["E1", "E2", "E3"], done.stdout
+    assert sorted(columns) == ["E1", "E2", "E3", "EREF"], done.stdout
     assert all(verdict(line) == "clear" for line in columns.values()), done.stdout
     assert done.returncode == 0, done.stdout
