@@ -289,7 +289,9 @@ there. At integration a full via stack is placed in it, from the pad down to the
 (Metal1 to Metal5 with Via1 to Via4, then TopVia1), and the table gives the vias that the
 kit's minimum pitch fits in each footprint. `tests/gds_returns.py` reads the drawn GDS and
 fails unless every column is free of any other shape from TopMetal1 down to Metal2 and the
-plane covers it on the GND net.
+plane covers it on the GND net. It also fails unless the EREF pad lies wholly over Metal1 of
+the GND net with no Via1 of another net under it, so that the Via1 stitch which ret_r0 models
+can be placed at integration.
 
 The extraction carries no inductance or resistance, so each return keeps a lumped model in
 `spice/orapa60_top.spice`, with the figures that `make layout` prints. The inductance is the
@@ -377,9 +379,10 @@ kit's KLayout deck, about 30 s with the plane's vias), lvs and pex, its one row 
 on the extracted core, every corner), and its planted fault:
 `tests/faults/layout_output_bases_joined.patch` joins B3A and B3B with a Metal1 strip, and LVS
 fails on it. Density and antenna rules are not run on this cell. `make test` draws the layout
-and runs `tests/gds_returns.py` on it, which finds the three columns clear and on the plane,
-and fails on hand-made GDS cases with a wire, a via or a MIM in a column, no plane, a plane in
-pieces or a plane not on GND.
+and runs `tests/gds_returns.py` on it, which finds the three columns and the EREF pad clear
+and on the plane. It fails on hand-made GDS cases with a wire, a via or a MIM in a column, no
+plane, a plane in pieces or a plane not on GND, and with the EREF pad partly off the plane or
+over a plane piece that is not joined to GND.
 
 `make test` also runs `tests/gds_lines.py` on the drawn core with the path table that `make
 layout` writes beside it. For every line and lead it checks that each end lies on the pin it
