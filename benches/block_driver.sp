@@ -11,7 +11,7 @@ Rsrc rfin 0 50
 Rterm c12b 0 50
 
 * load: the output block, biased and undriven, with its network and the 50 ohm port
-XLw2 c2 c23cut 0 line len={len_c2} w={w_c2} scale={wire_scale}
+XLw2 c2 c23cut 0 driver_line
 Vcut c23cut c23t 0
 Rload rfout 0 50
 

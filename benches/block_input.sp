@@ -13,7 +13,7 @@ Rbleed drive 0 100k
 .param zl_r=5 zl_l=1f zl_c=10p
 XLw12 c12b b2cut 0 line len={len_c12} w={w_c12} scale={wire_scale}
 Vcut b2cut b2 0
-XLw2 c2 c23load 0 line len={len_c2} w={w_c2} scale={wire_scale}
+XLw2 c2 c23load 0 driver_line
 Rl c23load load1 {zl_r}
 Ll load1 load2 {zl_l}
 Cl load2 0 {zl_c}

@@ -11,7 +11,7 @@ Rbleed drive 0 100k
 * input and driver blocks biased and undriven, the driver's output line terminated
 Rsrc rfin 0 50
 XLw12 c12b b2 0 line len={len_c12} w={w_c12} scale={wire_scale}
-XLw2 c2 c2end 0 line len={len_c2} w={w_c2} scale={wire_scale}
+XLw2 c2 c2end 0 driver_line
 Rterm c2end term 50
 Cterm term 0 10p
 

@@ -10,7 +10,7 @@ Rbleed drive 0 100k
 Rload rfout 0 50
 XLw12 c12b b2cut 0 line len={len_c12} w={w_c12} scale={wire_scale}
 Vcut12 b2cut b2 0
-XLw2 c2 c23cut 0 line len={len_c2} w={w_c2} scale={wire_scale}
+XLw2 c2 c23cut 0 driver_line
 Vcut23 c23cut c23t 0
 
 * a test current into each cut in turn

@@ -647,14 +647,21 @@ def up(name, rise=0.0):
 
 
 # The two interstage lines are drawn wider than LINE for less inductance. C12B-B2 has room up
-# to 7 um before it nears the VCC2 lead. The C2-C23T leg down onto C23T is held to the width
-# that keeps the TopMetal2 space from C3, where Lc3 and Ls attach (5 um)
+# to 7 um before it nears the VCC2 lead. C2-C23T is drawn as three pieces, each as wide as its
+# place allows. The leg down onto C23T is held to the width that keeps the TopMetal2 space from
+# C3, where Lc3 and Ls attach (5 um). The run above the edge and the leg up from C2, which stands
+# on the driver's own bar, are wider, but no wider than twice the height over the plane, where
+# the strip formula of line.spice still holds
 C12_WIDTH = 6.0
-C2_WIDTH = math.floor(20 * (X_OUTPUT - pins["C23T"][0] - CLEAR)) / 10
+C2_DROP_WIDTH = math.floor(20 * (X_OUTPUT - pins["C23T"][0] - CLEAR)) / 10
+C2_RUN_WIDTH = 20.0
+C2_RISE_WIDTH = 20.0
 C3_RUN = 1.0
-C2_RUN = C3_RUN + (LINE + C2_WIDTH) / 2 + CLEAR
+C2_RUN = C3_RUN + (LINE + C2_RUN_WIDTH) / 2 + CLEAR
 line("len_c12", [pins["C12B"], pins["B2"]], C12_WIDTH, ["C12B", "B2"])
-line("len_c2", [pins["C2"], up("C2", C2_RUN), up("C23T", C2_RUN), pins["C23T"]], C2_WIDTH, ["C2", "C23T"])
+line("len_c2_rise", [pins["C2"], up("C2", C2_RUN)], C2_RISE_WIDTH, ["C2", "C2R"])
+line("len_c2_run", [up("C2", C2_RUN), up("C23T", C2_RUN)], C2_RUN_WIDTH, ["C2R", "C23R"])
+line("len_c2_drop", [up("C23T", C2_RUN), pins["C23T"]], C2_DROP_WIDTH, ["C23R", "C23T"])
 for base, c23b in zip(("B3A", "B3B"), c23b_pins):
     line("len_c23", [c23b, pins[base]], nodes=["C23B", base])
 for collector in ("C3A", "C3B"):
@@ -667,7 +674,7 @@ x_up = (VCC2_LEAD[0] + VCC2_LEAD[1]) / 2
 line("lead_vcc2", [pins["VCC2"], (pins["VCC2"][0], run), (x_up, run), (x_up, HEIGHT)], VCC2_LEAD[1] - VCC2_LEAD[0],
      ["VCC2", "VCC2F"])
 line("lead_vcc", [pins["VCC"], up("VCC")], VCC_WIDTH, ["VCC", "VCCF"])
-CROSSINGS = [["len_c2", "len_c3"]]   # modelled as cross_c3
+CROSSINGS = [["len_c2_drop", "len_c3"]]   # modelled as cross_c3
 
 # write
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)

@@ -9,14 +9,16 @@
 
 * split signal wires and leads, with the lengths of the paths that layout/orapa60_core.py
 * prints and writes beside the GDS (tests/gds_lines.py walks them). Each output collector runs
-* 1 um above the top edge and then half the C3A-C3B distance to C3, where Ls and Lc3 attach;
-* the C2-C23T line goes up, 6.5 um above the edge and down onto C23T. Each supply lead runs
-* from its pin on the decoupling plate up to the top edge, where its feed coil attaches
-.param len_c12=31.8 len_c2=68.1 len_c23=4.0 len_c3=24.1 lead_c1=1.6 lead_c2=1.6 lead_outm=2.9
-.param lead_vcc1=21.5 lead_vcc2=64.9 lead_vcc=20.5
+* 1 um above the top edge and then half the C3A-C3B distance to C3, where Ls and Lc3 attach.
+* The C2-C23T line is three pieces of their own width: up from C2 over the driver's bar, a run
+* whose centre is 14 um above the edge, and down onto C23T over the C3A line. Each supply lead
+* runs from its pin on the decoupling plate up to the top edge, where its feed coil attaches
+.param len_c12=31.8 len_c2_rise=15.6 len_c2_run=52.2 len_c2_drop=15.3 len_c23=4.0 len_c3=24.1
+.param lead_c1=1.6 lead_c2=1.6 lead_outm=2.9 lead_vcc1=21.5 lead_vcc2=64.9 lead_vcc=20.5
 
 * drawn widths of the same paths (w_lead for the C1, C2 and OUTM leads)
-.param w_c12=6 w_c2=5 w_c23=2 w_c3=2 w_lead=2 w_vcc1=2.2 w_vcc2=2.99 w_vcc=8
+.param w_c12=6 w_c2_rise=20 w_c2_run=20 w_c2_drop=5 w_c23=2 w_c3=2
+.param w_lead=2 w_vcc1=2.2 w_vcc2=2.99 w_vcc=8
 
 * emitter ground returns, as the layout script prints them: each device's TopMetal1 strap down
 * to its stage's pad, then the column under the pad, 4.93 um from TopMetal1 down to the Metal1
@@ -28,9 +30,9 @@
 * the reference's emitter strap and its Via1 stitch to the plane
 .param ret_r0=0.991
 
-* the C2-C23T line passes over the C3A-C3 line near the top edge: 6 fF, the upper end for two
-* 10 um lines crossing on TopMetal1 and TopMetal2 (1.3 fF of plate across 2.8 um of oxide,
-* plus the fringe of four edges)
+* the C2-C23T leg down onto C23T passes over the C3A-C3 line near the top edge, 5 x 2 um of
+* overlap: 6 fF, the upper end for two 10 um lines crossing on TopMetal1 and TopMetal2 (1.3 fF
+* of plate across 2.8 um of oxide, plus the fringe of four edges)
 .param cross_c3=6f
 
 * the VCC1 and VCC2 leads pass over the C12 top plate and the C1 bridge (TopMetal1) near the
@@ -117,6 +119,13 @@ Rr3 E3G GND {ret_r3}
 Rr0 EREF GND {ret_r0}
 .ends bias_network
 
+* driver output line, which the block testbenches cut out of the amplifier
+.subckt driver_line C2 C23T GND
+XLr C2 C2R GND line len={len_c2_rise} w={w_c2_rise} scale={wire_scale}
+XLh C2R C23R GND line len={len_c2_run} w={w_c2_run} scale={wire_scale}
+XLd C23R C23T GND line len={len_c2_drop} w={w_c2_drop} scale={wire_scale}
+.ends driver_line
+
 .subckt orapa60 RFIN RFOUT VCC IREF EN GND
 Xcore RFIN B1A B1 E1 C1 VCC1 C12B B2 E2 C2 VCC2 C23T C23B B3A B3B E3 C3A C3B OUTM RFOUT VCCD IREF
 + EREF EN GND orapa60_core
@@ -127,6 +136,6 @@ Xbias EREF GND bias_network
 
 * interstage lines, where the block testbenches cut the amplifier
 XLw12 C12B B2 GND line len={len_c12} w={w_c12} scale={wire_scale}
-XLw2 C2 C23T GND line len={len_c2} w={w_c2} scale={wire_scale}
+XLw2 C2 C23T GND driver_line
 
 .ends orapa60
