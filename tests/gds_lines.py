@@ -150,10 +150,25 @@ def check(gds, lines_path, model):
             else:
                 print(f"pin {name} {pin['layer']} {place} clear")
 
+    # free ends, which no pin holds, where the pieces of one line meet
+    ends = {}
+    for entry in table["lines"]:
+        for index in (0, -1):
+            if entry["pins"][index] is None:
+                ends.setdefault(entry["nodes"][index], []).append((entry, entry["points"][index]))
+
     # paths on TopMetal2, each with the space kept to other nets' shapes
     paths = []
     for entry in table["lines"]:
         reasons, own = [], db.Region()
+        for index in (0, -1):
+            if entry["pins"][index] is not None:
+                continue
+            node, point = entry["nodes"][index], entry["points"][index]
+            others = [(((x - point[0]) ** 2 + (y - point[1]) ** 2) ** 0.5, other["param"])
+                      for other, (x, y) in ends[node] if other is not entry]
+            if others and min(others)[0] > 0.001:
+                reasons.append(f"its {node} end is {min(others)[0]:.2f} um from {min(others)[1]}")
         for index, name in ((0, entry["pins"][0]), (-1, entry["pins"][1])):
             if name is None:
                 continue
@@ -187,18 +202,23 @@ def check(gds, lines_path, model):
         else:
             print(f"{summary} clear")
 
-    # lines of different nodes keep the space from each other, except at a modelled crossing
-    crossings = {frozenset(pair) for pair in table["crossings"]}
+    # lines of different nodes keep the space from each other, except at a modelled crossing,
+    # whose overlap is printed for its estimate
+    crossings = {frozenset(pair): 0 for pair in table["crossings"]}
     for index, (first, band) in enumerate(paths):
         for second, other in paths[index + 1:]:
             if set(first["nodes"]) & set(second["nodes"]):
                 continue
-            if frozenset((first["param"], second["param"])) in crossings:
+            pair = frozenset((first["param"], second["param"]))
+            if pair in crossings:
+                crossings[pair] += (band & other).area()
                 continue
             overlap = band & other.sized(round(clear * 1000))
             if overlap.area():
                 print(f"lines {first['param']} and {second['param']} meet {where(overlap)} with no modelled crossing")
                 status = 1
+    for pair in table["crossings"]:
+        print(f"crossing {pair[0]} and {pair[1]} overlap {um2(crossings[frozenset(pair)]):.2f} um2")
 
     for param in dict.fromkeys(param for param, _ in used):
         if param not in {entry["param"] for entry in table["lines"]}:
@@ -315,11 +335,30 @@ def no_b_label(parts, box, pin):
     parts["labels"] = ["A", "C"]
 
 
+def pieces(parts, box, pin, gap=0.0):
+    parts["lines"][0:1] = [{"param": "len_am", "points": [[1.0, 11.0], [11.0, 11.0]], "width": 2.0,
+                            "nodes": ["A", "M"], "pins": ["A", None]},
+                           {"param": "len_mb", "points": [[11.0 + gap, 11.0], [21.0, 11.0]], "width": 3.0,
+                            "nodes": ["M", "B"], "pins": [None, "B"]}]
+    del parts["params"]["len_ab"], parts["params"]["w_len_ab"]
+    parts["params"].update(len_am=10.0, w_len_am=2.0, len_mb=10.0 - gap, w_len_mb=3.0)
+
+
+def pieces_apart(parts, box, pin):
+    pieces(parts, box, pin, gap=1.0)
+
+
+def pieces_narrow_model(parts, box, pin):
+    pieces(parts, box, pin)
+    parts["params"]["w_len_mb"] = 2.0
+
+
 CASES = {"clean": None, "foreign_on_line": foreign_on_line, "foreign_beside_line": foreign_beside_line,
          "own_on_line": own_on_line, "foreign_under_line": foreign_under_line, "covered_pin": covered_pin,
          "pin_under_mim": pin_under_mim, "own_stack": own_stack, "crossing": crossing,
          "modelled_crossing": modelled_crossing, "wrong_length": wrong_length, "wrong_width": wrong_width,
-         "unmodelled_line": unmodelled_line, "off_pin": off_pin, "no_b_label": no_b_label}
+         "unmodelled_line": unmodelled_line, "off_pin": off_pin, "no_b_label": no_b_label, "pieces": pieces,
+         "pieces_apart": pieces_apart, "pieces_narrow_model": pieces_narrow_model}
 
 
 def main():

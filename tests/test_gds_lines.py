@@ -29,6 +29,10 @@ CASES = {
     "no_b_label": {"pin B": "no B label on a pin layer", "line len_ab": "no B label on a pin layer"},
     "crossing": {"line len_de": "clear"},
     "unmodelled_line": {},
+    "pieces": {"line len_ab": None, "line len_am": "clear", "line len_mb": "clear"},
+    "pieces_apart": {"line len_ab": None, "line len_am": "its M end is 1.00 um from len_mb",
+                     "line len_mb": "its M end is 1.00 um from len_am"},
+    "pieces_narrow_model": {"line len_ab": None, "line len_am": "clear", "line len_mb": "the model takes it 2 um wide"},
 }
 # a line printed for the case as a whole
 EXTRA = {
@@ -74,11 +78,17 @@ def run(python_exe, gds, *options):
 @pytest.mark.parametrize("name", CASES)
 def test_case_verdicts(python_exe, cases, name):
     done, verdicts = run(python_exe, cases / f"{name}.gds", "--model", str(cases / f"{name}.spice"))
-    assert verdicts == {**CLEAN, **CASES[name]}, done.stdout
+    expected = {key: verdict for key, verdict in {**CLEAN, **CASES[name]}.items() if verdict}
+    assert verdicts == expected, done.stdout
     failing = any(verdict != "clear" for verdict in verdicts.values()) or name in EXTRA
     assert done.returncode == (1 if failing else 0), done.stdout
     if name in EXTRA:
         assert EXTRA[name] in done.stdout, done.stdout
+
+
+def test_crossing_overlap(python_exe, cases):
+    done, _ = run(python_exe, cases / "modelled_crossing.gds", "--model", str(cases / "modelled_crossing.spice"))
+    assert "crossing len_ab and len_de overlap 4.00 um2" in done.stdout, done.stdout
 
 
 def test_missing_gds_fails(python_exe, cases, tmp_path):
@@ -100,9 +110,11 @@ def test_drawn_core_lines_are_clear(python_exe):
         pytest.fail(f"{CORE} is missing, draw it with make layout")
     done, verdicts = run(python_exe, CORE, "--model", str(MODEL))
     lines = {key.split()[1] for key in verdicts if key.startswith("line ")}
-    assert lines == {"len_c12", "len_c2", "len_c23", "len_c3", "lead_c1", "lead_c2", "lead_outm",
-                     "lead_vcc1", "lead_vcc2", "lead_vcc"}, done.stdout
+    assert lines == {"len_c12", "len_c2_rise", "len_c2_run", "len_c2_drop", "len_c23", "len_c3", "lead_c1",
+                     "lead_c2", "lead_outm", "lead_vcc1", "lead_vcc2", "lead_vcc"}, done.stdout
     pins = {key.split()[1] for key in verdicts if key.startswith("pin ")}
     assert {"B1A", "B1", "C12B", "B2", "C23B", "B3A", "B3B", "VCC1", "VCC2", "VCC"} <= pins, done.stdout
     assert all(verdict == "clear" for verdict in verdicts.values()), done.stdout
     assert done.returncode == 0, done.stdout
+    # the 5 um leg onto C23T over the 2 um C3A line, which cross_c3 covers
+    assert "crossing len_c2_drop and len_c3 overlap 10.00 um2" in done.stdout, done.stdout
