@@ -198,13 +198,15 @@ more inductance than the 3 um thick TopMetal2 has. For example, a 2 um line has 
 0.062 fF per um, and an 8 um line 0.459 pH and 0.099 fF per um. The sparam testbench also runs
 every line and lead at half and twice its inductance.
 
-The table holds the lengths and widths from `make layout` of revision 2ca4383, with L and C
+The table holds the lengths and widths from `make layout` of revision ea72509, with L and C
 worked from them by the formula above.
 
 | Line | Path | Width | Length | L | C | Parameters |
 |---|---|---|---|---|---|---|
 | Driver base | C12B straight across to B2, 1.7 um above the pad band | 6 um | 31.8 um | 16.4 pH | 2.8 fF | len_c12, w_c12 |
-| Driver output | C2 up to 6.5 um above the top edge, along it, and down onto C23T | 5 um | 68.1 um | 37.5 pH | 5.6 fF | len_c2, w_c2 |
+| Driver output, leg up | C2 straight up over the driver's collector bar to the run | 20 um | 15.6 um | 4.6 pH | 2.4 fF | len_c2_rise, w_c2_rise |
+| Driver output, run | 14 um above the top edge, from over C2 to over C23T | 20 um | 52.2 um | 15.5 pH | 8.0 fF | len_c2_run, w_c2_run |
+| Driver output, leg down | from the run over the C3A line onto C23T | 5 um | 15.3 um | 8.4 pH | 1.3 fF | len_c2_drop, w_c2_drop |
 | Output bases | C23B straight up to B3A, and to B3B | 2 um | 4.0 um each | 2.9 pH | 0.25 fF | len_c23, w_c23 |
 | Output collectors | C3A or C3B up to 1 um above the edge, then half of the 43 um to C3 | 2 um | 24.1 um each | 17.7 pH | 1.5 fF | len_c3, w_c3 |
 | Input feed | C1 up to the top edge | 2 um | 1.6 um | 1.2 pH | 0.1 fF | lead_c1, w_lead |
@@ -217,45 +219,64 @@ worked from them by the formula above.
 Every path keeps the TopMetal2 space (2 um) from the core's shapes of other nets and from the
 other lines. Most lines are drawn at LINE (2 um, TopMetal2's least width). The two interstage
 lines are wider, because they carry the most inductance and have room. C12B-B2 is 6 um wide,
-and it could grow to 7 um before it comes within the space of the VCC2 lead. The leg of
-C2-C23T down onto C23T passes 4.5 um left of C3, where Lc3 and Ls attach, so that line is held
-to 5 um to keep the space from C3. The leads cannot be widened: VCC1 and VCC2 already fill
-their gaps beside the C1 pad and C12B, and the short collector and OUTM leads gain nothing.
-The C23B landings stand right under the base landings, because C23 has no room for a stack
-below its plates (the TopMetal1 space to the pad band and to its own top plate leaves 0.5 um),
-so each base line is a 4 um hop and C23 stays centred between the devices.
+and it could grow to 7 um before it comes within the space of the VCC2 lead. C2-C23T is drawn
+as three pieces, each as wide as its place allows, and the model takes every piece with its own
+length and width (subcircuit driver_line, which the block testbenches use too). The leg down
+onto C23T passes 4.5 um left of C3, where Lc3 and Ls attach, so it is held to 5 um to keep the
+space from C3. The leg up stands on the driver's own 40 um collector bar and the run lies
+outside the core, so both are 20 um wide. The run's lower edge keeps the space above the C3A-C3
+line, which puts its centre 14 um above the edge. We stop at 20 um, about twice the height over
+the plane, because there the formula above still agrees with the wide-strip one within
+about 1 %. Each piece is counted along its centre line from corner to corner, so the 5 um leg is taken
+up to the middle of the run, which gives it a little more inductance than it has. The leads
+cannot be widened: VCC1 and VCC2 already fill their gaps beside the C1 pad and C12B, and the
+short collector and OUTM leads gain nothing. The C23B landings stand right under the base
+landings, because C23 has no room for a stack below its plates (the TopMetal1 space to the pad
+band and to its own top plate leaves 0.5 um), so each base line is a 4 um hop and C23 stays
+centred between the devices.
 
-C2 to C23T is the one long signal line. It runs above the top edge, over the C3A-C3 line,
-which lies 1 um above the edge, and `spice/orapa60_top.spice` models that one crossing as 6 fF
-between the C23T end and the middle of the C3A line. For two 10 um lines on TopMetal1 and
+C2 to C23T is the one long signal line. It runs above the top edge, and its leg down onto C23T
+passes over the C3A-C3 line, which lies 1 um above the edge. `spice/orapa60_top.spice` models
+that one crossing as 6 fF between the C23T end and the middle of the C3A line. The two overlap
+by 5 x 2 um (10 um2, as the line check prints it). For two 10 um lines on TopMetal1 and
 TopMetal2 the plate alone gives 1.3 fF across the 2.8 um of oxide, and the fringe of the four
-edges about as much again, so 6 fF is the upper end of the estimate. The VCC1 and VCC2 leads
-pass over the C12 top plate and the C1 bridge on TopMetal1, modelled as 0.5 and 0.6 fF from C1
-to the top of each lead by the same estimate. Csh joins the Cblk top plate over 3.4 um of
-TopMetal1, the one unmodelled RF wire longer than a plate edge.
+edges about as much again, so 6 fF is the upper end of the estimate. Only the leg down is a
+modelled crossing, so the check still holds the leg up and the run to the space from the C3
+lines. The VCC1 and VCC2 leads pass over the C12 top plate and the C1 bridge on TopMetal1,
+modelled as 0.5 and 0.6 fF from C1 to the top of each lead by the same estimate. Csh joins the
+Cblk top plate over 3.4 um of TopMetal1, the one unmodelled RF wire longer than a plate edge.
 
 Each feed coil is its tuned total less its supply lead (Lc1 55.7 pH, Lc2 146.2 pH, Lc3
 95.5 pH), so the coil and the lead together keep the inductance that was tuned against the
 decoupling (71.1, 188.6 and 105.0 pH).
 
 With twice its estimate, the C2-C23T line resonates with C23 near 51 GHz, which sets S22 at
-fast_cold in that variant. With the lines modelled from their widths and Ls at the 62 pH
-of the earlier tune, S22 there reached -6.97 dB. Ls is now 68 pH. In the sparam runs of
-revision 2ca4383 on the extracted core (`signoff sim`, every corner), the worst figures are:
+fast_cold in that variant. Drawn 5 um wide all along, the line had 37.5 pH and 5.6 fF, and S22
+there read -7.08 dB, only 0.08 dB inside the specification's -7 dB. The wide leg up and run
+take it to 28.5 pH and 11.7 fF, and S22 at fast_cold with the lines at twice now reads
+-9.56 dB. The line's inductance was part of the interstage match, so S21 drops at every corner, by
+0.5 dB in its worst variant and by 0.74 to 0.95 dB with the nominal returns and lines. The
+coils are unchanged (Ls 68 pH). The table compares single-corner runs on the extracted core
+(`signoff sim signoff/orapa60.toml BENCH --corner CORNER`, every sparam run with its 20
+mismatch samples) of revision 31bdb15, with the 5 um line, and of revision ea72509. S21, S11,
+S22, K and delta are the worst with the returns and the lines at half and twice their estimate.
 
-| Figure | 10 um model, Ls 62 pH | Width model, Ls 68 pH | Where |
+| Figure | Corner | 5 um line | Wide leg and run |
 |---|---|---|---|
-| S21 at 60 GHz, worst variant | 16.14 dB | 16.30 dB | slow_hot |
-| S21 at 60 GHz, 20 mismatch samples | 15.59 dB | 15.77 dB | slow_hot |
-| S11, 57 to 64 GHz | -14.12 dB | -13.49 dB | fast_hot |
-| S22, 57 to 64 GHz | -8.11 dB | -7.07 dB | fast_cold, lines at twice |
-| Rollett K, 1 to 120 GHz | 6.32 | 4.93 | fast_cold |
-| abs(delta), 1 to 120 GHz | 0.899 | 0.898 | fast_cold |
-| S21 peak less S21 at 60 GHz | 4.49 dB | 4.30 dB | slow_cold, slow_hot |
-
-The left column is revision 8195539, run the same way. S22 at fast_cold with every line at
-twice its estimate keeps only 0.07 dB to the specification's -7 dB, so a longer C2-C23T line
-or a narrower one would need a new tune.
+| S22, 57 to 64 GHz | tt | -9.10 dB | -11.63 dB |
+| S22, 57 to 64 GHz | slow_cold | -9.39 dB | -11.86 dB |
+| S22, 57 to 64 GHz | slow_hot | -11.96 dB | -14.87 dB |
+| S22, 57 to 64 GHz | fast_cold | -7.08 dB | -9.56 dB |
+| S22, 57 to 64 GHz | fast_hot | -8.95 dB | -11.64 dB |
+| S21 at 60 GHz | slow_hot (worst) | 16.24 dB | 15.74 dB |
+| S21 at 60 GHz, 20 mismatch samples | slow_hot (worst) | 15.37 dB | 14.90 dB |
+| S11, 57 to 64 GHz | fast_hot (worst) | -13.45 dB | -13.49 dB |
+| Rollett K, 1 to 120 GHz | fast_cold (worst) | 4.87 | 5.30 |
+| abs(delta), 1 to 120 GHz | fast_cold (worst) | 0.899 | 0.899 |
+| S21 peak less S21 at 60 GHz | slow_hot, then slow_cold (worst) | 4.27 dB | 4.62 dB |
+| OP1dB at 60 GHz (compression) | slow_hot | 5.47 dBm | 5.30 dBm |
+| OP1dB at 60 GHz (compression) | tt | 8.02 dBm | 7.98 dBm |
+| Transient gain, -30 dBm input (amplify) | slow_hot | 17.23 dB | 16.49 dB |
 
 ## Emitter returns
 
@@ -359,15 +380,18 @@ pieces or a plane not on GND.
 
 `make test` also runs `tests/gds_lines.py` on the drawn core with the path table that `make
 layout` writes beside it. For every line and lead it checks that each end lies on the pin it
-names, that no TopMetal2 of another net lies within the line's width plus the 2 um space of
-its path, that no two lines come that close unless they share a node or their crossing is
-modelled, and that every instance of the line in `spice/orapa60_top.spice` takes the path's
-length within 0.05 um and its width within 0.005 um. For every
-pin that a line or a coil takes (B1A and B1 for Lb) it checks that no shape of another net,
-and no MIM, lies over the pin from its layer up. It finds every line and pin of the core clear,
-and fails on hand-made cases with a foreign pad on or beside a line, a pin under a foreign
-TopMetal1 or under a MIM, two lines crossing unmodelled, a model length, a model width or a
-path end that is wrong, a modelled line with no path, a missing label, a missing GDS or a missing path table.
+names, that no TopMetal2 of another net lies within the line's width plus the 2 um space of its
+path, that no two lines come that close unless they share a node or their crossing is modelled,
+and that every instance of the line in `spice/orapa60_top.spice` takes the path's length within
+0.05 um and its width within 0.005 um. Where a line is drawn in pieces, it checks that the
+pieces meet end to end at their shared node, and it prints the overlap of each modelled
+crossing, which the estimate of its capacitance must cover. For every pin that a line or a coil
+takes (B1A and B1 for Lb) it checks that no shape of another net, and no MIM, lies over the pin
+from its layer up. It finds every line and pin of the core clear, and fails on hand-made cases
+with a foreign pad on or beside a line, a pin under a foreign TopMetal1 or under a MIM, two
+lines crossing unmodelled, a model length, a model width or a path end that is wrong, two
+pieces of a line 1 um apart, a modelled line with no path, a missing label, a missing GDS or a
+missing path table.
 
 In `signoff run signoff/orapa60.toml` every testbench simulates that extraction: each run
 folder's `cells.spice` is headed "orapa60_core, extracted by Magic" and holds 230 wiring
@@ -385,5 +409,7 @@ tell them apart, and the compression testbench reads their thermal nodes by thos
   sits at the top edge and B1 5.3 um below it in the same 2.4 um gap, so B1's lead must leave
   the gap sideways over Q1's strap or over Cin.
 - The lines above the top edge (C2-C23T and the C3A-C3B run) share that space with the coils,
-  which the line check does not see. The VCC lead takes the supply from the top edge, where
-  Lc3 attaches.
+  which the line check does not see. The C2-C23T run takes the band from 4 to 24 um above the
+  edge, from 10 um left of the driver's axis to C23T, and Lc2 attaches where the leg up leaves
+  the core, so the coils of Lc2, Lc3 and Ls must be placed beside or above it. The VCC lead
+  takes the supply from the top edge, where Lc3 attaches.
