@@ -647,14 +647,15 @@ def up(name, rise=0.0):
 
 
 # The two interstage lines are drawn wider than LINE for less inductance. C12B-B2 has room up
-# to 7 um before it nears the VCC2 lead. C2-C23T is drawn as three pieces, each as wide as its
-# place allows. The leg down onto C23T is held to the width that keeps the TopMetal2 space from
-# C3, where Lc3 and Ls attach (5 um). The run above the edge and the leg up from C2, which stands
-# on the driver's own bar, are wider. We stop at 20 um, about twice the height over the plane,
-# where the strip formula of line.spice still agrees with the wide-strip one within about 1 %
+# to 7 um before it nears the VCC2 lead. C2-C23T is drawn as three pieces. The leg down onto
+# C23T is held to the width that keeps the TopMetal2 space from C3, where Lc3 and Ls attach
+# (5 um). The leg up from C2 stands on the driver's own bar and is 20 um wide, about twice the
+# height over the plane, where the strip formula of line.spice still holds within about 1 %.
+# The run is kept to 10 um, because the line's inductance is part of the interstage match: a
+# 20 um run took 0.2 dB more gain and brought the model's OP1dB error at tt to 0.97 dB
 C12_WIDTH = 6.0
 C2_DROP_WIDTH = math.floor(20 * (X_OUTPUT - pins["C23T"][0] - CLEAR)) / 10
-C2_RUN_WIDTH = 20.0
+C2_RUN_WIDTH = 10.0
 C2_RISE_WIDTH = 20.0
 C3_RUN = 1.0
 C2_RUN = C3_RUN + (LINE + C2_RUN_WIDTH) / 2 + CLEAR

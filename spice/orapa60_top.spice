@@ -11,13 +11,13 @@
 * prints and writes beside the GDS (tests/gds_lines.py walks them). Each output collector runs
 * 1 um above the top edge and then half the C3A-C3B distance to C3, where Ls and Lc3 attach.
 * The C2-C23T line is three pieces of their own width: up from C2 over the driver's bar, a run
-* whose centre is 14 um above the edge, and down onto C23T over the C3A line. Each supply lead
+* whose centre is 9 um above the edge, and down onto C23T over the C3A line. Each supply lead
 * runs from its pin on the decoupling plate up to the top edge, where its feed coil attaches
-.param len_c12=31.8 len_c2_rise=15.6 len_c2_run=52.2 len_c2_drop=15.3 len_c23=4.0 len_c3=24.1
+.param len_c12=31.8 len_c2_rise=10.6 len_c2_run=52.2 len_c2_drop=10.3 len_c23=4.0 len_c3=24.1
 .param lead_c1=1.6 lead_c2=1.6 lead_outm=2.9 lead_vcc1=21.5 lead_vcc2=64.9 lead_vcc=20.5
 
 * drawn widths of the same paths (w_lead for the C1, C2 and OUTM leads)
-.param w_c12=6 w_c2_rise=20 w_c2_run=20 w_c2_drop=5 w_c23=2 w_c3=2
+.param w_c12=6 w_c2_rise=20 w_c2_run=10 w_c2_drop=5 w_c23=2 w_c3=2
 .param w_lead=2 w_vcc1=2.2 w_vcc2=2.99 w_vcc=8
 
 * emitter ground returns, as the layout script prints them: each device's TopMetal1 strap down
