@@ -198,15 +198,15 @@ more inductance than the 3 um thick TopMetal2 has. For example, a 2 um line has 
 0.062 fF per um, and an 8 um line 0.459 pH and 0.099 fF per um. The sparam testbench also runs
 every line and lead at half and twice its inductance.
 
-The table holds the lengths and widths from `make layout` of revision ea72509, with L and C
+The table holds the lengths and widths from `make layout` of revision 4204110, with L and C
 worked from them by the formula above.
 
 | Line | Path | Width | Length | L | C | Parameters |
 |---|---|---|---|---|---|---|
 | Driver base | C12B straight across to B2, 1.7 um above the pad band | 6 um | 31.8 um | 16.4 pH | 2.8 fF | len_c12, w_c12 |
-| Driver output, leg up | C2 straight up over the driver's collector bar to the run | 20 um | 15.6 um | 4.6 pH | 2.4 fF | len_c2_rise, w_c2_rise |
-| Driver output, run | 14 um above the top edge, from over C2 to over C23T | 20 um | 52.2 um | 15.5 pH | 8.0 fF | len_c2_run, w_c2_run |
-| Driver output, leg down | from the run over the C3A line onto C23T | 5 um | 15.3 um | 8.4 pH | 1.3 fF | len_c2_drop, w_c2_drop |
+| Driver output, leg up | C2 straight up over the driver's collector bar to the run | 20 um | 10.6 um | 3.1 pH | 1.6 fF | len_c2_rise, w_c2_rise |
+| Driver output, run | 9 um above the top edge, from over C2 to over C23T | 10 um | 52.2 um | 21.8 pH | 5.7 fF | len_c2_run, w_c2_run |
+| Driver output, leg down | from the run over the C3A line onto C23T | 5 um | 10.3 um | 5.6 pH | 0.85 fF | len_c2_drop, w_c2_drop |
 | Output bases | C23B straight up to B3A, and to B3B | 2 um | 4.0 um each | 2.9 pH | 0.25 fF | len_c23, w_c23 |
 | Output collectors | C3A or C3B up to 1 um above the edge, then half of the 43 um to C3 | 2 um | 24.1 um each | 17.7 pH | 1.5 fF | len_c3, w_c3 |
 | Input feed | C1 up to the top edge | 2 um | 1.6 um | 1.2 pH | 0.1 fF | lead_c1, w_lead |
@@ -220,20 +220,19 @@ Every path keeps the TopMetal2 space (2 um) from the core's shapes of other nets
 other lines. Most lines are drawn at LINE (2 um, TopMetal2's least width). The two interstage
 lines are wider, because they carry the most inductance and have room. C12B-B2 is 6 um wide,
 and it could grow to 7 um before it comes within the space of the VCC2 lead. C2-C23T is drawn
-as three pieces, each as wide as its place allows, and the model takes every piece with its own
-length and width (subcircuit driver_line, which the block testbenches use too). The leg down
-onto C23T passes 4.5 um left of C3, where Lc3 and Ls attach, so it is held to 5 um to keep the
-space from C3. The leg up stands on the driver's own 40 um collector bar and the run lies
-outside the core, so both are 20 um wide. The run's lower edge keeps the space above the C3A-C3
-line, which puts its centre 14 um above the edge. We stop at 20 um, about twice the height over
-the plane, because there the formula above still agrees with the wide-strip one within
-about 1 %. Each piece is counted along its centre line from corner to corner, so the 5 um leg is taken
-up to the middle of the run, which gives it a little more inductance than it has. The leads
-cannot be widened: VCC1 and VCC2 already fill their gaps beside the C1 pad and C12B, and the
-short collector and OUTM leads gain nothing. The C23B landings stand right under the base
-landings, because C23 has no room for a stack below its plates (the TopMetal1 space to the pad
-band and to its own top plate leaves 0.5 um), so each base line is a 4 um hop and C23 stays
-centred between the devices.
+as three pieces, and the model takes every piece with its own length and width (subcircuit
+driver_line, which the block testbenches use too). The leg down onto C23T passes 4.5 um left of
+C3, where Lc3 and Ls attach, so it is held to 5 um to keep the space from C3. The leg up stands
+on the driver's own 40 um collector bar and is 20 um wide, about twice the height over the
+plane, where the formula above still agrees with the wide-strip one within about 1 %. The run
+lies outside the core and is 10 um wide. Its lower edge keeps the space above the C3A-C3 line,
+which puts its centre 9 um above the edge. Each piece is counted along its centre line from
+corner to corner, so the 5 um leg is taken up to the middle of the run, which gives it a little
+more inductance than it has. The leads cannot be widened: VCC1 and VCC2 already fill their gaps
+beside the C1 pad and C12B, and the short collector and OUTM leads gain nothing. The C23B
+landings stand right under the base landings, because C23 has no room for a stack below its
+plates (the TopMetal1 space to the pad band and to its own top plate leaves 0.5 um), so each
+base line is a 4 um hop and C23 stays centred between the devices.
 
 C2 to C23T is the one long signal line. It runs above the top edge, and its leg down onto C23T
 passes over the C3A-C3 line, which lies 1 um above the edge. `spice/orapa60_top.spice` models
@@ -252,31 +251,35 @@ decoupling (71.1, 188.6 and 105.0 pH).
 
 With twice its estimate, the C2-C23T line resonates with C23 near 51 GHz, which sets S22 at
 fast_cold in that variant. Drawn 5 um wide all along, the line had 37.5 pH and 5.6 fF, and S22
-there read -7.08 dB, only 0.08 dB inside the specification's -7 dB. The wide leg up and run
-take it to 28.5 pH and 11.7 fF, and S22 at fast_cold with the lines at twice now reads
--9.56 dB. The line's inductance was part of the interstage match, so S21 drops at every corner, by
-0.5 dB in its worst variant and by 0.74 to 0.95 dB with the nominal returns and lines. The
-coils are unchanged (Ls 68 pH). The table compares single-corner runs on the extracted core
-(`signoff sim signoff/orapa60.toml BENCH --corner CORNER`, every sparam run with its 20
-mismatch samples) of revision 31bdb15, with the 5 um line, and of revision ea72509. S21, S11,
-S22, K and delta are the worst with the returns and the lines at half and twice their estimate.
+there read -7.08 dB, only 0.08 dB inside the specification's -7 dB. The wide leg up and the
+10 um run take it to 30.6 pH and 8.2 fF, and S22 at fast_cold with the lines at twice now reads
+-8.80 dB. The line's inductance is part of the interstage match, so S21 drops at every corner,
+by about 0.35 dB in its worst variant and by 0.5 to 0.7 dB with the nominal returns and lines, and the
+model's OP1dB error at tt grows. A 20 um run (28.5 pH, revision ea72509, run the same way) gave
+-9.56 dB at fast_cold, but S21 at slow_hot fell to 15.74 dB and the model's error at tt rose to
+0.97 dB, so the run is kept to 10 um. The coils are unchanged (Ls 68 pH). The table compares
+single-corner runs on the extracted core (`signoff sim signoff/orapa60.toml BENCH --corner
+CORNER`, every sparam run with its 20 mismatch samples) of revision 31bdb15, with the 5 um
+line, and of revision 4204110. S21, S11, S22, K and delta are the worst with the returns and
+the lines at half and twice their estimate.
 
-| Figure | Corner | 5 um line | Wide leg and run |
+| Figure | Corner | 5 um line | 10 um run |
 |---|---|---|---|
-| S22, 57 to 64 GHz | tt | -9.10 dB | -11.63 dB |
-| S22, 57 to 64 GHz | slow_cold | -9.39 dB | -11.86 dB |
-| S22, 57 to 64 GHz | slow_hot | -11.96 dB | -14.87 dB |
-| S22, 57 to 64 GHz | fast_cold | -7.08 dB | -9.56 dB |
-| S22, 57 to 64 GHz | fast_hot | -8.95 dB | -11.64 dB |
-| S21 at 60 GHz | slow_hot (worst) | 16.24 dB | 15.74 dB |
-| S21 at 60 GHz, 20 mismatch samples | slow_hot (worst) | 15.37 dB | 14.90 dB |
-| S11, 57 to 64 GHz | fast_hot (worst) | -13.45 dB | -13.49 dB |
-| Rollett K, 1 to 120 GHz | fast_cold (worst) | 4.87 | 5.30 |
+| S22, 57 to 64 GHz | tt | -9.10 dB | -10.84 dB |
+| S22, 57 to 64 GHz | slow_cold | -9.39 dB | -11.05 dB |
+| S22, 57 to 64 GHz | slow_hot | -11.96 dB | -13.93 dB |
+| S22, 57 to 64 GHz | fast_cold | -7.08 dB | -8.80 dB |
+| S22, 57 to 64 GHz | fast_hot | -8.95 dB | -10.84 dB |
+| S21 at 60 GHz | slow_hot (worst) | 16.24 dB | 15.92 dB |
+| S21 at 60 GHz, 20 mismatch samples | slow_hot (worst) | 15.37 dB | 15.08 dB |
+| S11, 57 to 64 GHz | fast_hot (worst) | -13.45 dB | -13.51 dB |
+| Rollett K, 1 to 120 GHz | fast_cold (worst) | 4.87 | 5.23 |
 | abs(delta), 1 to 120 GHz | fast_cold (worst) | 0.899 | 0.899 |
-| S21 peak less S21 at 60 GHz | slow_hot, then slow_cold (worst) | 4.27 dB | 4.62 dB |
-| OP1dB at 60 GHz (compression) | slow_hot | 5.47 dBm | 5.30 dBm |
-| OP1dB at 60 GHz (compression) | tt | 8.02 dBm | 7.98 dBm |
-| Transient gain, -30 dBm input (amplify) | slow_hot | 17.23 dB | 16.49 dB |
+| S21 peak less S21 at 60 GHz | slow_hot, then slow_cold (worst) | 4.27 dB | 4.58 dB |
+| OP1dB at 60 GHz (compression) | slow_hot | 5.47 dBm | 5.38 dBm |
+| OP1dB at 60 GHz (compression) | tt | 8.02 dBm | 8.02 dBm |
+| Transient gain, -30 dBm input (amplify) | slow_hot | 17.23 dB | 16.71 dB |
+| Model OP1dB error (model) | tt | 0.81 dB | 0.92 dB |
 
 ## Emitter returns
 
@@ -409,7 +412,7 @@ tell them apart, and the compression testbench reads their thermal nodes by thos
   sits at the top edge and B1 5.3 um below it in the same 2.4 um gap, so B1's lead must leave
   the gap sideways over Q1's strap or over Cin.
 - The lines above the top edge (C2-C23T and the C3A-C3B run) share that space with the coils,
-  which the line check does not see. The C2-C23T run takes the band from 4 to 24 um above the
-  edge, from 10 um left of the driver's axis to C23T, and Lc2 attaches where the leg up leaves
-  the core, so the coils of Lc2, Lc3 and Ls must be placed beside or above it. The VCC lead
+  which the line check does not see. The C2-C23T run takes the band from 4 to 14 um above the
+  edge, from the driver's axis to C23T, and Lc2 attaches where the 20 um leg up leaves the
+  core, so the coils of Lc2, Lc3 and Ls must be placed beside or above them. The VCC lead
   takes the supply from the top edge, where Lc3 attaches.
