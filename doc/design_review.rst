@@ -3,8 +3,10 @@ Design review findings
 
 The plan of orapa60 was read by reviewers who had only the specification and the plan, and
 a fourth reading ran short simulations of stand-in stages. A second reading of the plan
-added the cases C1 and C2, a reading before the layout added R15 to R19, and a reading of the
-drawn core with its GDS added R20 to R25. Each finding
+added the cases C1 and C2, a reading before the layout added R15 to R19, a reading of the
+drawn core with its GDS added R20 to R25, a reading of the power-down plan added R26 to R29,
+and a reading of the core with its drawn returns and of the power-down plan again added R35
+to R40. R30 to R34 concern the phased-array tile, which is not built yet. Each finding
 below is kept with its failing case, its severity, what was changed, and the testbench or
 run that now covers it.
 
@@ -146,9 +148,10 @@ run that now covers it.
        group merges into one net, and left out, its estimated wire load is lost.
      - high
      - The lines between split pins are not drawn. ``spice/orapa60_top.spice`` models each one
-       (``spice/line.spice``: 0.5 pH and 0.1 fF per um, half the capacitance at each end)
-       with the pin-to-pin length that ``layout/orapa60_core.py`` prints. The driver's
-       output to C23 is split the same way (C2 and C23T).
+       (``spice/line.spice``, its L and C per um from the drawn width and the height over the
+       plane, half the capacitance at each end) with the length and width of the path that
+       ``layout/orapa60_core.py`` writes. The driver's output to C23 is split the same way
+       (C2 and C23T).
      - LVS of ``orapa60_core`` (``signoff/orapa60_core.toml``); ``sparam`` with the lines at
        half and twice their inductance (rows ``wires_s21`` and ``wires_k``);
        ``doc/layout.md`` lists each length.
@@ -258,3 +261,93 @@ run that now covers it.
        0.966 mA and the stages 3.5 % less current. The datasheet states the pin's range and
        the compliance that a source needs.
      - iref_source testbench at slow_cold (stretch row ``iref_source_error``, reported).
+   * - R26
+     - An ideal IREF source can't be stopped by a series switch: the pin rises above VCC and
+       the whole 1 mA flows through the off switch into the clamp.
+     - high
+     - The switch sits on the stages' side of the reference, so the source is never
+       stopped by orapa60, and every standby and wake-up testbench feeds IREF from a mirror of
+       the kit's lv PMOS on VCC (``benches/pmos_source.spice``), which the user stops for
+       power-down. VCC must rise before the source, as the datasheet states.
+     - standby testbench at every corner (rows ``standby_current`` and
+       ``powerdown_current``), with the PMOS source.
+   * - R27
+     - A series switch in the IREF path sets the pin's compliance: a narrow PMOS drops 0.2 V.
+     - medium
+     - The switch carries only the stages' base current (0.05 to 0.3 mA): 84 um of lv PMOS in
+       eight fingers drops about 4 mV at slow_cold, and a replica at 1/42 of its width in
+       series with Rref copies that drop, so the pin stays in its 0.82 to 0.94 V range.
+     - idle testbench's ``viref_v`` at every corner; iref_source at slow_cold.
+   * - R28
+     - Three off stages isolate only about 25 dB at 64 GHz, because the driver's and output
+       stage's Cbc sit at few-ohm nodes.
+     - medium
+     - Bound at -20 dB at every corner, with -30 dB as a goal. The goal is not met (about -24
+       to -27 dB) and is listed as pending; shunt switches at B1 and C1 would be needed.
+     - sparam with EN low (rows ``standby_isolation`` and ``standby_isolation_goal``).
+   * - R29
+     - The EN edge's own bias step reaches RFOUT for 0.3 to 2 ns, so a no-oscillation figure
+       across the edge measures the edge.
+     - low
+     - The idle-after-EN testbench reads the undriven output from 6 ns after the EN rise.
+     - ``benches/idle_en.sp``, row ``idle_output_after_en``.
+   * - R35
+     - Four modelled lines could not land as modelled: B1, B3A and B3B lay under emitter
+       straps and stacks, B1A, C12B and C23B on capacitor bottom plates under the MIM, and the
+       straight C12B-B2 route crossed the VCC2 strip.
+     - high
+     - Every split pin is now a TopMetal2 pin on a via stack with nothing of another net
+       above it, and the supply pins sit on their decoupling plates, so no strip crosses a
+       path from a DC block to its base. The layout script writes each modelled line's path
+       and width beside the GDS, and the line model takes its inductance and capacitance from
+       the drawn width (0.73 pH and 0.062 fF per um at 2 um). The C2-C23T line is drawn as a
+       20 um leg, a 10 um run above the edge and a 5 um leg, which holds S22 at fast_cold
+       with the lines at twice their estimate to -8.8 dB.
+     - ``tests/gds_lines.py`` (each path clear on TopMetal2 from pin to pin, pins uncovered,
+       lengths and widths as modelled, hand-made failing cases); sparam rows with the lines
+       at half and twice.
+   * - R36
+     - The TopMetal2 supply strips from each feed coil's pin to its decoupling (about 60, 27
+       and 23 um) sat in series with the coils' cold ends and were not modelled.
+     - medium
+     - The strips are gone from the core: VCC1, VCC2 and VCC are pins on their decoupling
+       plates, and the lead from each to its coil at the top edge is a modelled line (21.5,
+       64.9 and 20.5 um) that the half and twice variants include. Each feed coil is its
+       tuned value less its lead, so coil and lead keep the tuned inductance.
+     - sparam rows with the lines at half and twice; ``tests/gds_lines.py`` walks each lead.
+   * - R37
+     - A local capacitor at a coil pin with the remaining strip and the far Cd makes a
+       parallel resonance at 34 to 72 GHz.
+     - medium
+     - No local capacitor was added: each coil reaches its own decoupling capacitor over
+       its modelled lead, so there is no second capacitor to resonate with.
+     - sparam from 1 to 120 GHz with the leads modelled (rows ``rollett_k``,
+       ``returns_k`` and ``wires_k``).
+   * - R38
+     - A series switch in the IREF path stops the source, whose gate then recovers over about
+       50 ns, and the output stage peaks at 3.46 mA per emitter on wake-up at fast_hot.
+     - high
+     - The switch and the clamp sit between the reference's bus and the stage feeds, and the
+       reference keeps its 1 mA in standby. Wake-up to 0.5 dB and 5 degrees takes about 4 ns
+       at every corner, and the stage current stays under 2 mA per emitter (one-period mean)
+       through the edges at full drive.
+     - wakeup testbench at every corner, IREF from the PMOS mirror (rows ``wakeup_time``,
+       ``turnoff_time``, ``edge_collector_current``, ``edge_collector_peak`` and
+       ``edge_output_base_current``).
+   * - R39
+     - The off-current row counted the bench mirror's 0.1 mA reference branch.
+     - medium
+     - Standby current counts orapa60's VCC with the source running; power-down current
+       counts VCC and the source's output device with the source stopped. The source's
+       reference branch and the 1 mA into the reference in standby are stated in the
+       datasheet.
+     - standby testbench at every corner (``standby_current``, ``powerdown_current``, and the
+       printed ``source_reference_standby_ua``).
+   * - R40
+     - The IREF pin's range was stated inconsistently, and the IREF row had no number.
+     - low
+     - The pin's range is 0.82 to 0.94 V with the switch on the stages' side, and the
+       iref_source row reports the stage-current error with the bench's PMOS mirror at
+       slow_cold.
+     - idle ``viref_v`` at every corner; iref_source at slow_cold (stretch row
+       ``iref_source_error``).

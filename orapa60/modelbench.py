@@ -219,11 +219,19 @@ def run_block(deck, netlist, folder, f0, impedances):
 
 
 def block_figures(name, levels):
+    """The stage's fitted curve and its figures. The block's own 1 dB point is reported beside
+    the fit where its levels resolve it, and left out with a note where they don't, because the
+    model takes the fitted curve alone."""
     stage, misfit = model.fit_stage(name, levels.pavs_dbm, levels.pdel_dbm)
-    op1db, _ = compression.one_db_point(levels.pavs_dbm, levels.pdel_dbm)
+    measured = {}
+    try:
+        measured[f"{name}_op1db_dbm"], _ = compression.one_db_point(levels.pavs_dbm, levels.pdel_dbm)
+    except compression.CompressionError as error:
+        print(f"orapa60.modelbench: the {name} block's own 1 dB point is not resolved: {error}",
+              file=sys.stderr)
     return stage, {
         f"{name}_gain_db": stage.gain_db,
-        f"{name}_op1db_dbm": op1db,
+        **measured,
         f"{name}_rapp_op1db_dbm": stage.op1db_dbm,
         f"{name}_psat_dbm": stage.psat_dbm,
         f"{name}_smoothness": stage.smoothness,

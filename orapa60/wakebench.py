@@ -22,7 +22,10 @@ OUTPUT_DEVICE_EMITTERS = 9
 
 # EN rises once the tone has settled and falls once the stages have warmed up
 RISE_NS = 0.3
-ON_NS = 20.0
+# The timed levels stay on for 16 ns, where the gain has moved under 0.1 dB over the last 5 ns at
+# every corner (the kit's thermal pole is about 5 ns). The full-drive run is read for its limits
+# only, and its gain has settled as far by 12 ns.
+ON_NS = {"small": 16.0, "p1db": 16.0, "full": 12.0}
 AFTER_FALL_NS = 2.0
 EDGE_NS = 0.1
 
@@ -80,12 +83,12 @@ def one_db_level(netlist, folder, f0):
     return gain, op1db, ip1db
 
 
-def run_edges(netlist, folder, f0, level_dbm, devices):
+def run_edges(netlist, folder, f0, level_dbm, devices, on_ns):
     tstep = 1 / (modelbench.STEPS_PER_PERIOD * f0)
     settings = settings_for(f0, pin_dbm=level_dbm, t_rise=RISE_NS * 1e-9,
-                            t_fall=(RISE_NS + ON_NS) * 1e-9, edge=EDGE_NS * 1e-9,
+                            t_fall=(RISE_NS + on_ns) * 1e-9, edge=EDGE_NS * 1e-9,
                             **probes(devices),
-                            tstop=f"{(RISE_NS + ON_NS + AFTER_FALL_NS) * 1e-9:.6g}",
+                            tstop=f"{(RISE_NS + on_ns + AFTER_FALL_NS) * 1e-9:.6g}",
                             tmax=f"{tstep:.6g}")
     simulate(DECK, netlist, folder, settings, ["wakeup.raw"])
     return rawfile.load(folder / "wakeup.raw", "time", *VECTORS)
@@ -260,7 +263,7 @@ def bench(args):
     levels = {"small": SMALL_DBM, "p1db": ip1db, "full": ip1db + FULL_DRIVE_OVER_IP1DB_DB}
     runs = {}
     for name, level in levels.items():
-        plot = run_edges(netlist, folder / name, args.f0, level, devices)
+        plot = run_edges(netlist, folder / name, args.f0, level, devices, ON_NS[name])
         runs[name] = edge_figures(plot, args.f0, level)
 
     # the wake-up and turn-off rows cover the two signal levels, the limits every run

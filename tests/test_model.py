@@ -126,3 +126,29 @@ def test_deck_must_include_the_project_netlist_once(tmp_path):
     assert f".include {tmp_path / 'cells.spice'}" in text
     assert "spice/orapa60.spice" not in text
     assert ".include /" in text.split("benches/blocks.spice")[0].splitlines()[-1] + "/"
+
+
+def block_sweep(stage, levels_dbm):
+    pavs = np.asarray(levels_dbm, dtype=float)
+    return modelbench.BlockLevels(pavs, np.array([stage.curve_dbm(p) for p in pavs]),
+                                  np.full(pavs.size, 18.0))
+
+
+def test_block_figures_report_the_block_1db_point_where_resolved():
+    stage = stage_with_op1db("output", 8.0, 5.0, 2.0)
+    knee = 5.0 - 8.0 + 1
+    levels = block_sweep(stage, [-40, knee - 3, knee - 2, knee - 1, knee, knee + 1, knee + 2, knee + 4])
+    fitted, figures = modelbench.block_figures("output", levels)
+    assert figures["output_op1db_dbm"] == pytest.approx(5.0, abs=0.15)
+    assert fitted.gain_db == pytest.approx(8.0, abs=0.05)
+
+
+def test_block_figures_leave_out_an_unresolved_1db_point(capsys):
+    stage = stage_with_op1db("output", 8.0, 5.0, 2.0)
+    knee = 5.0 - 8.0 + 1
+    # the knee falls between two levels 8 dB apart
+    levels = block_sweep(stage, [-40, knee - 12, knee - 10, knee - 8, knee - 6, knee - 4, knee + 4, knee + 8])
+    fitted, figures = modelbench.block_figures("output", levels)
+    assert "output_op1db_dbm" not in figures
+    assert "output_rapp_op1db_dbm" in figures
+    assert "not resolved" in capsys.readouterr().err

@@ -11,7 +11,10 @@ coil, one series coil, one shunt cap_cmim and a DC block. Every stage runs at 1 
 the density set by one reference emitter at IREF = 1 mA, so the emitter counts (6, 18 and 18)
 set the stage currents (6, 18 and 18 mA). The driver carries as much current as the output
 stage, because it drives the output stage's few-ohm input and its output power is set by its
-current. The datasheet is `doc/datasheet.md`.
+current. EN turns the stages on and off for each chirp burst: a switch on the stages' side of
+the reference opens and a clamp pulls their feeds to ground, while the reference keeps its
+IREF, so the amplifier wakes in about 5 ns and draws only leakage in standby. The datasheet is
+`doc/datasheet.md`.
 
 ## Block diagram
 
@@ -25,10 +28,14 @@ RFIN -Cin-Lb-Rst-Q1(c)--C12-~-Rs2-Q2(c)-~-C23-~-+-Q3a(c)-~-+--Ls--+--Cblk-- RFOU
               |  (e)         |  Q2a,Q2b         +-Q3b(c)-~-+      |
              Rb1  Le        Rb2   E2 ret.       Rb3a/b  E3 ret.   Csh
               |   |          |                   |                 |
-            IREF  E1 ret.  IREF                IREF               GND
+            FEED  E1 ret.  FEED                FEED               GND
 
-IREF (1 mA) --> Qref (1 emitter, diode-connected through Rref); its collector is the bias bus.
+IREF (1 mA) --> Qref (1 emitter, diode-connected through the replica Mrep and Rref)
+IREF --Msw (lv PMOS, on while EN is high)-- FEED --Mcl (lv NMOS, on while EN is low)-- GND
+EN (weak pull-down to GND) --> inverter --> gates of Msw and Mcl
 ~ : a line between two core pins, modelled outside the core (its inductance is not extracted).
+    The feed coils also reach VCC1, VCC2 and the core's VCC pin, on their decoupling
+    capacitors, over such lines.
 ```
 
 The drawn core (`orapa60_core`) holds the transistors, rppd resistors and cap_cmim
@@ -41,7 +48,8 @@ parts) is the amplifier as a user instantiates it.
 | RFIN | in | 60 GHz input, 50 ohm, DC blocked on chip |
 | RFOUT | out | 60 GHz output into the 50 ohm antenna port, DC blocked on chip |
 | VCC | supply | 1.2 V nominal, 1.14 to 1.26 V |
-| IREF | in | bias reference current, 1 mA, sunk by the reference |
+| IREF | in | bias reference current, 1 mA, sunk by the reference in every state; the pin sits at 0.82 to 0.94 V |
+| EN | in | enable, 1.2 V CMOS, high for on; an on-chip pull-down makes an open pin standby |
 | GND | supply | ground and substrate |
 
 ## Layout
@@ -53,9 +61,12 @@ from the kit's PCells. The signal devices stand in a row along the top edge, whe
 attach, the emitter pads lie in a band under them, and the decoupling capacitors fill the rest.
 A Metal1 ground plane under the whole core takes every emitter return: under each pad a column
 is kept clear down to the plane, to be stitched with vias at integration, and the return
-models take their inductance and resistance from the drawn straps and columns.
-`doc/layout.md` gives the pins, every line length, the emitter returns and the
-current-density table.
+models take their inductance and resistance from the drawn straps and columns. Every split
+pin is a TopMetal2 pin on a via stack with nothing of another net above it, and the layout
+script writes the path and width of each modelled line beside the GDS, where
+`tests/gds_lines.py` walks them. The bias switch block (EN inverter, pull-down, switch,
+replica and clamp, 14 lv MOS devices) sits under Cd1 at the left edge, with EN on that edge.
+`doc/layout.md` gives the pins, every line, the emitter returns and the current-density table.
 
 ## Results
 
@@ -120,7 +131,7 @@ The main job, the whole sign-off on every configuration in `signoff/`, which dra
     make signoff
 
 The tests (measurement code, the model, coil model, sizing tables, datasheet scripts, and the
-drawn core's return columns, for which the target draws the layout first):
+drawn core's return columns and line paths, for which the target draws the layout first):
 
     make test
 
@@ -135,17 +146,19 @@ After a whole sign-off run, `make datasheet` draws the datasheet's curves into
 `doc/datasheet/` and writes its table of electrical characteristics, and `make touchstone`
 writes each corner's S-parameters to `build/touchstone/`. `make records` runs the model's long
 records (compression at 57, 60 and 64 GHz, and fine level sweeps at tt and slow_hot) into
-`doc/records/`, in about 8 minutes on 3 cores.
+`doc/records/`, in about 8 minutes on 3 cores. `make powerdown` runs the wake-up from
+power-down with the 60 GHz tone through the IREF source's start at tt (about 12 minutes) into
+`doc/records/wakeup_powerdown_tt.txt`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit a file: pa_input, pa_driver, pa_output, pa_bias, orapa60_core, coil, line; orapa60_top (the parts around the core, by stage) and orapa60 (core and parts) |
-| `layout/` | the core's KLayout script and the script that draws its picture |
-| `benches/` | ngspice testbenches: sparam, amplify, compression, idle, iref_source (IREF from an lv PMOS mirror, `pmos_source.spice`), the undriven set-up that idle and iref_source share (`undriven.spice`); the model's block testbenches (block_input, block_driver, block_output), interfaces and levels |
-| `orapa60/` | measurement code called by the testbenches (`python3 -m orapa60.post`), the model and its testbench (`model`, `modelbench`), its records, the datasheet's plots and table, and the sizing tables |
+| `spice/` | one subcircuit a file: pa_input, pa_driver, pa_output, pa_bias, pa_switch, orapa60_core, coil, line; orapa60_top (the parts around the core, by stage) and orapa60 (core and parts) |
+| `layout/` | the core's KLayout script, the bias switch block that it calls (`bias_switch.py`) and the script that draws its picture |
+| `benches/` | ngspice testbenches: sparam (with a standby run), amplify, compression, idle, idle_en (undriven after an EN rise), iref_source (IREF from an lv PMOS mirror, `pmos_source.spice`), standby (standby and power-down currents), wakeup (EN edges with a 60 GHz tone, run by `orapa60/wakebench.py`), the undriven set-up that idle and iref_source share (`undriven.spice`); the model's block testbenches (block_input, block_driver, block_output), interfaces and levels |
+| `orapa60/` | measurement code called by the testbenches (`python3 -m orapa60.post`, `orapa60.standby`, `orapa60.wakeup`), the wake-up testbench (`wakebench`), the model and its testbench (`model`, `modelbench`), its records, the datasheet's plots and table, and the sizing tables |
 | `crossings/` | the crossing configuration and the script behind `make crossings` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code, the check of the drawn return columns (`gds_returns.py`), and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurement code, the checks of the drawn return columns and reference pad (`gds_returns.py`) and of the modelled lines' paths (`gds_lines.py`), and the planted faults in `tests/faults/` |
 | `doc/` | datasheet and its curves, layout notes and picture, crossing runs, the model's records, design review findings, design failures, sizing tables |
