@@ -7,17 +7,31 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test signoff sim tables layout picture crossings datasheet touchstone records powerdown
 
-test: layout
+GDS := build/gds/orapa60_core.gds
+
+test: $(GDS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# the configurations run side by side, each into its own log, printed in order when all are done
+signoff: $(GDS)
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 sim:
 	signoff sim signoff/orapa60.toml $(BENCH) --corner $(CORNER)
 
 tables:
 	$(PYTHON) -m orapa60.tables
+
+$(GDS): layout/orapa60_core.py layout/bias_switch.py
+	$(KLAYOUT_PYTHON) layout/orapa60_core.py
 
 layout:
 	$(KLAYOUT_PYTHON) layout/orapa60_core.py

@@ -2,7 +2,8 @@
 
 orapa60 is a 60 GHz power amplifier IP for the transmitter of a presence and vital-sign radar
 chip on IHP SG13G2. It takes a 50 ohm input, delivers at least 3 dBm at 1 dB compression into a
-50 ohm antenna port at every corner, and runs from one 1.2 V rail. Three common-emitter
+50 ohm antenna port at every corner, and runs from one 1.2 V rail. EN switches it between on
+and standby, so a radar transmitter can turn it on for each chirp burst. Three common-emitter
 npn13G2 stages share one diode-connected reference. The output stage is sized from its load
 line and driven from a low impedance, so its optimum load sits near 50 ohm and the output match
 is one feed coil, one series coil, one shunt capacitor and a DC block.
@@ -10,7 +11,8 @@ is one feed coil, one series coil, one shunt capacitor and a DC block.
 The IP is delivered as the drawn core `orapa60_core` (transistors, rppd resistors and cap_cmim
 capacitors, 205.75 x 71.84 um, with its own ground plane) and the netlist of the parts around
 it that the user supplies (`spice/orapa60_top.spice`): six coils, the lines between split core
-pins, and the via stitches of the three emitter returns and of the reference's return. Every figure in this datasheet is from the extracted layout, the core's
+pins and the supply leads to the decoupling, and the via stitches of the three emitter returns
+and of the reference's return. Every figure in this datasheet is from the extracted layout, the core's
 C-only extraction with those parts, unless it says otherwise.
 
 ## Block diagram
@@ -25,10 +27,13 @@ RFIN -Cin-Lb-Rst-Q1(c)--C12-~-Rs2-Q2(c)-~-C23-~-+-Q3a(c)-~-+--Ls--+--Cblk-- RFOU
               |  (e)         |  Q2a,Q2b         +-Q3b(c)-~-+      |
              Rb1  Le        Rb2   E2 ret.       Rb3a/b  E3 ret.   Csh
               |   |          |                   |                 |
-            IREF  E1 ret.  IREF                IREF               GND
+            FEED  E1 ret.  FEED                FEED               GND
 
-IREF (1 mA) --> Qref (1 emitter, diode-connected through Rref); its collector is the bias bus.
-~ : a line between two core pins, outside the core.
+IREF (1 mA) --> Qref (1 emitter, diode-connected through the replica Mrep and Rref)
+IREF --Msw (lv PMOS, on while EN is high)-- FEED --Mcl (lv NMOS, on while EN is low)-- GND
+EN (weak pull-down to GND) --> inverter --> gates of Msw and Mcl
+~ : a line between two core pins, outside the core. The feed coils also reach VCC1, VCC2
+    and the core's VCC pin, on their decoupling capacitors, over such lines.
 ```
 
 | Stage | Devices | Idle current (tt) | Role |
@@ -48,11 +53,12 @@ Electrical characteristics.
 | RFIN | in | 60 GHz input, 50 ohm, DC blocked on chip |
 | RFOUT | out | 60 GHz output into the 50 ohm antenna port, DC blocked on chip |
 | VCC | supply | 1.2 V nominal |
-| IREF | in | bias reference current, 1 mA, sunk by the reference device; the pin sits at 0.82 to 0.94 V |
+| IREF | in | bias reference current, 1 mA, sunk by the reference device in every state; the pin sits at 0.82 to 0.94 V |
+| EN | in | enable, 1.2 V CMOS, high for on; an on-chip pull-down makes an open pin standby |
 | GND | supply | ground and substrate |
 
 The core has 25 pins, because the coils, lines and returns attach to it. `spice/orapa60_top.spice`
-shows where each one goes, and `doc/layout.md` where each pin lies on the core's edge.
+shows where each one goes, and `doc/layout.md` where each pin lies in the core.
 
 ## Operating conditions
 
