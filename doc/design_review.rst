@@ -222,8 +222,8 @@ run that now covers it.
      - medium
      - The reference's emitter is a split pin (EREF) whose strap is modelled like the stage
        returns, and Rref (16.35 um, about 8.6 kohm) and the reference's return (0.99 ohm)
-       were fitted together on the idle testbench. The stages now run from 97.4 % (slow_hot)
-       to 107.8 % (fast_cold) of their ratio. The aim of 5 % is missed at the fast corners,
+       were fitted together on the idle testbench. The stages now run from 95.9 % (slow_hot)
+       to 107.6 % (fast_cold) of their ratio, with the bias switch in place. The aim of 5 % is missed at the fast corners,
        because the stages run hotter than the reference; the attempts are in
        ``doc/failures.md``. S21 over mismatch rose from 14.49 to 15.69 dB at slow_hot.
      - idle testbench, ``ic_*_ratio_pct`` and ``ic_ratio_error_pct`` at every corner;

@@ -70,3 +70,15 @@ def ngspice(tmp_path):
         return tmp_path
 
     return run
+
+
+# the GDS checks run in the Python that has the klayout module
+@pytest.fixture(scope="session")
+def python_exe():
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        pytest.fail("PYTHON_EXE is not set, so the klayout module cannot be reached")
+    done = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, text=True)
+    if done.returncode != 0:
+        pytest.fail(f"{python} has no klayout module: {done.stderr}")
+    return python

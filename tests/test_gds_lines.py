@@ -1,6 +1,5 @@
 """The line and landing check of tests/gds_lines.py, on synthetic cases and on the drawn core."""
 
-import os
 import subprocess
 from pathlib import Path
 
@@ -39,17 +38,6 @@ EXTRA = {
     "crossing": "lines len_ab and len_de meet",
     "unmodelled_line": "model line len_zz has no path in the line table",
 }
-
-
-@pytest.fixture(scope="session")
-def python_exe():
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        pytest.fail("PYTHON_EXE is not set, so the klayout module cannot be reached")
-    done = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, text=True)
-    if done.returncode != 0:
-        pytest.fail(f"{python} has no klayout module: {done.stderr}")
-    return python
 
 
 @pytest.fixture(scope="session")

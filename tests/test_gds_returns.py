@@ -1,6 +1,5 @@
 """The emitter-return column and EREF pad check of tests/gds_returns.py, on synthetic cases and on the drawn core."""
 
-import os
 import subprocess
 from pathlib import Path
 
@@ -34,17 +33,6 @@ MISSING = {
     "no_ground_label": "no GND label",
     "no_reference_label": "no EREF pad",
 }
-
-
-@pytest.fixture(scope="session")
-def python_exe():
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        pytest.fail("PYTHON_EXE is not set, so the klayout module cannot be reached")
-    done = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, text=True)
-    if done.returncode != 0:
-        pytest.fail(f"{python} has no klayout module: {done.stderr}")
-    return python
 
 
 @pytest.fixture(scope="session")

@@ -48,7 +48,7 @@ parts) is the amplifier as a user instantiates it.
 | RFIN | in | 60 GHz input, 50 ohm, DC blocked on chip |
 | RFOUT | out | 60 GHz output into the 50 ohm antenna port, DC blocked on chip |
 | VCC | supply | 1.2 V nominal, 1.14 to 1.26 V |
-| IREF | in | bias reference current, 1 mA, sunk by the reference in every state; the pin sits at 0.82 to 0.94 V |
+| IREF | in | bias reference current, 1 mA, sunk by the reference in every state; the pin sits at 0.83 to 0.94 V |
 | EN | in | enable, 1.2 V CMOS, high for on; an on-chip pull-down makes an open pin standby |
 | GND | supply | ground and substrate |
 
@@ -72,49 +72,64 @@ replica and clamp, 14 lv MOS devices) sits under Cd1 at the left edge, with EN o
 
 Every figure below is from the extracted layout: the core's C-only extraction with the
 coils, lines and returns of `spice/orapa60_top.spice`, from the run `make signoff` of revision
-aed4417, whose `build/signoff/orapa60/spec/table.md` lists them. Later revisions change no
-circuit, layout or limit. Worst is the worst of the five corners (tt, slow_cold, slow_hot,
-fast_cold, fast_hot), and S21, S11, S22, K and delta are each the worst with the emitter
-returns and the lines at half and twice their estimate.
+c87514c (both configurations SIGNOFF PASS), whose `build/signoff/orapa60/spec/table.md` lists
+them. Later revisions change no circuit, layout, testbench or limit. Worst is the worst of the
+five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), and S21, S11, S22, K and delta
+are each the worst with the emitter returns and the lines at half and twice their estimate.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Transient gain, -30 dBm input, tt | at least 14 dB | 22.2 dB | tt |
-| Transient gain, -30 dBm input | at least 14 dB | 17.1 dB | slow_hot |
-| S21 at 60 GHz | at least 14 dB | 16.2 dB | slow_hot |
-| S21 at 60 GHz, 20 mismatch samples | at least 14 dB | 15.69 dB | slow_hot |
-| S11, 57 to 64 GHz | at most -7 dB | -16.5 dB | fast_hot |
-| S22, 57 to 64 GHz | at most -7 dB | -9.1 dB | fast_cold |
-| Rollett K, 1 to 120 GHz | above 1 | 6.08 | fast_cold |
+| Transient gain, -30 dBm input, tt | at least 14 dB | 21.9 dB | tt |
+| Transient gain, -30 dBm input | at least 14 dB | 16.7 dB | slow_hot |
+| S21 at 60 GHz | at least 14 dB | 15.9 dB | slow_hot |
+| S21 at 60 GHz, 20 mismatch samples | at least 14 dB | 14.91 dB | slow_hot |
+| S11, 57 to 64 GHz | at most -7 dB | -13.5 dB | fast_hot |
+| S22, 57 to 64 GHz | at most -7 dB | -8.8 dB | fast_cold |
+| Rollett K, 1 to 120 GHz | above 1 | 5.25 | fast_cold |
 | abs(delta), 1 to 120 GHz | below 1 | 0.90 | fast_cold |
-| Idle output power after a supply step | at most -40 dBm | -103 dBm | slow_cold |
-| OP1dB at 60 GHz | at least 3 dBm | 5.7 dBm | slow_hot |
-| Peak PAE (slow corners) | at least 8 % | 13.7 % | slow_hot |
-| DC power, undriven, tt | at most 70 mW | 53.3 mW | tt |
-| Model OP1dB error, tt | at most 1 dB | 0.75 dB | tt |
+| Idle output power after a supply step | at most -40 dBm | -94 dBm | slow_cold |
+| OP1dB at 60 GHz | at least 3 dBm | 5.4 dBm | slow_hot |
+| Peak PAE (slow corners) | at least 8 % | 13.4 % | slow_hot |
+| DC power, undriven, tt | at most 70 mW | 53.0 mW | tt |
+| Model OP1dB error, tt | at most 1 dB | 0.93 dB | tt |
 | Model's own OP1dB, tt (own row) | at least 3 dBm | 8.9 dBm | tt |
-| Psat, tt (stretch) | at least 8 dBm | 11.1 dBm | tt |
-| PAE at 6 dB back-off (stretch) | at least 3 % | 1.8 %, missed | slow_hot |
-| Stage current against its copy ratio (aim) | within 5 % | 7.8 %, missed | fast_cold |
+| Psat, tt (stretch) | at least 8 dBm | 11.0 dBm | tt |
+| PAE at 6 dB back-off (stretch) | at least 3 % | 1.7 %, missed | slow_hot |
+| Stage current against its copy ratio (aim) | within 5 % | 7.6 %, missed | fast_cold |
 | Output base current over the sweep (own row) | at least 0 | 6.1 uA | fast_cold |
-| Output collector peak (own row, BVcbo) | at most 3.8 V | 2.37 V | fast_cold |
+| Output collector peak (own row, BVcbo) | at most 3.8 V | 2.46 V | fast_cold |
 | Output junction rise (own row) | at most 20 K | 18.8 K | fast_cold |
+| Standby current, VCC (own row) | at most 10 uA | 0.010 uA | fast_hot |
+| Power-down current, VCC and the source's output device (own row) | at most 10 uA | 0.51 uA | fast_hot |
+| Wake-up time, -30 dBm and input 1 dB level (own row) | at most 10 ns | 4.83 ns | slow_cold |
+| Wake-up time (goal) | at most 2 ns | 4.83 ns, missed | slow_cold |
+| Turn-off time to 30 dB down (own row) | at most 10 ns | 0.72 ns | slow_hot |
+| S21 in standby, 57 to 64 GHz (own row) | at most -20 dB | -26.4 dB | tt |
+| S21 in standby (goal) | at most -30 dB | -26.4 dB, missed | tt |
+| Undriven output after an EN rise (own row) | at most -40 dBm | -88 dBm | slow_cold |
+| Output collector peak through the EN edges, full drive (own row) | at most 3.8 V | 2.69 V | fast_cold |
+| Stage current per emitter through the EN edges (own row) | at most 3.5 mA | 1.91 mA | fast_cold |
+| Output base current after an EN rise, from 90 % of the stage's current (own row) | at least 0 | 4.6 uA | fast_cold |
 
-OP1dB is 8.2 dBm at tt and 9.7 dBm at fast_cold. The transients run at the idle junction
+OP1dB is 8.0 dBm at tt and 9.6 dBm at fast_cold. The transients run at the idle junction
 temperature, because their 1.5 ns is short against the thermal time constant of the devices.
-The model's error is 0.61 to 0.89 dB over the five corners, reported and not bound away from
-tt. The project's own rows also hold S21, S11, S22, K and delta with the emitter returns, and
-S21 and K with the lines, at half and twice their estimate (every corner, all met). With all
-three returns scaled together, K first reaches 1 at fast_cold at about 12.6 times the drawn
-returns (`doc/crossings.md`). The stages run at 97.4 to 107.8 % of their copy ratio over the
+The model's error is 0.73 to 1.14 dB over the five corners, reported and not bound away from
+tt. The modelled lines, now taken at their drawn width, and the switch cost 0.3 dB of S21 at
+slow_hot (0.8 dB over mismatch) against the previous core, and narrowed the margins of S21
+over mismatch (0.9 dB) and of the model's error at tt (0.07 dB). The project's own rows also hold S21, S11, S22, K and delta
+with the emitter returns, and S21 and K with the lines, at half and twice their estimate
+(every corner, all met). The stages run at 95.9 to 107.6 % of their copy ratio over the
 corners, and with IREF from a simple lv PMOS mirror on VCC they draw 3.5 % less at slow_cold
-than with an ideal source (datasheet, Bias and supply). `signoff/orapa60_core.toml` passes
-DRC, LVS and extraction of the core and holds its undriven output on the extracted core at
-every corner.
+than with an ideal source (datasheet, Bias and supply). While the output stage ramps up after
+an EN rise its base current dips to -17 uA for a few hundred ps as the base gives back charge,
+reported beside the row. After power-down, with the IREF source started at the EN edge, the
+output stage's current settles within 5 % in 304 to 344 ns, set by the source's own start.
+`signoff/orapa60_core.toml` passes DRC, LVS and extraction of the core and holds its undriven
+output on the extracted core at every corner.
 
-The crossings outside the sign-off corners (`make crossings`, recorded in
-`doc/crossings.md`) are run on the extracted core too, and every bound row is met there. What
-is not done yet is listed in `signoff/pending`, which CI prints.
+The crossings outside the sign-off corners (`make crossings`, recorded in `doc/crossings.md`)
+were last run on the core before the power-down switch and the line repairs, and are not
+repeated here. What is not done yet is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -126,12 +141,13 @@ these into `build/venv`).
 
 ## Commands
 
-The main job, the whole sign-off on every configuration in `signoff/`, which draws the core first:
+The main job, the whole sign-off on every configuration in `signoff/`, the configurations side
+by side, which first draws the core where its scripts have changed:
 
     make signoff
 
 The tests (measurement code, the model, coil model, sizing tables, datasheet scripts, and the
-drawn core's return columns and line paths, for which the target draws the layout first):
+drawn core's return columns and line paths, for which the target draws the layout where its scripts have changed):
 
     make test
 

@@ -39,8 +39,8 @@ EN (weak pull-down to GND) --> inverter --> gates of Msw and Mcl
 | Stage | Devices | Idle current (tt) | Role |
 |---|---|---|---|
 | Input | one npn13G2, Nx = 6 | 6.1 mA | 50 ohm input match with Lb, Le and Cin, stabilised by Rst |
-| Driver | two npn13G2, Nx = 9 | 18.4 mA | drives the output stage's few-ohm input through C23 |
-| Output | two npn13G2, Nx = 9 | 18.9 mA | load-line stage into 50 ohm through Ls, Csh and Cblk |
+| Driver | two npn13G2, Nx = 9 | 18.3 mA | drives the output stage's few-ohm input through C23 |
+| Output | two npn13G2, Nx = 9 | 18.7 mA | load-line stage into 50 ohm through Ls, Csh and Cblk |
 | Reference | one npn13G2, Nx = 1 | 1 mA (IREF) | sets 1 mA per emitter in every stage |
 
 The idle currents are from the idle testbench at tt in the whole sign-off run named under
@@ -53,7 +53,7 @@ Electrical characteristics.
 | RFIN | in | 60 GHz input, 50 ohm, DC blocked on chip |
 | RFOUT | out | 60 GHz output into the 50 ohm antenna port, DC blocked on chip |
 | VCC | supply | 1.2 V nominal |
-| IREF | in | bias reference current, 1 mA, sunk by the reference device in every state; the pin sits at 0.82 to 0.94 V |
+| IREF | in | bias reference current, 1 mA, sunk by the reference device in every state; the pin sits at 0.83 to 0.94 V |
 | EN | in | enable, 1.2 V CMOS, high for on; an on-chip pull-down makes an open pin standby |
 | GND | supply | ground and substrate |
 
@@ -79,37 +79,48 @@ inductance has not been simulated.
 ## Electrical characteristics
 
 <!-- characteristics: written by `make datasheet` from the sign-off run; edit orapa60/characteristics.py -->
-From the `make signoff` run of revision aed4417 (verdict PASS), on the extracted core. Min and max are over the five corners, or over the mismatch samples where the condition says so, and typ is tt.
+From the `make signoff` run of revision c87514c (verdict PASS), on the extracted core. Min and max are over the five corners, or over the mismatch samples where the condition says so, and typ is tt.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
-| Power gain | 60 GHz, -30 dBm available, transient | 17.1 | 22.2 | 27.0 | dB | at least 14 |
-| S21 | 60 GHz, returns and lines at half and twice | 16.2 | 21.2 | 25.8 | dB | at least 14 |
-| S21 over mismatch | 20 samples each at tt and slow_hot | 15.7 |  | 21.8 | dB | at least 14 |
-| S21 | 57 GHz, nominal returns and lines | 18.2 | 23.3 | 27.9 | dB | no limit |
-| S21 | 64 GHz, nominal returns and lines | 15.6 | 20.9 | 25.7 | dB | no limit |
-| S21 peak frequency | 1 to 120 GHz, nominal returns and lines | 37.5 | 40.0 | 43.0 | GHz | no limit |
-| S11 | 57 to 64 GHz, worst | -21.3 | -19.0 | -16.5 | dB | at most -7 |
-| S22 | 57 to 64 GHz, worst | -13.4 | -11.0 | -9.11 | dB | at most -7 |
-| Rollett K | 1 to 120 GHz, least | 6.08 | 9.49 | 13.9 |  | above 1 |
-| abs(delta) | 1 to 120 GHz, largest | 0.886 | 0.894 | 0.898 |  | below 1 |
-| OP1dB | 60 GHz, eight-level sweep | 5.68 | 8.19 | 9.71 | dBm | at least 3 |
-| Psat | largest output of the sweep | 9.68 | 11.1 | 12.0 | dBm | at least 8 at tt (stretch) |
-| Peak PAE | same sweep | 13.7 | 17.3 | 19.3 | % | at least 8 at the slow corners |
-| PAE at 6 dB back-off | same sweep | 1.82 | 2.94 | 3.88 | % | at least 3 (stretch) |
-| DC power | undriven | 48.3 | 53.3 | 57.2 | mW | at most 70 at tt |
-| Input stage current | undriven, share of 6 x IREF | 97.4 | 102.1 | 104.1 | % | 95 to 105 (aim, stretch) |
-| Driver stage current | undriven, share of 18 x IREF | 97.9 | 102.5 | 104.6 | % | 95 to 105 (aim, stretch) |
-| Output stage current | undriven, share of 18 x IREF | 99.3 | 104.8 | 107.8 | % | 95 to 105 (aim, stretch) |
-| Output power, undriven | after a supply step | -107.6 | -105.4 | -102.7 | dBm | at most -40 |
-| Collector peak | output devices, over the sweep | 1.86 | 2.14 | 2.37 | V | at most 3.8 (BVcbo, least) |
-| Collector-base peak | output devices, over the sweep | 1.31 | 1.54 | 1.78 | V | no limit |
-| Collector-emitter peak | output devices, over the sweep | 1.85 | 2.14 | 2.36 | V | no limit |
-| Junction rise | output devices, over the sweep | 15.6 | 17.3 | 18.8 | K | at most 20 |
-| Junction rise | driver devices, over the sweep | 14.3 | 16.0 | 17.5 | K | no limit |
-| Output base current | least over the sweep | 6.08 | 16.2 | 37.7 | uA | at least 0 |
-| Output base current | top level of the sweep | 15.5 | 40.4 | 71.0 | uA | no limit |
-| Model OP1dB less the transistors' | block testbenches at each corner | 0.611 | 0.748 | 0.885 | dB | within 1 at tt |
+| Power gain | 60 GHz, -30 dBm available, transient | 16.7 | 21.9 | 26.6 | dB | at least 14 |
+| S21 | 60 GHz, returns and lines at half and twice | 15.9 | 20.9 | 25.4 | dB | at least 14 |
+| S21 over mismatch | 20 samples each at tt and slow_hot | 14.9 |  | 21.5 | dB | at least 14 |
+| S21 | 57 GHz, nominal returns and lines | 17.9 | 22.9 | 27.5 | dB | no limit |
+| S21 | 64 GHz, nominal returns and lines | 15.2 | 20.5 | 25.3 | dB | no limit |
+| S21 peak frequency | 1 to 120 GHz, nominal returns and lines | 37.0 | 39.5 | 42.0 | GHz | no limit |
+| S11 | 57 to 64 GHz, worst | -17.4 | -15.3 | -13.5 | dB | at most -7 |
+| S22 | 57 to 64 GHz, worst | -13.9 | -10.8 | -8.8 | dB | at most -7 |
+| Rollett K | 1 to 120 GHz, least | 5.25 | 8.45 | 12.9 |  | above 1 |
+| abs(delta) | 1 to 120 GHz, largest | 0.887 | 0.895 | 0.899 |  | below 1 |
+| OP1dB | 60 GHz, eight-level sweep | 5.36 | 8.01 | 9.63 | dBm | at least 3 |
+| Psat | largest output of the sweep | 9.43 | 11.0 | 11.9 | dBm | at least 8 at tt (stretch) |
+| Peak PAE | same sweep | 13.4 | 17.2 | 19.2 | % | at least 8 at the slow corners |
+| PAE at 6 dB back-off | same sweep | 1.72 | 2.85 | 3.82 | % | at least 3 (stretch) |
+| DC power | undriven | 47.5 | 53.0 | 57.1 | mW | at most 70 at tt |
+| Input stage current | undriven, share of 6 x IREF | 95.9 | 101.5 | 103.6 | % | 95 to 105 (aim, stretch) |
+| Driver stage current | undriven, share of 18 x IREF | 96.2 | 101.8 | 104.2 | % | 95 to 105 (aim, stretch) |
+| Output stage current | undriven, share of 18 x IREF | 97.6 | 104.1 | 107.6 | % | 95 to 105 (aim, stretch) |
+| Output power, undriven | after a supply step | -99.7 | -96.6 | -94.1 | dBm | at most -40 |
+| Collector peak | output devices, over the sweep | 1.93 | 2.22 | 2.46 | V | at most 3.8 (BVcbo, least) |
+| Collector-base peak | output devices, over the sweep | 1.37 | 1.6 | 1.85 | V | no limit |
+| Collector-emitter peak | output devices, over the sweep | 1.92 | 2.21 | 2.45 | V | no limit |
+| Junction rise | output devices, over the sweep | 15.3 | 17.2 | 18.8 | K | at most 20 |
+| Junction rise | driver devices, over the sweep | 14.2 | 16.0 | 17.5 | K | no limit |
+| Output base current | least over the sweep | 6.05 | 16.0 | 36.7 | uA | at least 0 |
+| Output base current | top level of the sweep | 14.4 | 35.6 | 61.0 | uA | no limit |
+| Model OP1dB less the transistors' | block testbenches at each corner | 0.733 | 0.925 | 1.14 | dB | within 1 at tt |
+| Standby current | VCC, EN low, IREF source running | 0.000157 | 0.0011 | 0.0102 | uA | at most 10 (goal 1) |
+| Power-down current | VCC and the source's output device, EN low, source stopped | 0.0169 | 0.0245 | 0.505 | uA | at most 10 (goal 1) |
+| Wake-up time | EN rise to 0.5 dB and 5 degrees of settled, -30 dBm and input 1 dB level | 4.02 | 4.34 | 4.82 | ns | at most 10 (goal 2) |
+| Turn-off time | EN fall to 30 dB down, same levels | 0.358 | 0.5 | 0.721 | ns | at most 10 (goal 1) |
+| S21 in standby | 57 to 64 GHz, largest | -27.0 | -26.4 | -26.4 | dB | at most -20 (goal -30) |
+| Output power, undriven | from 6 ns after an EN rise | -100.0 | -95.3 | -88.4 | dBm | at most -40 |
+| Collector peak | output devices through the EN edges, up to full drive | 1.89 | 2.29 | 2.69 | V | at most 3.8 (BVcbo, least) |
+| Stage current per emitter | one-period mean through the EN edges, up to full drive | 1.26 | 1.61 | 1.91 | mA | at most 3.5 |
+| Output base current | after an EN rise, from 90 % of the settled stage current | 4.63 | 12.5 | 29.5 | uA | at least 0 |
+| Output base current | while the output stage ramps up after an EN rise | -16.8 | -7.39 | -1.43 | uA | no limit |
+| Wake-up from power-down | IREF source started with EN, -30 dBm, tt only | 303.5 | 324.3 | 344.4 | ns | no limit |
 <!-- end of characteristics -->
 
 Every figure of the table is judged by the sign-off command against the specification's limit,
@@ -121,12 +132,15 @@ corners.
 ## Bias and supply
 
 IREF must be a current source of 1 mA into the IREF pin, which sits at 0.89 V at tt and between
-0.82 V (fast_hot) and 0.94 V (slow_cold) over the corners (idle testbench, `viref_v`). The pin is
-the reference's collector and also the bias bus of all three stages, decoupled on chip by 1 pF
-(Cbus). Each stage copies the reference at 1 mA per emitter through base feeds whose
-resistance times the emitter count is 4.5 kohm, so the stage currents follow IREF in
-proportion. On the extracted core the stages run at 97.4 to 99.3 % of their copy ratio at
-slow_hot, 100.7 to 103.0 % at slow_cold, 102.1 to 104.8 % at tt and up to 107.8 % (output stage,
+0.83 V (fast_hot) and 0.94 V (slow_cold) over the corners (idle testbench, `viref_v`). The pin is
+the reference's collector, decoupled on chip by 0.1 pF (Cref). While EN is high, a series
+switch (84 um of lv PMOS) joins it to the stages' feed bus, which 1 pF (Cbus) decouples. Each
+stage copies the reference at 1 mA per emitter through base feeds whose resistance times the
+emitter count is 4.5 kohm, and a replica of the switch at 1/42 of its width sits in series
+with Rref, so the reference copies the switch's drop as it copies the feeds' drop. The switch has about
+58 ohm on at slow_cold (a DC run of the switch alone on the schematic models, made while
+sizing it and kept in no testbench). The stage currents follow IREF in proportion. On the extracted core the stages run at 95.9 to 97.6 % of their copy ratio at
+slow_hot, 100.2 to 102.3 % at slow_cold, 101.5 to 104.1 % at tt and up to 107.6 % (output stage,
 fast_cold) at the fast corners (idle testbench, `ic_*_ratio_pct`). The stages run hotter than
 the reference, most at 1.26 V, which the reference can't follow.
 
@@ -145,8 +159,83 @@ on-chip rppd isolation resistors (about 11 and 5.5 ohm) to their own feed pins V
 Cd1 (1.5 pF, with a damping branch of 1.2 pF and 5.8 ohm) decouples VCC1 to GND, and Cd2 and
 Cd3 (3 pF each) decouple VCC2 and VCC to their stage's emitter pad. The undriven DC power is
 listed in the table. Under full drive the supply current rises with the output stage's, up to
-the `pdc_max_mw` printed by the compression testbench at each corner (at most 81 mW, at
+the `pdc_max_mw` printed by the compression testbench at each corner (at most 80 mW, at
 fast_cold).
+
+## Power states
+
+orapa60 has three states. EN sets the first two, and the user's IREF source the third.
+
+| State | EN | IREF source | Stages | Current |
+|---|---|---|---|---|
+| On | high | running, 1 mA | biased at 1 mA per emitter | 53.0 mW undriven at tt |
+| Standby | low or open | running, its 1 mA into the reference | off, their feeds clamped to GND | VCC at most 0.010 uA |
+| Power-down | low or open | stopped by the user | off | VCC and the source's output device at most 0.51 uA |
+
+EN drives one inverter on VCC. When EN is low, the inverter opens the series switch (84 um of
+lv PMOS) between the reference's bus and the stages' feeds, and turns on a clamp (8 um of lv
+NMOS) that pulls the feeds and Cbus to ground. The reference keeps its IREF current in
+standby, so the IREF pin stays at its on-state voltage and the source is neither stopped nor
+disturbed by orapa60. EN is a 1.2 V CMOS input, and the testbenches drive it from 0 to VCC
+through 50 ohm with 100 ps edges. A long-channel NMOS (W/L 0.15/5 um) pulls it down, so an open
+pin is standby, and it draws about 4 to 5 uA from the EN driver when EN is high (a DC run of
+the pull-down alone on the schematic models over the corners, made while sizing it and kept
+in no testbench).
+
+The IREF source must be compliant up to VCC (for example a PMOS mirror on VCC, as in
+`benches/pmos_source.spice`), and VCC must come up before it: a source on a rail that rises
+first would drive the pin above VCC through the switch's junctions. In standby the system
+still pays the source's 1 mA into the reference (1.2 mW at 1.2 V) and the source's own
+reference branch (0.1 mA in the testbench's mirror). Neither is counted in the standby
+current. Power-down is standby with the source stopped. Its current counts VCC and the
+source's output device, whose leakage is most of it at fast_hot, but not the source's
+reference branch.
+
+![Timing](datasheet/wakeup.png)
+
+The timing diagram is the wake-up testbench's run at tt at the input 1 dB level: EN rises at
+0.3 ns and falls 16 ns later, and the output and VCC's current follow. The wake-up time runs
+from the EN edge until the gain stays within 0.5 dB and the phase within 5 degrees of their
+settled values, taken over the 20 periods before EN falls. The turn-off time runs from the
+falling edge until the output stays 30 dB down. IREF comes from the testbench's PMOS mirror.
+
+| Corner | Input 1 dB level | Wake-up, -30 dBm | Wake-up, input 1 dB level | Turn-off, -30 dBm | Turn-off, input 1 dB level | Output stage at 90 % of its current |
+|---|---|---|---|---|---|---|
+| tt | -12.9 dBm | 4.22 ns | 4.34 ns | 0.48 ns | 0.50 ns | 4.7 ns |
+| slow_cold | -11.7 dBm | 4.65 ns | 4.82 ns | 0.65 ns | 0.68 ns | 5.0 ns |
+| slow_hot | -10.3 dBm | 4.58 ns | 4.63 ns | 0.70 ns | 0.72 ns | 4.6 ns |
+| fast_cold | -15.9 dBm | 4.02 ns | 4.22 ns | 0.34 ns | 0.36 ns | 5.6 ns |
+| fast_hot | -13.7 dBm | 3.97 ns | 4.02 ns | 0.36 ns | 0.38 ns | 4.7 ns |
+
+The figures are from the wakeup testbench in the whole sign-off run named under Electrical
+characteristics, on the extracted core; the last column is the later of the two timed levels.
+
+The output stage carries almost no current for the first 1.5 ns after the edge, while Cbus
+and the stages' base charge fill from the reference's side, and it reaches 90 % of its settled
+current 3.0 to 5.6 ns after the edge, so the wake-up misses its 2 ns goal at every corner. The
+stages also wake cold while the reference stays warm. The kit's thermal
+network has one pole of about 5 ns, and the wake-up figures cover that pole only. A real
+die's slower thermal tail (the substrate and the package) is not modelled and not covered.
+
+Through the EN edges at full drive (8 dB past the input 1 dB level), the output collector
+peaks at 2.69 V, and each stage carries at most 1.91 mA per emitter as a
+one-period mean (the kit allows 3.5 mA). The output base current stays at 4.6 uA or more from the time
+the output stage reaches 90 % of its settled current until EN falls. While the stage ramps
+up, the mean base current dips to -17 uA for a few hundred ps, with the collector under
+2.2 V. The kit's base current in a transient carries most of the charging current of the
+junctions, so we take the dip as the charge that the base gives back as the swing builds, and
+report it rather than bind it.
+
+In standby, S21 from 57 to 64 GHz is at most -26.4 dB, because the off driver and
+output stages still couple through their Cbc at few-ohm nodes; the -30 dB goal would need
+shunt switches at B1 and C1. Undriven, the output stays under -88 dBm once an EN rise
+has settled.
+
+After power-down, with the IREF source started at the EN edge, the output stage's current
+stays within 5 % of its final value from 304 to 344 ns after the edge (wakeup_powerdown
+testbench, every corner). The source's own start-up sets this, because its 90 pF of gate
+charges from its 0.1 mA reference. At tt the gain is within 0.5 dB and the phase within 5
+degrees from 260 ns (`doc/records/wakeup_powerdown_tt.txt`, made by `make powerdown`).
 
 ## Parts the user supplies
 
@@ -158,22 +247,29 @@ its ends on the named pins.
 |---|---|---|---|
 | Lb | 112.6 pH | B1A and B1 | input match, with Cin |
 | Le | 16.9 pH | E1 and the E1 return | input stage degeneration |
-| Lc1 | 71 pH | VCC1 and C1 (over a 1.6 um lead) | input stage collector feed |
-| Lc2 | 188.6 pH | VCC2 and C2 (over a 1.6 um lead) | driver feed, with C23 the interstage match |
-| Lc3 | 105 pH | VCC and C3, where the two output collector lines meet | output feed |
-| Ls | 62 pH | C3 and OUTM (over a 2.9 um lead) | output match, with Csh |
+| Lc1 | 55.7 pH | the VCC1 lead's top and C1 (over a 1.6 um lead) | input stage collector feed |
+| Lc2 | 146.2 pH | the VCC2 lead's top and C2 (over a 1.6 um lead) | driver feed, with C23 the interstage match |
+| Lc3 | 95.5 pH | VCC at the top edge and C3, where the two output collector lines meet | output feed |
+| Ls | 68 pH | C3 and OUTM (over a 2.9 um lead) | output match, with Csh |
 
-The lines between split pins are 10 um TopMetal2 lines about 14 um over the Metal1 ground,
-modelled at 0.5 pH and 0.1 fF per um with Q = 30 (`spice/line.spice`). Their lengths are the
-pin-to-pin distances that the layout script prints. The C2 line crosses the C3A line near the
-top edge, and that crossing is modelled as 6 fF.
+Each feed coil reaches its decoupling capacitor over a supply lead (VCC1 21.5 um, VCC2 64.9 um,
+VCC 20.5 um), and the coil's value is its tuned total less that lead, so coil and lead
+together keep 71.1, 188.6 and 105.0 pH. The lines between split pins and the leads are
+TopMetal2 lines drawn by the user along the paths that the layout script writes beside the GDS
+(`build/gds/orapa60_core.lines.json`), mostly 2 um wide. Each is modelled with L and C per um
+from its width and its 9.73 um height over the Metal1 plane, with Q = 30
+(`spice/line.spice`): 0.73 pH and 0.062 fF per um at 2 um. The C2 line runs up from C2 20 um
+wide, along 9 um above the core's top edge 10 um wide, and down onto C23T 5 um wide, and that
+last piece crosses the C3A line, which is modelled as 6 fF.
 
-| Line | Pins | Length |
-|---|---|---|
-| Driver base | C12B to B2 | 27.4 um |
-| Driver output | C2 to C23T | 52.2 um |
-| Output bases | C23B to B3A and to B3B | 21.5 um each |
-| Output collectors | C3A and C3B to C3 | 23.1 um each |
+| Line | Pins | Width | Length |
+|---|---|---|---|
+| Driver base | C12B to B2 | 6 um | 31.8 um |
+| Driver output | C2 to C23T, in three pieces | 20, 10 and 5 um | 10.6, 52.2 and 10.3 um |
+| Output bases | C23B to B3A and to B3B | 2 um | 4.0 um each |
+| Output collectors | C3A and C3B to C3 | 2 um | 24.1 um each |
+
+`doc/layout.md` lists every line and lead with its path, inductance and capacitance.
 
 Each emitter pin (E1, E2, E3) is a TopMetal1 pad over a column that the core keeps clear down
 to its own Metal1 ground plane, and the user stitches each column with a full via stack at
@@ -196,11 +292,11 @@ records.
 
 | Limit | Kit figure | Design figure | Shown by |
 |---|---|---|---|
-| Output collector peak | BVcbo 3.8 V least, 4.8 V typical | at most 2.37 V to ground (fast_cold) | row collector_peak |
-| Output collector-base peak | BVcbo 3.8 V least | at most 1.78 V (fast_hot) | compression, `vcb_peak_v` |
-| Output collector-emitter peak | BVceo 1.6 V typical, 1.4 V least, held only with a high-impedance base | at most 2.36 V (fast_cold), with the base fed from 500 ohm | compression, `vce_peak_v` |
-| Base current under drive | must stay positive (no avalanche reversal) | at least 6.1 uA over the sweep, and at least 15.6 uA at the top drive level (fast_cold) | row output_base_current, and `ib_out_top_ua` |
-| Current per emitter | 3.5 mA DC | 1 mA idle, at most 1.7 mA average under full drive (31.0 mA in 18 emitters, fast_cold) | idle and compression testbenches |
+| Output collector peak | BVcbo 3.8 V least, 4.8 V typical | at most 2.46 V to ground (fast_cold), 2.69 V through the EN edges | rows collector_peak and edge_collector_peak |
+| Output collector-base peak | BVcbo 3.8 V least | at most 1.85 V (fast_hot) | compression, `vcb_peak_v` |
+| Output collector-emitter peak | BVceo 1.6 V typical, 1.4 V least, held only with a high-impedance base | at most 2.45 V (fast_cold), with the base fed from 500 ohm | compression, `vce_peak_v` |
+| Base current under drive | must stay positive (no avalanche reversal) | at least 6.1 uA over the sweep, and at least 14.4 uA at the top drive level (fast_cold) | row output_base_current, and `ib_out_top_ua` |
+| Current per emitter | 3.5 mA DC | 1 mA idle, at most 1.6 mA average under full drive (29.2 mA in 18 emitters, fast_cold), at most 1.9 mA as a one-period mean through the EN edges | idle, compression and wakeup testbenches |
 | Junction temperature | 105 C, where the wire limits are given | output devices 18.8 K above ambient (fast_cold), driver devices 17.5 K (fast_hot), so at most 104 C at 85 C ambient | row junction_rise, and `tj_rise_driver_k` |
 | Wire and via current | SG13G2 Process Specification, section 2.15 | each high-current net sized with margin | `doc/layout.md`, current density |
 
@@ -234,12 +330,15 @@ each cut's mismatch factor to return to available power. The closed-form budget
 1/OP1dB = 1/OP1dB3 + 1/(OP1dB2 G3) + 1/(OP1dB1 G2 G3) is printed beside the model's own answer
 from the same stage figures.
 
-In the sign-off run of the table above, the model's OP1dB is within 0.75 dB of the
-transistors' at tt (row model_op1db, limit 1 dB), and within 0.61 to 0.89 dB at the five
-corners. The model reads high at every corner. A cascade of separate curves leaves out how the stages interact under drive (each block's source
+In the sign-off run of the table above, the model's OP1dB is within 0.93 dB of the
+transistors' at tt (row model_op1db, limit 1 dB), and 0.73 to 1.14 dB above it at the five
+corners (1.14 dB at slow_hot, reported and not bound away from tt). The modelled lines cost the
+interstage some of its match, which the model's small-signal interfaces follow less well, so
+the margin at tt is now 0.07 dB. The model reads high at every corner. A cascade of separate curves leaves out how the stages interact under drive (each block's source
 and load impedances are its small-signal ones), and a Rapp curve has one knee, while the
 driver compresses gradually from well below its 1 dB point. Its own OP1dB at tt is 8.93 dBm
-(row model_own_op1db, which a planted fault with one-emitter output devices must and does fail).
+(row model_own_op1db, which a planted fault with one-emitter output devices must and does fail,
+at -5.2 dBm).
 
 The model also writes the records that CI does not run, with `make records`, each a CSV file in
 `doc/records/` that names the command and run that made it:
@@ -261,7 +360,7 @@ transistors' OP1dB is 5.68 dBm and the model's 6.57 dBm.
 ![S-parameters](datasheet/sparameters.png)
 
 S11, S21 and S22 at the five corners, with the returns and lines at their estimate. S21 peaks
-between 37.5 and 43 GHz, 3.3 to 4.6 dB above its 60 GHz value, and falls by 2.2 to 2.6 dB from
+between 37 and 42 GHz, 3.4 to 4.6 dB above its 60 GHz value, and falls by 2.2 to 2.7 dB from
 57 to 64 GHz (sparam figures `s21_peak_ghz`, `s21_57_db` and `s21_64_db`, in the table
 above). Saturated output varies far less: at the top of the records' sweep at tt the
 transistors deliver 12.2, 12.1 and 12.0 dBm at 57, 60 and 64 GHz (`doc/records/frequency_tt.csv`).
@@ -295,6 +394,8 @@ each corner's S-parameters to `build/touchstone/orapa60_<corner>.s2p` for system
   ground, and the stitches that the user places, are outside the core and are modelled only as
   the return figures above.
 - ESD protection is not part of the core.
-- The power-down mode with its wake-up, and the phased-array tile, are later work.
+- The phased-array tile is later work.
+- The wake-up figures hold for the kit's one thermal pole of about 5 ns, not for a real die's
+  slower thermal tail. Only the testbench's PMOS mirror is simulated as the IREF source.
 - The model is compared with the transistors at 60 GHz in CI, and at 57 and 64 GHz only in the
   records.

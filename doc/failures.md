@@ -328,3 +328,82 @@ the reference, above the top edge of the plane, so three quarters of it had no M
 it and the modelled stitch of 25 Via1 could not be placed. A probe of the GDS for what lies
 over and under each pin found it. Under the Cin plates the plane now reaches up to the
 reference, and the whole pad stands on ground metal.
+
+## Feed coils past the tuning rule once their supply leads were modelled
+
+Moving the supply pins onto their decoupling plates put a modelled lead of 21.5, 64.9 and
+20.5 um in series with each feed coil's cold end. With the coils unchanged, S21 at its
+36 GHz peak stood 6.10 dB (slow_cold) and 6.15 dB (slow_hot) above S21 at 60 GHz, past the
+6 dB that the tuning holds. Each feed coil is now its tuned value less its lead's inductance,
+so coil and lead keep the tuned total.
+
+## S22 at fast_cold with the lines at their drawn width
+
+The line model took every line as 10 um wide, while most paths have room for 2 um. Modelled
+at their drawn width (0.73 pH per um at 2 um), the C2-C23T line at twice its estimate
+resonated with C23 near 51 GHz, and S22 at fast_cold fell to -5.5 dB in the wire_double run.
+Widening the C12B-B2 and C2-C23T lines and lengthening Ls from 62 to 68 pH brought it to
+-7.07 dB, too close to the -7 dB limit. The C2-C23T line is now drawn as a 20 um leg up over
+the driver's collector bar, a 10 um run above the core's edge and a 5 um leg onto C23T (30.6
+instead of 37.5 pH), which holds S22 at -8.8 dB. A 20 um run gave -9.6 dB but left the model's
+OP1dB error at tt 0.03 dB inside its 1 dB limit, because the line's inductance is part of the
+interstage match.
+
+## Every transient slowed by the switch's fingers
+
+The first drawing of the bias switch had 42 fingers of 2 um, and the C-only extraction gives
+one device a finger, so the extracted core carried 48 PSP devices. The amplify testbench took
+5.9 s of simulation against 2.3 s with the switch as one device, and every transient
+testbench paid the same. The switch is now eight fingers of 10.5 um, whose on-resistance is
+within 3 % of the 42 fingers', and the extraction holds 14 lv MOS devices.
+
+## Ground plane under Cin cut off by the switch block
+
+The first drawing of the bias switch closed off the part of the plane under Cin, which holds
+the EREF pad, so the pad stood on a floating piece of Metal1. DRC, LVS and the return check
+all passed, because none of them looked at the pad's ground. A strip of plane along the left
+edge joins that part again, and `tests/gds_returns.py` now fails unless the EREF pad lies
+wholly on Metal1 of the ground net.
+
+## Buried layer too narrow at the switch's well tie
+
+The eight-finger drawing failed the kit's rule NBL.a at the right well tie: the deck grows a
+buried layer inside a wide n-well, 1 um in from its edge, which merged with the tie's own and
+left a 0.85 um strip. The well now reaches 1 um past the tie's, so the two end flush.
+
+## Output base current through the EN rise read negative
+
+The first wake-up testbench held the output base current's 20-period mean from the EN rise to
+the fall at zero or above, and it read -3 to -17 uA at every corner. Two causes: the means
+were read through straight lines between the simulator's points, which biases the mean of a
+current that swings milliamperes by several microamperes, and while the output stage ramps
+up its base gives back charge as the swing builds. The testbench now reads its windows
+through a cubic spline of the run's points, and it holds the base current from where the
+output stage reaches 90 % of its settled current until EN falls. The ramp's own dip is
+reported beside it.
+
+## Planted clamp fault not seen by the extracted core
+
+The first patch of the feed clamp's source to VCC changed only the schematic, and the
+sign-off testbenches simulate the extracted core, so the standby row did not move. The patch
+now also takes the clamp's sources up to the VCC track in the layout script, and the fault
+rebuilds the layout. Two other slips were tried first and the standby row can't see them: the
+clamp driven by EN leaves the feeds at 0.12 to 0.16 V with nA from VCC, and the switch's
+n-well on the feeds sends the current of the IREF source, not of VCC, into the clamp.
+
+## One-emitter output fault no longer drew
+
+After the bias switch and Cref were placed relative to Cd2, the planted fault with one-emitter
+output devices moved the right end of the core and Cref no longer fitted, so the fault's
+layout failed to draw, which is no catch. The patch now keeps the floorplan right of the
+output pair. The block testbench of its output stage then no longer resolved its own 1 dB
+point and the model testbench stopped, so the block's own 1 dB point is now left out with a
+note where its levels don't resolve it, and the model's own OP1dB fails its row as it should
+(-5.2 dBm).
+
+## Wake-up from power-down too long for CI
+
+With the 60 GHz tone through the IREF source's start, the wake-up from power-down took 709 s
+at tt on the extracted core, most of the CI budget. CI now reports the time until the output
+stage's current stays within 5 % of its final value, from an undriven run at every corner in
+seconds, and `make powerdown` records the gain and phase figure at tt.

@@ -356,8 +356,10 @@ The limits are those of the SG13G2 Process Specification, section 2.15: Metal1 1
 Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1,
 10 mA per TopVia2, and rppd 1.2 mA per um of width. The currents are the largest averages under
 full drive at any corner, from the compression testbench on the extracted core in the whole
-signoff run of this revision. The output stage drew at most 31.0 mA through Lc3, and the supply
-gave at most 81.4 mW, both at fast_cold at the top drive level. That is 15.5 mA for each output
+signoff run of revision aed4417, before the bias switch and the line repairs. The output stage
+drew at most 31.0 mA through Lc3, and the supply gave at most 81.4 mW, both at fast_cold at
+the top drive level. The whole run of revision c87514c gives less (29.2 mA and 79.7 mW at
+fast_cold), so the table keeps the larger figures. That is 15.5 mA for each output
 device, because its base adds less than 0.1 mA.
 
 The testbench measures no other feed, so we take the input and driver feeds together as the
