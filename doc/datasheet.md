@@ -347,13 +347,13 @@ The model also writes the records that CI does not run, with `make records`, eac
 - `fine_tt.csv` and `fine_slow_hot.csv`: the transistors' output against available input at
   0.25 dB steps beside the model's.
 
-The records in the repository were made by `make records` on revision aed4417, the revision
-of the sign-off run above. At tt the model's OP1dB reads 0.64, 0.73 and 0.86 dB above the
-transistors' at 57, 60 and 64 GHz, and the small-signal gains agree within 0.1 dB at every
-tone, both falling by about 2.4 dB across the band. Over the fine sweeps from -30 to 0 dBm of
-available input, the model's output lies between 0.06 dB under and 0.34 dB over the
-transistors' at tt, and between 0.03 dB under and 0.50 dB over at slow_hot, where the
-transistors' OP1dB is 5.68 dBm and the model's 6.57 dBm.
+The records in the repository were made by `make records` on revision e05788e, whose design
+files are those of the sign-off run above. At tt the model's OP1dB reads 0.79, 0.90 and 1.05 dB
+above the transistors' at 57, 60 and 64 GHz, and the small-signal gains agree within 0.1 dB at
+every tone, both falling by about 2.4 dB across the band. Over the fine sweeps from -30 to 0 dBm
+of available input, the model's output lies between 0.04 dB under and 0.44 dB over the
+transistors' at tt, and between 0.02 dB under and 0.64 dB over at slow_hot, where the
+transistors' OP1dB is 5.35 dBm and the model's 6.50 dBm.
 
 ## Curves
 
@@ -363,7 +363,7 @@ S11, S21 and S22 at the five corners, with the returns and lines at their estima
 between 37 and 42 GHz, 3.4 to 4.6 dB above its 60 GHz value, and falls by 2.2 to 2.7 dB from
 57 to 64 GHz (sparam figures `s21_peak_ghz`, `s21_57_db` and `s21_64_db`, in the table
 above). Saturated output varies far less: at the top of the records' sweep at tt the
-transistors deliver 12.2, 12.1 and 12.0 dBm at 57, 60 and 64 GHz (`doc/records/frequency_tt.csv`).
+transistors deliver 12.0, 11.9 and 11.8 dBm at 57, 60 and 64 GHz (`doc/records/frequency_tt.csv`).
 
 ![Compression](datasheet/compression.png)
 
