@@ -1,7 +1,8 @@
 * orapa60 bias: diode-connected reference at 1 mA per emitter, and supply decoupling
 .subckt pa_bias IREF REP FEED EREF VCC VCC1 VCC2 E2 E3 GND
 
-* reference, one emitter at IREF = 1 mA; its collector is the bias bus
+* reference, one emitter at IREF = 1 mA; its collector is the IREF pin, which the switch joins
+* to the stages' feeds
 XQref IREF BREF EREF GND npn13G2 Nx=1
 
 * base resistor: 4.5 kohm copies every stage's N x Rb drop, and about 4 kohm more offsets
