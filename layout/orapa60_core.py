@@ -1,11 +1,20 @@
 # orapa60_core drawn from the kit's PCells with straight metal
+import atexit
 import json
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 KLAYOUT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes its preprocessed modules to fixed names in the temp folder,
+# so two drawings at once (the planted faults' copies, the crossing cases) collide there.
+# Each drawing takes a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="orapa60-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev

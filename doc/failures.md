@@ -407,3 +407,11 @@ With the 60 GHz tone through the IREF source's start, the wake-up from power-dow
 at tt on the extracted core, most of the CI budget. CI now reports the time until the output
 stage's current stays within 5 % of its final value, from an undriven run at every corner in
 seconds, and `make powerdown` records the gain and phase figure at tt.
+
+## Two planted faults drawing their layouts at once
+
+Two of the planted faults rebuild the layout in their own copies, and signoff runs them side by
+side. The kit's PCell library writes its preprocessed modules to fixed names in the temp
+folder, so one drawing removed a file that the other was loading, and the clamp fault's build
+failed in a CI run, which counts as no catch. The layout script now gives each drawing a temp
+folder of its own; three drawings at once then all completed.
