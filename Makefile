@@ -63,3 +63,12 @@ powerdown: $(GDS)
 	{ echo "# made by \`make powerdown\` at revision $$(git rev-parse --short HEAD), extracted core, tt:"; \
 	  echo "# EN and the IREF source start together, -30 dBm at 60 GHz"; \
 	  grep -h " = " $(POWERDOWN_RUN)/spec/wakeup_powerdown/*/command.log; } > doc/records/wakeup_powerdown_tt.txt
+
+# the control logic's testbench in Icarus, and its OpenROAD flow with KLayout DRC (about 4 minutes)
+.PHONY: logic flow
+
+logic:
+	$(PYTHON) -m orapa60.logicbench --out build/logic
+
+flow:
+	$(PYTHON) -m orapa60.flowbench --out build/flow
