@@ -1,8 +1,7 @@
 * pa_phase with its two DACs, each DAC bit on an ideal source that the testbench sets
 * state by state; S-parameter ports on RFIN and RFOUT
-.include spice/coil.spice
 
-.param ilsb=32u
+.param ilsb=68u
 Vdd vdd 0 {vdd}
 Ibias_i ibias_i 0 {ilsb}
 Ibias_q ibias_q 0 {ilsb}

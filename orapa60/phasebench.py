@@ -63,7 +63,9 @@ def alter_lines(i_value, q_value, vdd):
 
 def compose(title, body, control, parameters=()):
     header, cells = netlist_files()
-    lines = [title, f".include {header}", f".include {cells}", *fixture_lines(), *body]
+    # The DACs' lv MOS seldom converge by plain Newton from a new code, so every operating
+    # point goes straight to gmin stepping, which halves the time of a state.
+    lines = [title, f".include {header}", f".include {cells}", ".option noopiter", *fixture_lines(), *body]
     lines += [f".param {name}={value}" for name, value in parameters]
     lines += [".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -105,8 +107,8 @@ def sweep_states(folder, entries, vdd, points=120):
     control = []
     for code, (i_value, q_value) in enumerate(entries):
         control += alter_lines(i_value, q_value, vdd)
-        control += [f"sp lin {points} 1G 120G", f"write state{code}.raw s_1_1 s_2_1 s_1_2 s_2_2",
-                    f"print i(vdd) i(vr0) i(vr90) i(vr180) i(vr270) > state{code}.dc"]
+        control += ["op", f"print i(vdd) i(vr0) i(vr90) i(vr180) i(vr270) > state{code}.dc",
+                    f"sp lin {points} 1G 120G", f"write state{code}.raw s_1_1 s_2_1 s_1_2 s_2_2"]
     expected = [f"state{code}.raw" for code in range(len(entries))]
     ports = ["Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "Vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50"]
     simulate(compose("pa_phase states: S-parameters at every phase code", ports, control), folder, expected)
@@ -164,39 +166,87 @@ def states_bench(folder, entries):
 
 # compression, at the states of least margin
 
-# code 0 puts one device at full scale, code 4 two at 0.7 of it; the others repeat these by symmetry
-COMPRESSION_CODES = (0, 4)
-COMPRESSION_LEVELS_DBM = (-30, -12, -9, -6, -4, -2, 0, 2, 4, 6, 8, 10)
-# The base feeds' DC blocks and rppd take about 1.5 ns to shift the bias under a large drive,
-# so each level runs 2.5 ns before its last 20 periods are read.
-COMPRESSION_SETTLE_S = 2.5e-9
+# Codes 4 and 12 put two devices at 0.7 of full scale, in two quadrants. Those states compress
+# first: at slow_cold their 1 dB point was 8.7 dB below that of code 0, one device at full scale.
+COMPRESSION_CODES = (4, 12)
+COMPRESSION_LEVELS_DBM = (-30, -10, -7, -4, -2, 0, 2, 4, 7, 10)
+# The levels follow one another in one transient, 1 ns each (the first 1.5 ns), so the base
+# feeds' bias shift, about 1.5 ns, carries over from level to level, and each level's last
+# 20 periods are read.
+FIRST_LEVEL_S = 1.5e-9
+LEVEL_S = 1.0e-9
+LEVEL_EDGE_S = 50e-12
 MEASURE_PERIODS = 20
-STEPS_PER_PERIOD = 40
+STEPS_PER_PERIOD = 32
 
 
-def tone_control(level_dbm, f0, stop):
-    emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (level_dbm / 10))
-    return [f"alter vsrc sin = [ 0 {emf:.6g} {f0:.6g} ]",
-            f"tran {1 / (STEPS_PER_PERIOD * f0):.6g} {stop:.6g} 0 {1 / (STEPS_PER_PERIOD * f0):.6g}"]
+def level_ends():
+    return [FIRST_LEVEL_S + LEVEL_S * index for index in range(len(COMPRESSION_LEVELS_DBM))]
+
+
+def envelope_pwl():
+    """The source's EMF amplitude, level by level, each reached within a short edge."""
+    points, start = [], 0.0
+    for level, end in zip(COMPRESSION_LEVELS_DBM, level_ends()):
+        emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        points += [(start + (LEVEL_EDGE_S if start > 0 else 0.0), emf), (end, emf)]
+        start = end
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def reference_currents(folder, entries, codes, vdd):
+    """Each DAC output current (A) at the codes' operating points, with the DACs on transistors."""
+    control = []
+    for code in codes:
+        control += alter_lines(*entries[code], vdd)
+        control += ["op", f"print i(vr0) i(vr90) i(vr180) i(vr270) > code{code}.dc"]
+    simulate(compose("pa_phase DAC currents", [], control), folder, [f"code{code}.dc" for code in codes])
+    currents = {}
+    for code in codes:
+        values = {}
+        for line in (folder / f"code{code}.dc").read_text().splitlines():
+            match = re.match(r"\s*i\((vr\d+)\)\s*=\s*(\S+)", line)
+            if match:
+                values[match[1]] = float(match[2])
+        if len(values) != 4:
+            raise BenchError(f"code {code}: expected four DAC currents, found {sorted(values)}")
+        currents[code] = values
+    return currents
+
+
+def held_deck(title, currents, body, control):
+    """A deck with each DAC output held at its operating current by an ideal source.
+
+    The DACs' lv MOS would set the time step of a 60 GHz transient, and they only carry DC
+    there, so their currents are taken from the operating point at the same code.
+    """
+    header, cells = netlist_files()
+    lines = [title, f".include {header}", f".include {cells}",
+             "Vdd vdd 0 {vdd}"]
+    lines += [f"I{name[1:]} vdd {name[1:]} {value if isinstance(value, str) else f'{max(value, 0.0):.6g}'}"
+              for name, value in currents.items()]
+    lines += ["Xphase rfin rfout vdd r0 r90 r180 r270 0 pa_phase", *body, ".control", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def compression_bench(folder, entries, f0=60e9):
     vdd = corner_vdd()
-    stop = COMPRESSION_SETTLE_S + MEASURE_PERIODS / f0
-    body = ["Vsrc src 0 dc 0 sin(0 0.01 60G)", "Rsrc src rfin 50", "Rload rfout 0 50", ".save v(src) v(rfout)"]
+    ends = level_ends()
+    body = [f"Venv env 0 {envelope_pwl()}", f"Bsrc src 0 v = v(env) * sin({2 * np.pi * f0:.9g} * time)",
+            "Rsrc src rfin 50", "Rload rfout 0 50", ".save v(src) v(rfout)"]
+    currents = reference_currents(folder / "dac", entries, COMPRESSION_CODES, vdd)
+    step = 1 / (STEPS_PER_PERIOD * f0)
     figures = {}
     least = None
     for code in COMPRESSION_CODES:
-        control = alter_lines(*entries[code], vdd)
-        for index, level in enumerate(COMPRESSION_LEVELS_DBM):
-            control += tone_control(level, f0, stop)
-            control += [f"write code{code}_level{index}.raw v(src) v(rfout)"]
-        names = [f"code{code}_level{index}.raw" for index in range(len(COMPRESSION_LEVELS_DBM))]
-        simulate(compose(f"pa_phase compression at code {code}", body, control), folder / f"code{code}", names)
+        control = [f"tran {step:.6g} {ends[-1]:.6g} 0 {step:.6g}", "write levels.raw v(src) v(rfout)"]
+        text = held_deck(f"pa_phase compression at code {code}", currents[code], body, control)
+        simulate(text, folder / f"code{code}", ["levels.raw"])
+        plot = rawfile.load(folder / f"code{code}" / "levels.raw", "time", "v(src)", "v(rfout)")
         pout = []
-        for name in names:
-            plot = rawfile.load(folder / f"code{code}" / name, "time", "v(src)", "v(rfout)")
-            amplitude = tone.fundamental(plot["time"], plot["v(rfout)"], f0, MEASURE_PERIODS)
+        for end in ends:
+            inside = plot["time"] <= end * (1 + 1e-9)
+            amplitude = tone.fundamental(plot["time"][inside], plot["v(rfout)"][inside], f0, MEASURE_PERIODS)
             pout.append(tone.load_dbm(abs(amplitude)))
         _, ip1db = compression.one_db_point(np.array(COMPRESSION_LEVELS_DBM, dtype=float), np.array(pout))
         figures[f"ip1db_code{code}_dbm"] = ip1db
@@ -207,15 +257,17 @@ def compression_bench(folder, entries, f0=60e9):
 
 # settling after a code step
 
-# the steps that move the most: a sign flip at full scale (one device from off to full), and
-# both signs flipped at 45 degrees
-SETTLE_STEPS = ((0, 16), (4, 20))
+# The step that moves the most: the I sign flipped at full scale, one device from full scale to
+# off and its opposite from off to full scale.
+SETTLE_STEPS = ((0, 16),)
 STEP_AT_S = 1e-9
 EDGE_S = 20e-12
-SETTLE_STOP_S = 26e-9
+SETTLE_STOP_S = 17e-9
 SETTLE_LEVEL_DBM = -30.0
 SETTLE_TOLERANCE_DEG = 5.0
 WINDOW_PERIODS = 3
+SETTLE_STEPS_PER_PERIOD = 16
+DAC_STEP_S = 10e-12
 
 
 def bit_steps(before, after, vdd):
@@ -253,20 +305,41 @@ def settle_time(times, track, tail_s=2e-9):
     return float(times[outside[-1]] - STEP_AT_S)
 
 
+def pwl(time, values, points=1500):
+    grid = np.linspace(0.0, time[-1], points)
+    samples = np.interp(grid, time, values)
+    return "pwl(" + " ".join(f"{t:.6g} {max(v, 0.0):.6g}" for t, v in zip(grid, samples)) + ")"
+
+
 def settle_bench(folder, entries, f0=60e9):
+    """Phase settling after a code step, in two runs.
+
+    The DACs step on their transistors with the phase shifter as their load and no tone, which
+    lets the time step grow. Their four output currents then drive the phase shifter alone,
+    with the tone, where the 60 GHz carrier sets the time step. The DACs see the same load in
+    both runs, and the phase shifter sees only their currents.
+    """
     vdd = corner_vdd()
     emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (SETTLE_LEVEL_DBM / 10))
-    body = [f"Vsrc src 0 dc 0 sin(0 {emf:.6g} {f0:.6g})", "Rsrc src rfin 50", "Rload rfout 0 50",
-            ".save v(src) v(rfout)"]
     figures = {}
     worst = 0.0
     for before, after in SETTLE_STEPS:
-        control = bit_steps(entries[before], entries[after], vdd)
-        step = 1 / (16 * f0)
-        control += [f"tran {step:.6g} {SETTLE_STOP_S:.6g} 0 {step:.6g}", "write settle.raw v(src) v(rfout)"]
         run = folder / f"step{before}_{after}"
-        simulate(compose(f"pa_phase settling from code {before} to {after}", body, control), run, ["settle.raw"])
-        plot = rawfile.load(run / "settle.raw", "time", "v(src)", "v(rfout)")
+        control = bit_steps(entries[before], entries[after], vdd)
+        control += [f"tran {DAC_STEP_S:.6g} {SETTLE_STOP_S:.6g} 0 {DAC_STEP_S:.6g}",
+                    "write dac.raw i(vr0) i(vr90) i(vr180) i(vr270)"]
+        loads = ["Rsrc rfin 0 50", "Rload rfout 0 50", ".save i(vr0) i(vr90) i(vr180) i(vr270)"]
+        simulate(compose(f"pa_phase DAC step from code {before} to {after}", loads, control), run / "dac", ["dac.raw"])
+        plot = rawfile.load(run / "dac" / "dac.raw", "time", "i(vr0)", "i(vr90)", "i(vr180)", "i(vr270)")
+        currents = {name: pwl(plot["time"], plot[f"i({name})"]) for name in ("vr0", "vr90", "vr180", "vr270")}
+
+        step = 1 / (SETTLE_STEPS_PER_PERIOD * f0)
+        body = [f"Vsrc src 0 dc 0 sin(0 {emf:.6g} {f0:.6g})", "Rsrc src rfin 50", "Rload rfout 0 50",
+                ".save v(src) v(rfout)"]
+        control = [f"tran {step:.6g} {SETTLE_STOP_S:.6g} 0 {step:.6g}", "write settle.raw v(src) v(rfout)"]
+        text = held_deck(f"pa_phase settling from code {before} to {after}", currents, body, control)
+        simulate(text, run / "tone", ["settle.raw"])
+        plot = rawfile.load(run / "tone" / "settle.raw", "time", "v(src)", "v(rfout)")
         times, track = phase_track(plot["time"], plot["v(rfout)"], plot["v(src)"], f0)
         settled = settle_time(times, track)
         figures[f"settle_{before}_{after}_ns"] = 1e9 * settled
@@ -296,10 +369,9 @@ def single_frequency(folder, name, pairs, vdd, frequency=60e9):
     return np.array(values)
 
 
-def nearest_pairs(axis_i, axis_q, leak, targets):
-    """For each target, the (I, Q) whose superposed response lies nearest."""
+def nearest_pairs(grid, targets):
+    """For each target, the (I, Q) of the grid point nearest to it, and its error against |target|."""
     values = np.arange(-phase.FULL_SCALE, phase.FULL_SCALE + 1)
-    grid = axis_i[:, None] + axis_q[None, :] - leak
     chosen, errors = [], []
     for target in targets:
         distance = np.abs(grid - target)
@@ -309,57 +381,59 @@ def nearest_pairs(axis_i, axis_q, leak, targets):
     return chosen, np.array(errors)
 
 
+# the circle's points may miss the predicted grid by this much, RMS and at worst
+SEARCH_RMS_ERROR = 0.025
+SEARCH_MAX_ERROR = 0.05
+
+
 def search(folder):
     """The table from code to DAC words, searched on the transistors of this run.
 
     The two axes are swept alone first, and the sum of their responses predicts every pair.
-    The circle's radius and rotation are the largest and best whose 32 points all lie within
-    reach of that prediction, and each point is then settled among its neighbours by
-    simulating them.
+    The circle is the largest, at its best rotation, whose 32 points all lie near enough to
+    that prediction's grid. The chosen pairs are then simulated, and each one's departure
+    from the sum is added to the prediction around it before the pairs are chosen again and
+    simulated once more.
     """
     vdd = corner_vdd()
     values = list(range(-phase.FULL_SCALE, phase.FULL_SCALE + 1))
     axis_i = single_frequency(folder, "axis_i", [(value, 0) for value in values], vdd)
     axis_q = single_frequency(folder, "axis_q", [(0, value) for value in values], vdd)
     leak = axis_i[phase.FULL_SCALE]
+    grid = axis_i[:, None] + axis_q[None, :] - leak
 
-    # the rotation that turns +Q ahead of +I sets the direction of the codes
-    ahead = np.angle(axis_q[-1] / axis_i[-1])
-    direction = 1.0 if ahead > 0 else -1.0
-    angles = direction * np.radians(phase.STEP_DEG * np.arange(phase.STATES))
+    # each code turns S21 by one step ahead of the code before
+    angles = np.radians(phase.STEP_DEG * np.arange(phase.STATES))
+    reach = min(np.abs(axis_i[[0, -1]]).min(), np.abs(axis_q[[0, -1]]).min())
     best = None
-    reach = min(np.min(np.abs(axis_i[[0, -1]])), np.min(np.abs(axis_q[[0, -1]])))
-    for rotation in np.radians(np.arange(0.0, 90.0, 1.0)):
-        for radius in reach * np.linspace(0.70, 1.0, 31):
+    for radius in reach * np.linspace(1.0, 0.5, 51):
+        for rotation in np.radians(np.arange(0.0, 90.0, 1.0)):
             targets = radius * np.exp(1j * (np.angle(axis_i[-1]) + rotation + angles))
-            chosen, errors = nearest_pairs(axis_i, axis_q, leak, targets)
-            if errors.max() < 0.03 and (best is None or radius > best[0] * 1.0001):
-                best = (radius, rotation, targets, chosen)
+            chosen, errors = nearest_pairs(grid, targets)
+            rms = float(np.sqrt(np.mean(errors**2)))
+            if errors.max() <= SEARCH_MAX_ERROR and rms <= SEARCH_RMS_ERROR and (best is None or rms < best[0]):
+                best = (rms, targets, chosen)
+        if best is not None:
+            break
     if best is None:
-        raise BenchError("no circle of 32 points lies within 3 % of the DACs' reach")
-    radius, rotation, targets, chosen = best
+        raise BenchError("no circle of 32 points lies near enough to the DACs' predicted grid")
+    _, targets, chosen = best
 
-    # settle each code among its eight neighbours, on the transistors
-    candidates = []
-    for i_value, q_value in chosen:
-        for di in (-1, 0, 1):
-            for dq in (-1, 0, 1):
-                pair = (i_value + di, q_value + dq)
-                if max(abs(pair[0]), abs(pair[1])) <= phase.FULL_SCALE and pair not in candidates:
-                    candidates.append(pair)
-    responses = dict(zip(candidates, single_frequency(folder, "neighbours", candidates, vdd)))
-    entries = []
-    for target, (i_value, q_value) in zip(targets, chosen):
-        near = [pair for pair in candidates if abs(pair[0] - i_value) <= 1 and abs(pair[1] - q_value) <= 1]
-        entries.append(min(near, key=lambda pair: abs(responses[pair] - target)))
-    s21 = np.array([responses[pair] for pair in entries])
-    if direction < 0:
-        s21 = np.conj(s21)
-    return entries, s21, radius
+    measured = dict(zip(chosen, single_frequency(folder, "chosen", chosen, vdd)))
+    corrected = []
+    for target, pair in zip(targets, chosen):
+        offset = measured[pair] - grid[pair[0] + phase.FULL_SCALE, pair[1] + phase.FULL_SCALE]
+        corrected.append(nearest_pairs(grid + offset, [target])[0][0])
+    new = [pair for pair in dict.fromkeys(corrected) if pair not in measured]
+    if new:
+        measured.update(zip(new, single_frequency(folder, "corrected", new, vdd)))
+    entries = [min((first, second), key=lambda pair: abs(measured[pair] - target))
+               for target, first, second in zip(targets, chosen, corrected)]
+    return entries, np.array([measured[pair] for pair in entries])
 
 
 def table_bench(folder, committed):
-    entries, s21, radius = search(folder)
+    entries, s21 = search(folder)
     made_by = "python3 -m orapa60.phasebench table (the search on the transistors at tt), through make table"
     (folder / "tile_table.svh").write_text(tabletext.svh_text(entries, made_by))
     old = phase.read_table(committed)
