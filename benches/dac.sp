@@ -1,5 +1,5 @@
 orapa60 dac: the phase shifter's current DAC into stand-ins of its references, over its codes, with its outputs held, and through code steps
-.param ibias=32u force=0 vforce=0.82 dwell=25n edge=50p
+.param ibias=68u force=0 vforce=0.82 dwell=25n edge=50p
 
 * stand-in of one reference of the phase shifter: four npn13G2 diode-connected through
 * 2 kohm (2.0 kohm at tt), and 0.2 pF
@@ -63,32 +63,32 @@ Xdut vcc ibias sign m4 m3 m2 m1 m0 outp outn 0 pa_dac
 .control
 * every code at the least, nominal and largest bias current. The DAC has no loop but its
 * diodes, so DC sweeps are fine here
-alterparam ibias = 16u
+alterparam ibias = 34u
 reset
 dc vcode 0 63 1
 let ip = i(vp)
 let in = i(vn)
 let isupply = i(vsup)
 let iset = i(vib)
-write dac_dc16.raw code ip in isupply iset
+write dac_dc34.raw code ip in isupply iset
 
-alterparam ibias = 64u
+alterparam ibias = 136u
 reset
 dc vcode 0 63 1
 let ip = i(vp)
 let in = i(vn)
 let isupply = i(vsup)
 let iset = i(vib)
-write dac_dc64.raw code ip in isupply iset
+write dac_dc136.raw code ip in isupply iset
 
-alterparam ibias = 32u
+alterparam ibias = 68u
 reset
 dc vcode 0 63 1
 let ip = i(vp)
 let in = i(vn)
 let isupply = i(vsup)
 let iset = i(vib)
-write dac_dc32.raw code ip in isupply iset
+write dac_dc68.raw code ip in isupply iset
 
 * code 31 at each sign with both outputs held at 0.82 and 0.95 V
 alterparam force = 1

@@ -167,12 +167,14 @@ def states_bench(folder, entries):
 # compression, at the states of least margin
 
 # Codes 4 and 12 put two devices at 0.7 of full scale, in two quadrants. Those states compress
-# first: at slow_cold their 1 dB point was 8.7 dB below that of code 0, one device at full scale.
+# first: at slow_cold their 1 dB point was 8.7 dB below that of code 0, one device at full scale,
+# in a run of the first table.
 COMPRESSION_CODES = (4, 12)
 COMPRESSION_LEVELS_DBM = (-30, -10, -7, -4, -2, 0, 2, 4, 7, 10)
-# The levels follow one another in one transient, 1 ns each (the first 1.5 ns), so the base
-# feeds' bias shift, about 1.5 ns, carries over from level to level, and each level's last
-# 20 periods are read.
+# The levels follow one another in one transient, 1 ns each (the first 1.5 ns), so that the
+# base feeds' bias shift (5.2 kohm on about 0.4 pF) carries over from level to level, and each
+# level's last 20 periods are read. At slow_cold the 1 dB point came 0.35 dB higher than with
+# each level run alone for 2.5 ns at 40 points a period.
 FIRST_LEVEL_S = 1.5e-9
 LEVEL_S = 1.0e-9
 LEVEL_EDGE_S = 50e-12

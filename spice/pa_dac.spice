@@ -1,4 +1,7 @@
 * orapa60 tile: 5-bit sign-magnitude current DAC for one reference of the phase shifter
+* Every device was sized for a 32 uA LSB and is drawn at twice that width for the phase
+* shifter's 68 uA, so its densities, voltages and time constants are those of the sizing runs
+* quoted below, where the currents are halved.
 
 * One gate line: a NOR decodes "bit set and this side chosen", and the line is switched
 * between VCC (off) and the bias line VB (on). The pull-up and the pass gate are sized per
@@ -32,11 +35,11 @@ XMpassp G ENB VB VCC sg13_lv_pmos w={wsw} l=0.13u ng={ngsw}
 
 * Master, diode-connected, sourcing the bias current that the external sink pulls out of
 * IBIAS. It is the same device as a unit, so the LSB follows IBIAS, but it sits at Vsd = Vsg
-* (0.43 to 0.57 V at 32 uA) while the units sit at VCC less the reference's voltage (0.27 to
+* (0.43 to 0.57 V at the sized density) while the units sit at VCC less the reference's voltage (0.27 to
 * 0.5 V at full scale). With VB's error below, the dac testbench gives an LSB from 9 % under
 * to 8 % over IBIAS at 32 uA over the corners, and from 15 % under (64 uA) to 16 % over
 * (16 uA) over the bias range
-XMm IBIAS IBIAS VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
+XMm IBIAS IBIAS VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
 
 * Copy of the master at a quarter of the helper's size (77 uA at IBIAS = 32 uA), turned
 * around by an NMOS mirror of 1 to 4 into the helper's sink. Their drains sit at different
@@ -44,19 +47,19 @@ XMm IBIAS IBIAS VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
 * PMOS pair has L = 0.5 um and the NMOS pair 4 um. The NMOS width puts ND near VB: VB stays
 * within 9 mV of IBIAS over the corners and IBIAS from 16 to 64 uA, where 8.4 um left
 * the copy near triode at slow_hot and 64 uA (16 mV)
-XMcopy ND IBIAS VCC VCC sg13_lv_pmos w=40u l=0.5u ng=4
-XMnd ND ND GND GND sg13_lv_nmos w=12.6u l=4u
-XMsink VB ND GND GND sg13_lv_nmos w=50.4u l=4u ng=4
+XMcopy ND IBIAS VCC VCC sg13_lv_pmos w=80u l=0.5u ng=8
+XMnd ND ND GND GND sg13_lv_nmos w=25.2u l=4u ng=2
+XMsink VB ND GND GND sg13_lv_nmos w=100.8u l=4u ng=8
 
 * Helper, diode-connected on VB, 310 uA and 3.5 mS at tt. Its gm sets the recovery from the
 * charge of a step (0.32 pC from 31 units' gates at tt), and its sink pulls VB down with
 * up to 310 uA while a large step cuts the helper off
-XMh VB VB VCC VCC sg13_lv_pmos w=160u l=0.5u ng=16
+XMh VB VB VCC VCC sg13_lv_pmos w=320u l=0.5u ng=32
 
 * VB decoupling, 0.6 pF. It holds VB's jump at a step from 0 to 31 to about 0.14 V (0.23 V
 * without it). More only slows the helper's recovery: 0.9 pF in place of none added 0.7 ns
 * at slow_cold in a sizing run
-XCvb VCC VB cap_cmim w=20u l=20u
+XCvb VCC VB cap_cmim w=28.3u l=28.3u
 
 * input complements; SIGN's inverter drives the five N-side NOR gates
 XMsignp SIGNB SIGN VCC VCC sg13_lv_pmos w=4u l=0.13u
@@ -76,84 +79,84 @@ XMm0n M0B M0 GND GND sg13_lv_nmos w=0.5u l=0.13u
 * sizing run at slow_cold, 0 to 31 settled in 9.1 ns with 1 um per unit, 6.8 ns with 2 um
 * and 6.4 ns with 4 um. The pull-up is half the pass width, and the NOR gate and inverter
 * grow with the pass gate they drive
-XLP4 GP4 VB M4B SIGN VCC GND pa_dac_line wsw=32u ngsw=4 wup=16u ngup=2 wlog=2u
-XLP3 GP3 VB M3B SIGN VCC GND pa_dac_line wsw=16u ngsw=2 wup=8u wlog=1u
-XLP2 GP2 VB M2B SIGN VCC GND pa_dac_line wsw=8u wup=4u wlog=0.5u
-XLP1 GP1 VB M1B SIGN VCC GND pa_dac_line wsw=4u wup=2u wlog=0.5u
-XLP0 GP0 VB M0B SIGN VCC GND pa_dac_line wsw=2u wup=1u wlog=0.5u
-XLN4 GN4 VB M4B SIGNB VCC GND pa_dac_line wsw=32u ngsw=4 wup=16u ngup=2 wlog=2u
-XLN3 GN3 VB M3B SIGNB VCC GND pa_dac_line wsw=16u ngsw=2 wup=8u wlog=1u
-XLN2 GN2 VB M2B SIGNB VCC GND pa_dac_line wsw=8u wup=4u wlog=0.5u
-XLN1 GN1 VB M1B SIGNB VCC GND pa_dac_line wsw=4u wup=2u wlog=0.5u
-XLN0 GN0 VB M0B SIGNB VCC GND pa_dac_line wsw=2u wup=1u wlog=0.5u
+XLP4 GP4 VB M4B SIGN VCC GND pa_dac_line wsw=64u ngsw=8 wup=32u ngup=4 wlog=4u
+XLP3 GP3 VB M3B SIGN VCC GND pa_dac_line wsw=32u ngsw=4 wup=16u ngup=2 wlog=2u
+XLP2 GP2 VB M2B SIGN VCC GND pa_dac_line wsw=16u ngsw=2 wup=8u ngup=2 wlog=1u
+XLP1 GP1 VB M1B SIGN VCC GND pa_dac_line wsw=8u ngsw=2 wup=4u ngup=2 wlog=1u
+XLP0 GP0 VB M0B SIGN VCC GND pa_dac_line wsw=4u ngsw=2 wup=2u ngup=2 wlog=1u
+XLN4 GN4 VB M4B SIGNB VCC GND pa_dac_line wsw=64u ngsw=8 wup=32u ngup=4 wlog=4u
+XLN3 GN3 VB M3B SIGNB VCC GND pa_dac_line wsw=32u ngsw=4 wup=16u ngup=2 wlog=2u
+XLN2 GN2 VB M2B SIGNB VCC GND pa_dac_line wsw=16u ngsw=2 wup=8u ngup=2 wlog=1u
+XLN1 GN1 VB M1B SIGNB VCC GND pa_dac_line wsw=8u ngsw=2 wup=4u ngup=2 wlog=1u
+XLN0 GN0 VB M0B SIGNB VCC GND pa_dac_line wsw=4u ngsw=2 wup=2u ngup=2 wlog=1u
 
 * Units, one instance each so that each draws its own mismatch. W/L = 40 holds 32 uA in
 * moderate inversion (Vsd,sat 0.15 V at slow_cold), so they stay saturated with 0.19 V
 * across them. L = 0.3 um rather than longer, because the gate charge they dump on VB sets
 * the settling (21 fF each at tt). With L = 0.5 um, 0 to 31 took 15.7 ns at slow_cold in a
 * sizing run. Over 20 mismatch samples at tt the worst DNL was 0.23 LSB
-XUP4a OUTP GP4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP4b OUTP GP4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP4c OUTP GP4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP4d OUTP GP4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP4e OUTP GP4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP4f OUTP GP4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP4g OUTP GP4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP4h OUTP GP4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP4i OUTP GP4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP4j OUTP GP4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP4k OUTP GP4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP4l OUTP GP4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP4m OUTP GP4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP4n OUTP GP4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP4o OUTP GP4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP4p OUTP GP4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP3a OUTP GP3 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP3b OUTP GP3 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP3c OUTP GP3 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP3d OUTP GP3 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP3e OUTP GP3 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP3f OUTP GP3 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP3g OUTP GP3 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP3h OUTP GP3 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP2a OUTP GP2 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP2b OUTP GP2 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP2c OUTP GP2 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP2d OUTP GP2 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP1a OUTP GP1 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP1b OUTP GP1 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUP0a OUTP GP0 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
+XUP4a OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP4b OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP4c OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP4d OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP4e OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP4f OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP4g OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP4h OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP4i OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP4j OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP4k OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP4l OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP4m OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP4n OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP4o OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP4p OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP3a OUTP GP3 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP3b OUTP GP3 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP3c OUTP GP3 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP3d OUTP GP3 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP3e OUTP GP3 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP3f OUTP GP3 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP3g OUTP GP3 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP3h OUTP GP3 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP2a OUTP GP2 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP2b OUTP GP2 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP2c OUTP GP2 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP2d OUTP GP2 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP1a OUTP GP1 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP1b OUTP GP1 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUP0a OUTP GP0 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
 
-XUN4a OUTN GN4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN4b OUTN GN4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN4c OUTN GN4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN4d OUTN GN4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN4e OUTN GN4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN4f OUTN GN4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN4g OUTN GN4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN4h OUTN GN4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN4i OUTN GN4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN4j OUTN GN4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN4k OUTN GN4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN4l OUTN GN4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN4m OUTN GN4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN4n OUTN GN4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN4o OUTN GN4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN4p OUTN GN4 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN3a OUTN GN3 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN3b OUTN GN3 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN3c OUTN GN3 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN3d OUTN GN3 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN3e OUTN GN3 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN3f OUTN GN3 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN3g OUTN GN3 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN3h OUTN GN3 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN2a OUTN GN2 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN2b OUTN GN2 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN2c OUTN GN2 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN2d OUTN GN2 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN1a OUTN GN1 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN1b OUTN GN1 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
-XUN0a OUTN GN0 VCC VCC sg13_lv_pmos w=12u l=0.3u ng=2
+XUN4a OUTN GN4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN4b OUTN GN4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN4c OUTN GN4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN4d OUTN GN4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN4e OUTN GN4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN4f OUTN GN4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN4g OUTN GN4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN4h OUTN GN4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN4i OUTN GN4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN4j OUTN GN4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN4k OUTN GN4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN4l OUTN GN4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN4m OUTN GN4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN4n OUTN GN4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN4o OUTN GN4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN4p OUTN GN4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN3a OUTN GN3 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN3b OUTN GN3 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN3c OUTN GN3 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN3d OUTN GN3 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN3e OUTN GN3 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN3f OUTN GN3 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN3g OUTN GN3 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN3h OUTN GN3 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN2a OUTN GN2 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN2b OUTN GN2 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN2c OUTN GN2 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN2d OUTN GN2 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN1a OUTN GN1 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN1b OUTN GN1 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
+XUN0a OUTN GN0 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
 
 .ends pa_dac
