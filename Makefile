@@ -72,3 +72,12 @@ logic:
 
 flow:
 	$(PYTHON) -m orapa60.flowbench --out build/flow
+
+# The phase table: the search on the transistors at tt, then the generated include into rtl/.
+# Run it after any change to pa_phase or pa_dac (about 5 minutes); the phase_table_current row
+# fails until the committed table is the search's.
+TABLE_RUN := build/records/table
+.PHONY: table
+table:
+	signoff sim signoff/orapa60_tile.toml phase_table --corner tt --samples 0 --out $(TABLE_RUN)
+	cp $(TABLE_RUN)/spec/phase_table/tt/tile_table.svh rtl/tile_table.svh

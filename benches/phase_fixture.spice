@@ -1,23 +1,11 @@
-* pa_phase with its two DACs, each DAC bit on an ideal source that the testbench sets
-* state by state; S-parameter ports on RFIN and RFOUT
+* pa_phase with its two DACs. The testbench adds the DAC bits, what drives RFIN and what
+* loads RFOUT
 
 .param ilsb=68u
 Vdd vdd 0 {vdd}
 Ibias_i ibias_i 0 {ilsb}
 Ibias_q ibias_q 0 {ilsb}
 
-Vis is 0 0
-Vi4 i4 0 0
-Vi3 i3 0 0
-Vi2 i2 0 0
-Vi1 i1 0 0
-Vi0 i0 0 0
-Vqs qs 0 0
-Vq4 q4 0 0
-Vq3 q3 0 0
-Vq2 q2 0 0
-Vq1 q1 0 0
-Vq0 q0 0 0
 XdacI vdd ibias_i is i4 i3 i2 i1 i0 dac0 dac180 0 pa_dac
 XdacQ vdd ibias_q qs q4 q3 q2 q1 q0 dac90 dac270 0 pa_dac
 

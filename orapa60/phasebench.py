@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "rtl" / "tile_table.svh"
 FIXTURE = "benches/phase_fixture.spice"
 SIMULATION_TIMEOUT_S = 900
-BIT_SOURCES = ("vis", "vi4", "vi3", "vi2", "vi1", "vi0", "vqs", "vq4", "vq3", "vq2", "vq1", "vq0")
+BIT_NODES = ("is", "i4", "i3", "i2", "i1", "i0", "qs", "q4", "q3", "q2", "q1", "q0")
+REFERENCES = ("r0", "r90", "r180", "r270")
 
 
 class BenchError(RuntimeError):
@@ -47,7 +48,7 @@ def fixture_lines():
 
 
 def bit_levels(i_value, q_value, vdd):
-    """Gate levels of the two DAC words, in BIT_SOURCES order."""
+    """Gate levels of the two DAC words, in BIT_NODES order."""
     levels = []
     for value in (i_value, q_value):
         if abs(value) > phase.FULL_SCALE:
@@ -57,15 +58,24 @@ def bit_levels(i_value, q_value, vdd):
     return levels
 
 
-def alter_lines(i_value, q_value, vdd):
-    return [f"alter {name} dc={level:.4g}" for name, level in zip(BIT_SOURCES, bit_levels(i_value, q_value, vdd))]
+def swept_bits(pairs, vdd):
+    """Bit sources that follow the swept node st: state k's levels hold from k - 0.4 to k + 0.4."""
+    columns = list(zip(*(bit_levels(i_value, q_value, vdd) for i_value, q_value in pairs)))
+    lines = ["Vstate st 0 0"]
+    for node, levels in zip(BIT_NODES, columns):
+        points = []
+        for index, level in enumerate(levels):
+            points += [f"{index - 0.4:g}, {level:.4g}", f"{index + 0.4:g}, {level:.4g}"]
+        lines.append(f"B{node} {node} 0 v = pwl(v(st), {', '.join(points)})")
+    return lines
 
 
 def compose(title, body, control, parameters=()):
     header, cells = netlist_files()
-    # The DACs' lv MOS seldom converge by plain Newton from a new code, so every operating
-    # point goes straight to gmin stepping, which halves the time of a state.
-    lines = [title, f".include {header}", f".include {cells}", ".option noopiter", *fixture_lines(), *body]
+    # The off gate lines and NOR nodes of the DACs hang on leakage alone, so 1 Tohm ties them
+    # down, and each new code goes straight to gmin stepping, which plain Newton from the code
+    # before seldom spares (the DC sweep of the 32 states took 19 s against 23 s at tt)
+    lines = [title, f".include {header}", f".include {cells}", ".option rshunt=1e12 noopiter", *fixture_lines(), *body]
     lines += [f".param {name}={value}" for name, value in parameters]
     lines += [".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -102,29 +112,45 @@ def corner_vdd():
 
 # the 32 states, small signal
 
+def state_currents(folder, pairs, vdd):
+    """Supply current and each DAC output current (A) at every (I, Q) pair, on the transistors.
+
+    One DC sweep steps through the pairs, so each operating point starts from the one before.
+    """
+    control = ["dc vstate 0 {} 1".format(len(pairs) - 1),
+               "wrdata currents.txt i(vdd) i(vr0) i(vr90) i(vr180) i(vr270)"]
+    simulate(compose("pa_phase DAC currents at each state", swept_bits(pairs, vdd), control),
+             folder, ["currents.txt"])
+    table = np.loadtxt(folder / "currents.txt", ndmin=2)
+    if table.shape[0] != len(pairs):
+        raise BenchError(f"{folder}: expected {len(pairs)} operating points, read {table.shape[0]}")
+    # wrdata writes the sweep beside each vector
+    return [{"vdd": -row[1], **{name: row[2 * k + 3] for k, name in enumerate(REFERENCES)}} for row in table]
+
+
+def held_sweep(folder, name, currents, sweep, outputs):
+    """The phase shifter alone, its references held at each state's DAC currents, one analysis a state.
+
+    The DACs only set the references' DC currents, and each reference node is held at RF by its
+    0.5 pF and isolated from its base by 5.2 kohm, so their output impedance is left out.
+    """
+    control = []
+    for index, state in enumerate(currents):
+        control += [f"alter i{ref} dc={max(state[ref], 0.0):.9g}" for ref in REFERENCES]
+        control += [sweep, *[line.format(index=index) for line in outputs]]
+    held = {ref: 0.0 for ref in REFERENCES}
+    ports = ["Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "Vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50"]
+    return held_deck(f"pa_phase {name}: held DAC currents", held, ports, control)
+
+
 def sweep_states(folder, entries, vdd, points=120):
     """S-parameters from 1 to 120 GHz at every state, one raw file a state."""
-    control = []
-    for code, (i_value, q_value) in enumerate(entries):
-        control += alter_lines(i_value, q_value, vdd)
-        control += ["op", f"print i(vdd) i(vr0) i(vr90) i(vr180) i(vr270) > state{code}.dc",
-                    f"sp lin {points} 1G 120G", f"write state{code}.raw s_1_1 s_2_1 s_1_2 s_2_2"]
+    currents = state_currents(folder / "dac", entries, vdd)
     expected = [f"state{code}.raw" for code in range(len(entries))]
-    ports = ["Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "Vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50"]
-    simulate(compose("pa_phase states: S-parameters at every phase code", ports, control), folder, expected)
-    return [sparam.read_network(folder / name) for name in expected]
-
-
-def read_state_currents(folder, code):
-    """Supply and reference currents (mA) of one state, printed at its operating point."""
-    values = {}
-    for line in (folder / f"state{code}.dc").read_text().splitlines():
-        match = re.match(r"\s*i\((\w+)\)\s*=\s*(\S+)", line)
-        if match:
-            values[match[1]] = -1e3 * float(match[2]) if match[1] == "vdd" else 1e3 * float(match[2])
-    if len(values) != 5:
-        raise BenchError(f"state {code}: expected five currents, found {sorted(values)}")
-    return values
+    text = held_sweep(folder, "states", currents, f"sp lin {points} 1G 120G",
+                      ["write state{index}.raw s_1_1 s_2_1 s_1_2 s_2_2"])
+    simulate(text, folder, expected)
+    return [sparam.read_network(folder / name) for name in expected], currents
 
 
 def at(net, frequency):
@@ -136,7 +162,7 @@ def at(net, frequency):
 
 def states_bench(folder, entries):
     vdd = corner_vdd()
-    networks = sweep_states(folder, entries, vdd)
+    networks, currents = sweep_states(folder, entries, vdd)
     figures = {}
     for tag, frequency in (("", 60e9), ("_57", 57e9), ("_64", 64e9)):
         s21 = np.array([at(net, frequency)[1, 0] for net in networks])
@@ -151,16 +177,15 @@ def states_bench(folder, entries):
     s21 = np.array([at(net, 60e9)[1, 0] for net in networks])
     errors = phase.phase_errors_deg(s21)
     gains = phase.gain_db(s21)
-    currents = [read_state_currents(folder, code) for code in range(len(entries))]
-    figures["supply_max_ma"] = max(current["vdd"] for current in currents)
+    figures["supply_max_ma"] = 1e3 * max(current["vdd"] for current in currents)
     with open(folder / "states.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "i", "q", "gain_db", "phase_deg", "phase_error_deg", "supply_ma",
                          "ref0_ma", "ref90_ma", "ref180_ma", "ref270_ma"])
         for code, ((i_value, q_value), value, error, current) in enumerate(zip(entries, s21, errors, currents)):
             writer.writerow([code, i_value, q_value, f"{gains[code]:.3f}", f"{np.degrees(np.angle(value)):.2f}",
-                             f"{error:.2f}", f"{current['vdd']:.3f}", *(f"{current[name]:.4f}"
-                             for name in ("vr0", "vr90", "vr180", "vr270"))])
+                             f"{error:.2f}", f"{1e3 * current['vdd']:.3f}",
+                             *(f"{1e3 * current[name]:.4f}" for name in REFERENCES)])
     return figures
 
 
@@ -196,26 +221,6 @@ def envelope_pwl():
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def reference_currents(folder, entries, codes, vdd):
-    """Each DAC output current (A) at the codes' operating points, with the DACs on transistors."""
-    control = []
-    for code in codes:
-        control += alter_lines(*entries[code], vdd)
-        control += ["op", f"print i(vr0) i(vr90) i(vr180) i(vr270) > code{code}.dc"]
-    simulate(compose("pa_phase DAC currents", [], control), folder, [f"code{code}.dc" for code in codes])
-    currents = {}
-    for code in codes:
-        values = {}
-        for line in (folder / f"code{code}.dc").read_text().splitlines():
-            match = re.match(r"\s*i\((vr\d+)\)\s*=\s*(\S+)", line)
-            if match:
-                values[match[1]] = float(match[2])
-        if len(values) != 4:
-            raise BenchError(f"code {code}: expected four DAC currents, found {sorted(values)}")
-        currents[code] = values
-    return currents
-
-
 def held_deck(title, currents, body, control):
     """A deck with each DAC output held at its operating current by an ideal source.
 
@@ -225,8 +230,8 @@ def held_deck(title, currents, body, control):
     header, cells = netlist_files()
     lines = [title, f".include {header}", f".include {cells}",
              "Vdd vdd 0 {vdd}"]
-    lines += [f"I{name[1:]} vdd {name[1:]} {value if isinstance(value, str) else f'{max(value, 0.0):.6g}'}"
-              for name, value in currents.items()]
+    lines += [f"I{ref} vdd {ref} {value if isinstance(value, str) else f'{max(value, 0.0):.9g}'}"
+              for ref, value in currents.items()]
     lines += ["Xphase rfin rfout vdd r0 r90 r180 r270 0 pa_phase", *body, ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -236,7 +241,8 @@ def compression_bench(folder, entries, f0=60e9):
     ends = level_ends()
     body = [f"Venv env 0 {envelope_pwl()}", f"Bsrc src 0 v = v(env) * sin({2 * np.pi * f0:.9g} * time)",
             "Rsrc src rfin 50", "Rload rfout 0 50", ".save v(src) v(rfout)"]
-    currents = reference_currents(folder / "dac", entries, COMPRESSION_CODES, vdd)
+    swept = state_currents(folder / "dac", [entries[code] for code in COMPRESSION_CODES], vdd)
+    currents = {code: {ref: state[ref] for ref in REFERENCES} for code, state in zip(COMPRESSION_CODES, swept)}
     step = 1 / (STEPS_PER_PERIOD * f0)
     figures = {}
     least = None
@@ -275,9 +281,9 @@ DAC_STEP_S = 10e-12
 def bit_steps(before, after, vdd):
     """Each bit source as a step from its level at one code to its level at the other."""
     lines = []
-    for name, start, end in zip(BIT_SOURCES, bit_levels(*before, vdd), bit_levels(*after, vdd)):
-        lines.append(f"alter {name} pwl = [ 0 {start:.4g} {STEP_AT_S:.6g} {start:.4g} "
-                     f"{STEP_AT_S + EDGE_S:.6g} {end:.4g} ]")
+    for node, start, end in zip(BIT_NODES, bit_levels(*before, vdd), bit_levels(*after, vdd)):
+        lines.append(f"V{node} {node} 0 pwl(0 {start:.4g} {STEP_AT_S:.6g} {start:.4g} "
+                     f"{STEP_AT_S + EDGE_S:.6g} {end:.4g})")
     return lines
 
 
@@ -327,13 +333,13 @@ def settle_bench(folder, entries, f0=60e9):
     worst = 0.0
     for before, after in SETTLE_STEPS:
         run = folder / f"step{before}_{after}"
-        control = bit_steps(entries[before], entries[after], vdd)
-        control += [f"tran {DAC_STEP_S:.6g} {SETTLE_STOP_S:.6g} 0 {DAC_STEP_S:.6g}",
-                    "write dac.raw i(vr0) i(vr90) i(vr180) i(vr270)"]
-        loads = ["Rsrc rfin 0 50", "Rload rfout 0 50", ".save i(vr0) i(vr90) i(vr180) i(vr270)"]
+        control = [f"tran {DAC_STEP_S:.6g} {SETTLE_STOP_S:.6g} 0 {DAC_STEP_S:.6g}",
+                   "write dac.raw i(vr0) i(vr90) i(vr180) i(vr270)"]
+        loads = [*bit_steps(entries[before], entries[after], vdd), "Rsrc rfin 0 50", "Rload rfout 0 50",
+                 ".save i(vr0) i(vr90) i(vr180) i(vr270)"]
         simulate(compose(f"pa_phase DAC step from code {before} to {after}", loads, control), run / "dac", ["dac.raw"])
         plot = rawfile.load(run / "dac" / "dac.raw", "time", "i(vr0)", "i(vr90)", "i(vr180)", "i(vr270)")
-        currents = {name: pwl(plot["time"], plot[f"i({name})"]) for name in ("vr0", "vr90", "vr180", "vr270")}
+        currents = {ref: pwl(plot["time"], plot[f"i(v{ref})"]) for ref in REFERENCES}
 
         step = 1 / (SETTLE_STEPS_PER_PERIOD * f0)
         body = [f"Vsrc src 0 dc 0 sin(0 {emf:.6g} {f0:.6g})", "Rsrc src rfin 50", "Rload rfout 0 50",
@@ -353,16 +359,13 @@ def settle_bench(folder, entries, f0=60e9):
 # the table search, at tt
 
 def single_frequency(folder, name, pairs, vdd, frequency=60e9):
-    """S21 at one frequency for each (I, Q) pair, in one run, printed into a text file."""
-    control = []
-    for index, (i_value, q_value) in enumerate(pairs):
-        control += alter_lines(i_value, q_value, vdd)
-        control += [f"sp lin 1 {frequency:.6g} {frequency:.6g}", "print s_2_1 >> " + f"{name}.txt"]
-    ports = ["Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "Vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50"]
-    (folder / f"{name}.txt").unlink(missing_ok=True)
-    simulate(compose(f"pa_phase search: {name}", ports, control), folder, [f"{name}.txt"])
+    """S21 at one frequency for each (I, Q) pair: the DACs' DC sweep, then the held phase shifter."""
+    currents = state_currents(folder / name, pairs, vdd)
+    text = held_sweep(folder, name, currents, f"sp lin 1 {frequency:.6g} {frequency:.6g}",
+                      [f"print s_2_1 >> {name}.txt"])
+    simulate(text, folder / name, [f"{name}.txt"])
     values = []
-    for line in (folder / f"{name}.txt").read_text().splitlines():
+    for line in (folder / name / f"{name}.txt").read_text().splitlines():
         match = re.match(r"\s*s_2_1\s*=\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)", line)
         if match:
             values.append(complex(float(match[1]), float(match[2])))

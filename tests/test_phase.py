@@ -72,3 +72,41 @@ def test_bit_levels_follow_sign_and_magnitude():
     assert levels == [1.2, 1.2, 0, 0, 1.2, 1.2, 0, 0, 0, 1.2, 1.2, 0]
     with pytest.raises(phasebench.BenchError):
         phasebench.bit_levels(32, 0, 1.2)
+
+
+def test_settle_time_of_an_exponential_approach():
+    times = np.arange(0, 17e-9, 10e-12)
+    after = times > phasebench.STEP_AT_S
+    track = np.where(after, 90 * (1 - np.exp(-(times - phasebench.STEP_AT_S) / 2e-9)), 0.0)
+    # within 5 degrees of the final value (the mean of the last 2 ns, 0.08 degrees short of 90)
+    final = 90 * (1 - np.exp(-15e-9 / 2e-9))
+    assert phasebench.settle_time(times, track) == pytest.approx(2e-9 * np.log(90 / (95 - final)), abs=20e-12)
+
+
+def test_settle_time_refuses_a_phase_still_moving():
+    times = np.arange(0, 17e-9, 10e-12)
+    track = 2e9 * times  # two degrees a nanosecond, to the end
+    with pytest.raises(phasebench.BenchError, match="hasn't settled"):
+        phasebench.settle_time(times, track)
+
+
+def test_phase_track_follows_a_phase_step():
+    f0 = 60e9
+    time = np.arange(0, 2e-9, 1 / (64 * f0))
+    shift = np.where(time > 1e-9, np.radians(45.0), 0.0)
+    source = np.sin(2 * np.pi * f0 * time)
+    output = 0.3 * np.sin(2 * np.pi * f0 * time + shift)
+    times, track = phasebench.phase_track(time, output, source, f0)
+    assert track[times < 0.9e-9] == pytest.approx(0.0, abs=0.05)
+    assert track[times > 1.2e-9] == pytest.approx(45.0, abs=0.05)
+
+
+def test_envelope_holds_each_level_to_its_end():
+    text = phasebench.envelope_pwl()
+    values = [float(word) for word in text[4:-1].split()]
+    points = list(zip(values[0::2], values[1::2]))
+    ends = phasebench.level_ends()
+    emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (np.array(phasebench.COMPRESSION_LEVELS_DBM) / 10))
+    assert points[0] == (0.0, pytest.approx(emf[0], rel=1e-5))
+    for end, value in zip(ends, emf):
+        assert (pytest.approx(end, rel=1e-5), pytest.approx(value, rel=1e-5)) in points
