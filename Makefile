@@ -74,10 +74,12 @@ flow:
 	$(PYTHON) -m orapa60.flowbench --out build/flow
 
 # The phase table: the search on the transistors at tt, then the generated include into rtl/.
-# Run it after any change to pa_phase or pa_dac (about 5 minutes); the phase_table_current row
-# fails until the committed table is the search's.
+# Run it after any change to pa_phase or pa_dac; the phase_table_current row fails until the
+# committed table is the search's, so that row's miss is ignored here, and the copy fails if
+# the search wrote no table.
 TABLE_RUN := build/records/table
 .PHONY: table
 table:
-	signoff sim signoff/orapa60_tile.toml phase_table --corner tt --samples 0 --out $(TABLE_RUN)
+	rm -f $(TABLE_RUN)/spec/phase_table/tt/tile_table.svh
+	-signoff sim signoff/orapa60_tile.toml phase_table --corner tt --samples 0 --out $(TABLE_RUN)
 	cp $(TABLE_RUN)/spec/phase_table/tt/tile_table.svh rtl/tile_table.svh

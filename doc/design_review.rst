@@ -6,7 +6,8 @@ a fourth reading ran short simulations of stand-in stages. A second reading of t
 added the cases C1 and C2, a reading before the layout added R15 to R19, a reading of the
 drawn core with its GDS added R20 to R25, a reading of the power-down plan added R26 to R29,
 and a reading of the core with its drawn returns and of the power-down plan again added R35
-to R40. R30 to R34 concern the phased-array tile, which is not built yet. Each finding
+to R40. R30 to R34 concern the phased-array tile, whose phase shifter, DACs and control
+logic are built, while the rest of the tile is not yet. Each finding
 below is kept with its failing case, its severity, what was changed, and the testbench or
 run that now covers it.
 
@@ -291,6 +292,52 @@ run that now covers it.
      - low
      - The idle-after-EN testbench reads the undriven output from 6 ns after the EN rise.
      - ``benches/idle_en.sp``, row ``idle_output_after_en``.
+   * - R30
+     - The polyphase resistors tie the four bases together at DC and a lattice balun's shunt
+       coil grounds a node, so the DACs could not set separate weights.
+     - high
+     - Each base has its own cap_cmim DC block (331 fF) and its own 5.2 kohm rppd feed from
+       its own diode reference, so each device's current follows its DAC alone.
+     - ``phase`` testbench at every state and corner; ``states.csv`` in each run lists every
+       reference's current beside the state's gain and phase.
+   * - R31
+     - Loaded by the devices, the polyphase gives each base a quarter of the input, and a
+       common-emitter device compresses near one Vt of base swing, so the modulator's input
+       1 dB point would sit near -10 dBm at -20 C.
+     - high
+     - The devices run at 0.52 mA per emitter with their intrinsic emitter resistance, and
+       the two states that compress first (two devices at 0.7 of full scale) reach their
+       1 dB point near 0 dBm at slow_cold. The gain buffer after the modulator comes with the
+       tile.
+     - ``phase_compression`` at codes 4 and 12 at every corner (row ``phase_ip1db``).
+   * - R32
+     - A DAC steering into a base feed sets base current, so the weight would follow beta,
+       and 2 to 8 uA charging a base node would take up to 470 ns.
+     - high
+     - Each DAC output feeds a diode reference of four npn13G2 instances with its own base
+       resistor and 0.5 pF, so the weight is a collector-current ratio. The DAC's lv PMOS
+       units run in moderate inversion (Vsd,sat 0.15 V at slow_cold), the sign and magnitude
+       switch their gates between VB and VCC, and a helper holds VB through a step.
+     - ``dac`` testbench at every corner (rows ``dac_dnl``, ``dac_settle``, and
+       ``dac_compliance`` at slow_cold); ``phase_settle`` at every corner.
+   * - R33
+     - The register had no reset, and a frame with one clock edge too few or too many would
+       be loaded with every field slipped.
+     - high
+     - RSTN clears every register to all channels off. A bit count runs while CSN is low,
+       and LOAD applies a frame only after exactly 24 bits and with CSN high; a broken frame
+       cancels a waiting one. The table sits ahead of the shadow registers, and LOAD is its
+       own clock group.
+     - ``benches/tile_ctrl_tb.sv`` through the logic testbench (row ``ctrl_failures``), the
+       planted bit-count fault, and the flow's slack rows at 50 MHz.
+   * - R34
+     - With one instance per device and per reference, mismatch used most of the phase error
+       budget (4.3 degrees at the 90th percentile in the review's model).
+     - medium
+     - Each device is four instances of two emitters and each reference four of one emitter,
+       each drawing its own mismatch.
+     - ``phase`` over the mismatch run at tt with the typical corner's table (rows
+       ``phase_rms_mismatch`` and ``gain_rms_mismatch``).
    * - R35
      - Four modelled lines could not land as modelled: B1, B3A and B3B lay under emitter
        straps and stacks, B1A, C12B and C23B on capacitor bottom plates under the MIM, and the

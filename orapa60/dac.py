@@ -191,6 +191,8 @@ def run(args, folder):
         raise PostError(f"--nominal-ua {args.nominal_ua:g} is not among --ibias-ua")
     plots = {ibias_ua: load_dc(folder, ibias_ua) for ibias_ua in args.ibias_ua}
     lines, full = dc_figures(plots, args.nominal_ua)
+    if args.dc_only:
+        return lines
     lines += compliance(folder, args.nominal_ua, args.held_v[0], args.held_v[1])
 
     nominal = plots[args.nominal_ua]
@@ -218,6 +220,8 @@ def parser():
                      help="end of each dwell averaged for the final current")
     top.add_argument("--dc-match-pct", type=float, default=0.2,
                      help="largest distance, in percent of full scale, from the final to the DC current")
+    top.add_argument("--dc-only", action="store_true",
+                     help="figures of the DC code sweeps alone, for a testbench that runs nothing else")
     top.add_argument("--guard-ns", type=float, default=0.5,
                      help="end of each dwell left out, before the next step's input edges")
     top.add_argument("--merge-ns", type=float, default=1.0,

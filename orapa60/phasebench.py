@@ -412,7 +412,8 @@ def search(folder):
     reach = min(np.abs(axis_i[[0, -1]]).min(), np.abs(axis_q[[0, -1]]).min())
     best = None
     for radius in reach * np.linspace(1.0, 0.5, 51):
-        for rotation in np.radians(np.arange(0.0, 90.0, 1.0)):
+        # a turn by a whole step only renumbers the codes, so the rotation stays within one
+        for rotation in np.radians(np.arange(0.0, phase.STEP_DEG, 0.25)):
             targets = radius * np.exp(1j * (np.angle(axis_i[-1]) + rotation + angles))
             chosen, errors = nearest_pairs(grid, targets)
             rms = float(np.sqrt(np.mean(errors**2)))

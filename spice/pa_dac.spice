@@ -1,4 +1,8 @@
 * orapa60 tile: 5-bit sign-magnitude current DAC for one reference of the phase shifter
+* Five bits of magnitude: with ideal linear weights, quantising the 32 states leaves up to
+* 1.1 degrees RMS with 5 bits and 2.3 degrees with 4, over the circle's radius. The devices'
+* weight grows slower than their current (code 1 gives a tenth of the full-scale response),
+* so the first steps are coarse, and the table searched at tt leaves 1.8 degrees and 0.57 dB.
 * Every device was sized for a 32 uA LSB and is drawn at twice that width for the phase
 * shifter's 68 uA, so its densities, voltages and time constants are those of the sizing runs
 * quoted below, where the currents are halved.

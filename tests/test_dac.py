@@ -316,3 +316,12 @@ def test_command_line_exit_status(tmp_path):
                           cwd=tmp_path, env=env, capture_output=True, text=True)
     assert done.returncode == 1 and not done.stdout
     assert "no vector vm4" in done.stderr
+
+
+def test_dc_only_needs_no_force_or_transient(tmp_path, monkeypatch, capsys):
+    write_dc(tmp_path, 68)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dac.main(["--ibias-ua", "68", "--nominal-ua", "68", "--dc-only"]) == 0
+    out = capsys.readouterr().out
+    assert "dnl_lsb = 0" in out
+    assert "settle_ns" not in out and "compliance_pct" not in out

@@ -415,3 +415,71 @@ side. The kit's PCell library writes its preprocessed modules to fixed names in 
 folder, so one drawing removed a file that the other was loading, and the clamp fault's build
 failed in a CI run, which counts as no catch. The layout script now gives each drawing a temp
 folder of its own; three drawings at once then all completed.
+
+## Phase shifter: a search that found gain without quadrature
+
+The first search over the balun, the polyphase and the load (ideal DAC currents, tt,
+slow_hot and fast_cold) asked only for gain and match, and it found about -1 dB. Its balun's
+two outputs were nearly in phase (the common mode three to five times the difference), and
+the four devices' responses lay within about 60 degrees of one another, so no table could
+turn them through 360 degrees. The search now also holds each axis 90 degrees from the next.
+With true quadrature the best gain fell to about -12 dB at tt.
+
+## Phase shifter: the device that is on pulls its own node down
+
+With one device on, its polyphase output swung a third as much as the others (0.075 against
+0.2 of the source's EMF at tt), because the device's input and Miller capacitance, about
+80 fF, loads a node of about 80 ohm. A coil across each antiphase pair of outputs (266 pH,
+whose midpoint is a virtual ground) now tunes those nodes, and the mean gain rose to about
+-4.3 dB at tt.
+
+## Phase shifter gain under -3 dB
+
+The mean gain of the states is -4.3 dB at tt and lower at the slow and hot corners, against
+the -3 dB bound. Three attempts are recorded: the search without the tuning coils (best about
+-12 dB at tt), the search with them from 0.25 to 0.8 mA per emitter (best -4.3 dB at tt for
+the current chosen; 0.8 mA per emitter gained about 0.5 dB for 50 % more current), and the
+same search with a series coil at the input and a shunt capacitor at the output added (within
+0.2 dB). The cause is the passive vector modulator itself: the polyphase spreads its power
+over four outputs, of which one or two drive a device, and the device's stable gain at 60 GHz
+is about 11 dB at these currents. The row stays pending with its best figure; the tile's gain
+buffer makes up the difference.
+
+## Phase shifter compression run over 15 minutes
+
+The first compression testbench ran the two DACs' 300 lv MOS through every 60 GHz transient,
+and one state at slow_cold passed 900 s. The DACs only set DC there, so the testbench now takes
+their output currents from a DC sweep on the transistors and holds the references at those
+currents in the transients, and the levels follow one another in one transient. A corner takes
+about a minute. The settling testbench does the same in two runs: the DACs step on their
+transistors without the tone, and their currents then drive the phase shifter with it.
+
+## DAC LSB outside its sized range
+
+The phase shifter needs 2.1 mA into each reference at full scale, a 68 uA LSB, and the DAC had
+been sized for 32 uA, where its units run in moderate inversion. At 64 uA its LSB fell 15 %
+short of IBIAS at slow_cold. Every device of the DAC is now twice as wide, so the densities,
+voltages and settling are those of the sizing at 32 uA.
+
+## Table search: no circle within 3 %
+
+The search first asked every one of the 32 points to lie within 3 % of the grid that the two
+axes predict, and none did: the devices' weight grows slower than their current, so code 1
+already gives about a tenth of the full-scale response, and the first steps are coarse. The
+search now takes the largest circle whose points lie within 2.5 % RMS and 5 % at worst, and
+then simulates the chosen pairs and corrects them once. The table leaves 1.8 degrees and
+0.57 dB RMS at tt.
+
+## Frame mark toggled twice without a clock
+
+The control logic first toggled its frame mark on each falling CSN edge. Two CSN falls with no
+SCLK edge between them toggled it back, and the next whole frame was then dropped. The mark
+is now set to differ from what the SCLK side last saw, rather than toggled.
+
+## Slow operating points in the phase testbenches
+
+A fresh operating point of the two DACs (about 300 lv MOS) took about a second, so the 32
+states took 60 to 200 s a corner. The states now come from one DC sweep, each point starting
+from the one before, and the S-parameters run on the phase shifter alone with its references
+held at the swept currents. The figures at tt were unchanged to 0.001 degree, and a corner
+takes about 30 s.
