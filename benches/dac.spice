@@ -56,9 +56,7 @@ Xdut vcc ibias sign m4 m3 m2 m1 m0 outp outn 0 pa_dac
 
 * The off output and the NOR gates' inner nodes hang on leakage alone. Without rshunt a
 * third of the DC codes fell back on gmin stepping at slow_cold, which doubled the run
-* time, and 1 Tohm moved the off current there by under 1 %. A new code also converges
-* sooner by gmin stepping at once than by plain Newton first (49 s against 62 s of DC sweeps
-* at slow_cold)
-.options method=gear rshunt=1e12 noopiter
+* time, and 1 Tohm moved the off current there by under 1 %
+.options method=gear rshunt=1e12
 .save v(code) v(vdd) v(sign) v(m4) v(m3) v(m2) v(m1) v(m0) v(held)
 .save i(vp) i(vn) i(vsup) i(vib) v(xdut.vb) v(ibias)

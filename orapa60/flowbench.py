@@ -1,6 +1,5 @@
 """Flow testbench: tile_ctrl through the OpenROAD flow and its KLayout DRC, python3 -m orapa60.flowbench."""
 
-import argparse
 import json
 import os
 import re
@@ -10,6 +9,8 @@ import sys
 import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
+
+from orapa60 import logicbench
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "flow/tile_ctrl/config.mk"
@@ -147,12 +148,7 @@ def figures(work):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", type=Path, default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder (default: $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    if args.out is None:
-        parser.error("give --out or set SIGNOFF_DIR")
+    parser, args = logicbench.run_folder_arguments(__doc__, argv)
     # A fresh run every time, because the flow's make would keep steps whose inputs it does not
     # track. The folder is removed first, so it must not lie among the project's own files.
     work = args.out.resolve() / "orfs"

@@ -74,13 +74,19 @@ def run(folder):
     return log
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def run_folder_arguments(description, argv):
+    """Arguments of a command testbench: its run folder, by default the sign-off's."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--out", type=Path, default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     if args.out is None:
         parser.error("give --out or set SIGNOFF_DIR")
+    return parser, args
+
+
+def main(argv=None):
+    parser, args = run_folder_arguments(__doc__, argv)
     folder = args.out.resolve()
     folder.mkdir(parents=True, exist_ok=True)
 

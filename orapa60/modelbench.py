@@ -85,24 +85,29 @@ def compose(deck, netlist, settings):
 
 def simulate(deck, netlist, folder, settings, expected):
     """Run one deck with ngspice in its own folder; every expected output must appear."""
+    run_text(compose(deck, netlist, settings), folder, expected, deck)
+
+
+def run_text(text, folder, expected, name):
+    """Run deck text with ngspice in its own folder; a failure in the log or a missing output fails."""
     folder.mkdir(parents=True, exist_ok=True)
-    for name in expected:
-        (folder / name).unlink(missing_ok=True)
+    for output in expected:
+        (folder / output).unlink(missing_ok=True)
     path = folder / "run.sp"
-    path.write_text(compose(deck, netlist, settings))
+    path.write_text(text)
     with open(folder / "run.log", "w") as log:
         try:
             status = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log,
                                     stderr=subprocess.STDOUT, timeout=SIMULATION_TIMEOUT_S).returncode
         except subprocess.TimeoutExpired:
-            raise BenchError(f"{deck} ran longer than {SIMULATION_TIMEOUT_S} s in {folder}")
-    text = (folder / "run.log").read_text(errors="replace")
-    failed = [line for line in text.splitlines()
+            raise BenchError(f"{name} ran longer than {SIMULATION_TIMEOUT_S} s in {folder}")
+    log_text = (folder / "run.log").read_text(errors="replace")
+    failed = [line for line in log_text.splitlines()
               if re.search(r"\berror\b|timestep too small|aborted|doanalyses|no convergence", line, re.I)]
-    missing = [name for name in expected if not (folder / name).is_file()]
+    missing = [output for output in expected if not (folder / output).is_file()]
     if status != 0 or failed or missing:
         reason = failed[0].strip() if failed else f"exit {status}, missing {', '.join(missing)}"
-        raise BenchError(f"{deck} failed in {folder}: {reason}")
+        raise BenchError(f"{name} failed in {folder}: {reason}")
 
 
 def settings_for(f0, **values):

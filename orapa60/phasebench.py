@@ -4,36 +4,28 @@ import argparse
 import csv
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from orapa60 import compression, phase, rawfile, sparam, tabletext, tone
+from orapa60 import compression, modelbench, phase, rawfile, sparam, tabletext, tone
 from orapa60.post import figure
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "rtl" / "tile_table.svh"
 FIXTURE = "benches/phase_fixture.spice"
-SIMULATION_TIMEOUT_S = 900
 BIT_NODES = ("is", "i4", "i3", "i2", "i1", "i0", "qs", "q4", "q3", "q2", "q1", "q0")
 REFERENCES = ("r0", "r90", "r180", "r270")
 
 
-class BenchError(RuntimeError):
-    pass
+BenchError = modelbench.BenchError
 
 
 def netlist_files():
     """The corner's header and the cells, as the sign-off run hands them over."""
-    paths = []
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        value = os.environ.get(name)
-        if not value or not Path(value).is_file():
-            raise BenchError(f"${name} does not name a file ({value!r})")
-        paths.append(Path(value))
-    return paths
+    netlist = modelbench.Netlist.from_environment()
+    return netlist.header, netlist.cells
 
 
 def fixture_lines():
@@ -82,25 +74,7 @@ def compose(title, body, control, parameters=()):
 
 
 def simulate(text, folder, expected):
-    """Run one deck in its folder; every expected output must appear and the log must be clean."""
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in expected:
-        (folder / name).unlink(missing_ok=True)
-    path = folder / "run.sp"
-    path.write_text(text)
-    with open(folder / "run.log", "w") as log:
-        try:
-            status = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=SIMULATION_TIMEOUT_S).returncode
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{path} ran longer than {SIMULATION_TIMEOUT_S} s")
-    log_text = (folder / "run.log").read_text(errors="replace")
-    failed = [line for line in log_text.splitlines()
-              if re.search(r"\berror\b|timestep too small|aborted|doanalyses|no convergence", line, re.I)]
-    missing = [name for name in expected if not (folder / name).is_file()]
-    if status != 0 or failed or missing:
-        reason = failed[0].strip() if failed else f"exit {status}, missing {', '.join(missing)}"
-        raise BenchError(f"{path} failed: {reason}")
+    modelbench.run_text(text, folder, expected, text.splitlines()[0])
 
 
 def corner_vdd():
@@ -270,7 +244,7 @@ def compression_bench(folder, entries, f0=60e9):
 SETTLE_STEPS = ((0, 16),)
 STEP_AT_S = 1e-9
 EDGE_S = 20e-12
-SETTLE_STOP_S = 17e-9
+SETTLE_STOP_S = 13e-9
 SETTLE_LEVEL_DBM = -30.0
 SETTLE_TOLERANCE_DEG = 5.0
 WINDOW_PERIODS = 3

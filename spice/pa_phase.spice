@@ -35,7 +35,8 @@ XCb3 A2 Q270 cap_cmim w=3.92u l=3.92u
 
 * Each antiphase pair of outputs is tuned by one coil across it, whose midpoint is a virtual
 * ground. Without them the device that is on pulls its node to a third of the others' swing
-* through its input and Miller capacitance, and the gain was 6 dB lower.
+* through its input and Miller capacitance, and the best gain that the sizing search found was
+* about 8 dB lower.
 XLq1 Q0 Q180 coil l=266p
 XLq2 Q90 Q270 coil l=266p
 
@@ -51,8 +52,9 @@ XRb180f R180 B180 GND rppd w=0.5u l=10u
 XRb270f R270 B270 GND rppd w=0.5u l=10u
 
 * Each device is four separate instances of two emitters, so that the area mismatch of one
-* instance is averaged (R34). At full scale a device carries 4.2 mA, 0.52 mA per emitter,
-* where the gain over the corners was best for its current
+* instance is averaged. At full scale a device carries 4.2 mA, 0.52 mA per emitter, chosen
+* in the sizing search from 0.25 to 0.8 mA per emitter as the best gain over the corners for
+* its current
 XQ0a C B0 GND GND npn13G2 Nx=2
 XQ0b C B0 GND GND npn13G2 Nx=2
 XQ0c C B0 GND GND npn13G2 Nx=2
