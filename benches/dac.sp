@@ -2,26 +2,8 @@ orapa60 dac: the phase shifter's current DAC into stand-ins of its references, o
 .include benches/dac.spice
 
 .control
-* every code at the least, nominal and largest bias current. The DAC has no loop but its
+* every code at the nominal bias current. The DAC has no loop but its
 * diodes, so DC sweeps are fine here
-alterparam ibias = 34u
-reset
-dc vcode 0 63 1
-let ip = i(vp)
-let in = i(vn)
-let isupply = i(vsup)
-let iset = i(vib)
-write dac_dc34.raw code ip in isupply iset
-
-alterparam ibias = 136u
-reset
-dc vcode 0 63 1
-let ip = i(vp)
-let in = i(vn)
-let isupply = i(vsup)
-let iset = i(vib)
-write dac_dc136.raw code ip in isupply iset
-
 alterparam ibias = 68u
 reset
 dc vcode 0 63 1

@@ -306,9 +306,9 @@ run that now covers it.
        1 dB point would sit near -10 dBm at -20 C.
      - high
      - The devices run at 0.52 mA per emitter with their intrinsic emitter resistance, and
-       the two states that compress first (two devices at 0.7 of full scale) reach their
-       1 dB point near 0 dBm at slow_cold. The gain buffer after the modulator comes with the
-       tile.
+       two states that compress first (two devices on at once, in two quadrants) reach their
+       input 1 dB point at 4.3 dBm or more over the corners. The gain buffer after the
+       modulator comes with the tile.
      - ``phase_compression`` at codes 4 and 12 at every corner (row ``phase_ip1db``).
    * - R32
      - A DAC steering into a base feed sets base current, so the weight would follow beta,

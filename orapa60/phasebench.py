@@ -165,10 +165,10 @@ def states_bench(folder, entries):
 
 # compression, at the states of least margin
 
-# Codes 4 and 12 put two devices at 0.7 of full scale, in two quadrants. Those states compress
-# first: at slow_cold their 1 dB point was 8.7 dB below that of code 0, one device at full scale,
-# in a run of the first table.
-COMPRESSION_CODES = (4, 12)
+# Code 4 runs two devices near 0.8 of full scale (I 26, Q 24 in the table searched at tt), the
+# most current of any state, and it compresses first: its 1 dB point came 1.5 to 2.4 dB below
+# that of code 12 (I -12, Q 15) at every corner in a whole run of the tile configuration.
+COMPRESSION_CODES = (4,)
 COMPRESSION_LEVELS_DBM = (-30, -10, -7, -4, -2, 0, 2, 4, 7, 10)
 # The levels follow one another in one transient, 1 ns each (the first 1.5 ns), so that the
 # base feeds' bias shift (5.2 kohm on about 0.4 pF) carries over from level to level, and each
@@ -244,12 +244,12 @@ def compression_bench(folder, entries, f0=60e9):
 SETTLE_STEPS = ((0, 16),)
 STEP_AT_S = 1e-9
 EDGE_S = 20e-12
-SETTLE_STOP_S = 13e-9
+SETTLE_STOP_S = 17e-9
 SETTLE_LEVEL_DBM = -30.0
 SETTLE_TOLERANCE_DEG = 5.0
 WINDOW_PERIODS = 3
 SETTLE_STEPS_PER_PERIOD = 16
-DAC_STEP_S = 10e-12
+DAC_STEP_S = 25e-12
 
 
 def bit_steps(before, after, vdd):

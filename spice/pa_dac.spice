@@ -5,7 +5,7 @@
 * so the first steps are coarse, and the table searched at tt leaves 1.8 degrees and 0.57 dB.
 * Every device was sized for a 32 uA LSB and is drawn at twice that width for the phase
 * shifter's 68 uA, so its densities, voltages and time constants are those of the sizing runs
-* quoted below, where the currents are halved.
+* quoted below. Their currents, charges, capacitances and widths are given at the drawn size.
 
 * One gate line: a NOR decodes "bit set and this side chosen", and the line is switched
 * between VCC (off) and the bias line VB (on). The pull-up and the pass gate are sized per
@@ -39,30 +39,29 @@ XMpassp G ENB VB VCC sg13_lv_pmos w={wsw} l=0.13u ng={ngsw}
 
 * Master, diode-connected, sourcing the bias current that the external sink pulls out of
 * IBIAS. It is the same device as a unit, so the LSB follows IBIAS, but it sits at Vsd = Vsg
-* (0.43 to 0.57 V at the sized density) while the units sit at VCC less the reference's voltage (0.27 to
-* 0.5 V at full scale). With VB's error below, the dac testbench gives an LSB from 9 % under
-* to 8 % over IBIAS at 32 uA over the corners, and from 15 % under (64 uA) to 16 % over
-* (16 uA) over the bias range
+* (0.43 to 0.57 V) while the units sit at VCC less the reference's voltage (0.27 to 0.5 V at
+* full scale). With VB's error below, the LSB at 68 uA was 11 % under IBIAS at slow_cold and
+* 1.3 % under at tt in the dac testbench; the I and Q DACs share that error, so it moves the
+* gain and not the phase
 XMm IBIAS IBIAS VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
 
-* Copy of the master at a quarter of the helper's size (77 uA at IBIAS = 32 uA), turned
-* around by an NMOS mirror of 1 to 4 into the helper's sink. Their drains sit at different
-* voltages, and the current error between them becomes VB's error against IBIAS, so the
-* PMOS pair has L = 0.5 um and the NMOS pair 4 um. The NMOS width puts ND near VB: VB stays
-* within 9 mV of IBIAS over the corners and IBIAS from 16 to 64 uA, where 8.4 um left
-* the copy near triode at slow_hot and 64 uA (16 mV)
+* Copy of the master at a quarter of the helper's size, turned around by an NMOS mirror of 1
+* to 4 into the helper's sink. Their drains sit at different voltages, and the current error
+* between them becomes VB's error against IBIAS, so the PMOS pair has L = 0.5 um and the NMOS
+* pair 4 um. The NMOS width puts ND near VB: at the sized density VB stayed within 9 mV of
+* IBIAS over the corners and a fourfold range of bias current
 XMcopy ND IBIAS VCC VCC sg13_lv_pmos w=80u l=0.5u ng=8
 XMnd ND ND GND GND sg13_lv_nmos w=25.2u l=4u ng=2
 XMsink VB ND GND GND sg13_lv_nmos w=100.8u l=4u ng=8
 
-* Helper, diode-connected on VB, 310 uA and 3.5 mS at tt. Its gm sets the recovery from the
-* charge of a step (0.32 pC from 31 units' gates at tt), and its sink pulls VB down with
-* up to 310 uA while a large step cuts the helper off
+* Helper, diode-connected on VB, 620 uA and 7 mS at tt. Its gm sets the recovery from the
+* charge of a step (0.64 pC from 31 units' gates at tt), and its sink pulls VB down with
+* up to 620 uA while a large step cuts the helper off
 XMh VB VB VCC VCC sg13_lv_pmos w=320u l=0.5u ng=32
 
-* VB decoupling, 0.6 pF. It holds VB's jump at a step from 0 to 31 to about 0.14 V (0.23 V
-* without it). More only slows the helper's recovery: 0.9 pF in place of none added 0.7 ns
-* at slow_cold in a sizing run
+* VB decoupling, 1.2 pF. It holds VB's jump at a step from 0 to 31 to about 0.14 V (0.23 V
+* without it). More only slows the helper's recovery: 1.8 pF in place of none added
+* 0.7 ns at slow_cold in a sizing run
 XCvb VCC VB cap_cmim w=28.3u l=28.3u
 
 * input complements; SIGN's inverter drives the five N-side NOR gates
@@ -79,7 +78,7 @@ XMm1n M1B M1 GND GND sg13_lv_nmos w=0.5u l=0.13u
 XMm0p M0B M0 VCC VCC sg13_lv_pmos w=1u l=0.13u
 XMm0n M0B M0 GND GND sg13_lv_nmos w=0.5u l=0.13u
 
-* Gate lines, P side on SIGN = 0 and N side on SIGN = 1. Pass gates of 2 um per unit: in a
+* Gate lines, P side on SIGN = 0 and N side on SIGN = 1. Pass gates of 2 um per unit of the sized DAC (4 um per unit as drawn): in a
 * sizing run at slow_cold, 0 to 31 settled in 9.1 ns with 1 um per unit, 6.8 ns with 2 um
 * and 6.4 ns with 4 um. The pull-up is half the pass width, and the NOR gate and inverter
 * grow with the pass gate they drive
@@ -94,10 +93,10 @@ XLN2 GN2 VB M2B SIGNB VCC GND pa_dac_line wsw=16u ngsw=2 wup=8u ngup=2 wlog=1u
 XLN1 GN1 VB M1B SIGNB VCC GND pa_dac_line wsw=8u ngsw=2 wup=4u ngup=2 wlog=1u
 XLN0 GN0 VB M0B SIGNB VCC GND pa_dac_line wsw=4u ngsw=2 wup=2u ngup=2 wlog=1u
 
-* Units, one instance each so that each draws its own mismatch. W/L = 40 holds 32 uA in
+* Units, one instance each so that each draws its own mismatch. W/L = 80 holds 68 uA in
 * moderate inversion (Vsd,sat 0.15 V at slow_cold), so they stay saturated with 0.19 V
 * across them. L = 0.3 um rather than longer, because the gate charge they dump on VB sets
-* the settling (21 fF each at tt). With L = 0.5 um, 0 to 31 took 15.7 ns at slow_cold in a
+* the settling (42 fF each at tt). With L = 0.5 um, 0 to 31 took 15.7 ns at slow_cold in a
 * sizing run. Over 20 mismatch samples at tt the worst DNL was 0.23 LSB
 XUP4a OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
 XUP4b OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
