@@ -12,12 +12,15 @@ GDS := build/gds/orapa60_core.gds
 test: $(GDS)
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, each into its own log, printed in order when all are done
+# The configurations run side by side, each into its own log, printed in order when all are
+# done. The tile's runs at a lower priority, because the amplifier's longest testbenches set
+# the time of the whole and should keep their cores.
 signoff: $(GDS)
 	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
+	  case $$name in orapa60_tile) priority=10;; *) priority=0;; esac; \
+	  (nice -n $$priority signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \

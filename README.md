@@ -180,9 +180,9 @@ serve other devices while CSN is high, and RSTN clears every channel to off.
 | en[3:0] | out | channel enables |
 | i_sign[3:0], i_mag[3:0][4:0], q_sign[3:0], q_mag[3:0][4:0] | out | each channel's DAC words |
 
-Results of `signoff run signoff/orapa60_tile.toml` at revision RUNREV, on the schematic
-(the tile's blocks are not drawn yet), worst of the five corners and, where named, of the 20
-mismatch samples at tt:
+Results of the tile's configuration in `.ci/run` on a clean clone of revision 2bba491
+(SIGNOFF OPEN, the mean gain pending), on the schematic (the tile's blocks are not drawn yet),
+worst of the five corners and, where named, of the 20 mismatch samples at tt:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -194,14 +194,15 @@ mismatch samples at tt:
 | RMS gain error over the mismatch run | at most 1 dB | 0.75 dB | tt, sample 6 |
 | RMS gain error (goal) | at most 0.5 dB | 0.76 dB, missed | fast_cold |
 | Mean gain, 50 to 50 ohm | at least -3 dB | -6.3 dB, missed | slow_hot |
-| Input 1 dB point, states of least margin | at least -4 dBm | 4.25 dBm | fast_hot |
-| Phase settled within 5 deg after a code step | at most 50 ns | 5.9 ns | slow_cold |
-| Rollett K, 1 to 120 GHz, every state | at least 1 | 4.55 | fast_cold |
-| DAC DNL (and over the mismatch run) | at most 0.5 LSB | 0.07 (0.16) LSB | slow_cold |
-| DAC settling to 1 % of full scale | at most 20 ns | 6.2 ns | slow_cold |
+| Input 1 dB point, state of least margin (code 4) | at least -4 dBm | 2.60 dBm | fast_hot |
+| Phase settled within 5 deg after a code step | at most 50 ns | 9.9 ns | slow_cold |
+| Rollett K and \|delta\|, 1 to 120 GHz, every state | K at least 1, \|delta\| at most 1 | 4.55 and 0.72 | fast_cold, slow_cold |
+| DAC DNL (and over the mismatch run) | at most 0.5 LSB | 0.05 (0.13) LSB | slow_cold |
+| DAC settling to 1 % of full scale | at most 20 ns | 6.1 ns | slow_cold |
 | Control logic testbench failures (112 checks) | 0 | 0 | |
-| Setup and hold slack at 50 MHz SCLK, slow and fast corners | at least 0 | 4.83 and 0.13 ns | |
+| Setup and hold slack at 50 MHz SCLK, slow and fast corners | at least 0 | 4.84 and 0.13 ns | |
 | Router and KLayout DRC violations (density rules aside) | 0 | 0 | |
+| Committed table against the search at tt | 0 codes differ | 0 | tt |
 
 The mean gain is -4.3 dB at tt and misses its bound at every corner: the passive modulator
 spreads its power over four outputs, of which one or two drive a device, and the tile's gain
