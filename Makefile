@@ -67,7 +67,7 @@ powerdown: $(GDS)
 	  echo "# EN and the IREF source start together, -30 dBm at 60 GHz"; \
 	  grep -h " = " $(POWERDOWN_RUN)/spec/wakeup_powerdown/*/command.log; } > doc/records/wakeup_powerdown_tt.txt
 
-# the control logic's testbench in Icarus, and its OpenROAD flow with KLayout DRC (about 4 minutes)
+# the control logic's testbench in Icarus, and its OpenROAD flow with KLayout DRC (5 to 7 minutes)
 .PHONY: logic flow
 
 logic:

@@ -306,10 +306,10 @@ run that now covers it.
        1 dB point would sit near -10 dBm at -20 C.
      - high
      - The devices run at 0.52 mA per emitter with their intrinsic emitter resistance, and
-       two states that compress first (two devices on at once, in two quadrants) reach their
-       input 1 dB point at 4.3 dBm or more over the corners. The gain buffer after the
+       the state that compresses first (code 4, two devices near 0.8 of full scale) reaches
+       its input 1 dB point at 2.6 dBm or more over the corners. The gain buffer after the
        modulator comes with the tile.
-     - ``phase_compression`` at codes 4 and 12 at every corner (row ``phase_ip1db``).
+     - ``phase_compression`` at code 4 at every corner (row ``phase_ip1db``).
    * - R32
      - A DAC steering into a base feed sets base current, so the weight would follow beta,
        and 2 to 8 uA charging a base node would take up to 470 ns.

@@ -180,9 +180,10 @@ serve other devices while CSN is high, and RSTN clears every channel to off.
 | en[3:0] | out | channel enables |
 | i_sign[3:0], i_mag[3:0][4:0], q_sign[3:0], q_mag[3:0][4:0] | out | each channel's DAC words |
 
-Results of the tile's configuration in `.ci/run` on a clean clone of revision 2bba491
-(SIGNOFF OPEN, the mean gain pending), on the schematic (the tile's blocks are not drawn yet),
-worst of the five corners and, where named, of the 20 mismatch samples at tt:
+Results of the tile's configuration in `.ci/run` on a clean clone of revision f96bd79 (SIGNOFF
+OPEN, the mean gain pending; 2bba491 gave the same figures), on the schematic (the tile's blocks
+are not drawn yet), worst of the five corners and, where named, of the 20 mismatch samples at
+tt:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -197,7 +198,7 @@ worst of the five corners and, where named, of the 20 mismatch samples at tt:
 | Input 1 dB point, state of least margin (code 4) | at least -4 dBm | 2.60 dBm | fast_hot |
 | Phase settled within 5 deg after a code step | at most 50 ns | 9.9 ns | slow_cold |
 | Rollett K and \|delta\|, 1 to 120 GHz, every state | K at least 1, \|delta\| at most 1 | 4.55 and 0.72 | fast_cold, slow_cold |
-| DAC DNL (and over the mismatch run) | at most 0.5 LSB | 0.05 (0.13) LSB | slow_cold |
+| DAC DNL (and over the mismatch run) | at most 0.5 LSB | 0.05 (0.13) LSB | slow_cold (tt, sample 16) |
 | DAC settling to 1 % of full scale | at most 20 ns | 6.1 ns | slow_cold |
 | Control logic testbench failures (112 checks) | 0 | 0 | |
 | Setup and hold slack at 50 MHz SCLK, slow and fast corners | at least 0 | 4.84 and 0.13 ns | |
@@ -208,8 +209,8 @@ The mean gain is -4.3 dB at tt and misses its bound at every corner: the passive
 spreads its power over four outputs, of which one or two drive a device, and the tile's gain
 buffer is to make up the difference (Design failures, Phase shifter gain under -3 dB). The
 phase shifter and its two DACs draw up to 13 mA over the corners (11.9 mA at tt), which the
-tile will have to hold within its DC power row.
-The planted bit-count fault in the control logic is caught by the testbench.
+tile will have to hold within its DC power row. The planted bit-count fault in the control
+logic is caught by the testbench.
 
 ## Tools
 
@@ -240,7 +241,7 @@ OP1dB and Psat columns read 0.007 dB under the tables' earlier private DFT, whos
 ran on the simulator's own time points while the shared code resamples onto a uniform grid.
 
 For the tile, `make logic` runs the control logic's testbench, `make flow` runs its OpenROAD
-flow and KLayout DRC into `build/flow` (about 7 minutes), and `make table` searches the phase
+flow and KLayout DRC into `build/flow` (5 to 7 minutes), and `make table` searches the phase
 table on the transistors at tt (about a minute and a half) and writes it into `rtl/tile_table.svh`, which
 must follow any change to pa_phase or pa_dac.
 
