@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orapa60 import compression, modelbench, phase, rawfile, sparam, tabletext, tone
+from orapa60 import compression, modelbench, phase, rawfile, sparam, tone
 from orapa60.post import figure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -415,7 +415,7 @@ def search(folder):
 def table_bench(folder, committed):
     entries, s21 = search(folder)
     made_by = "python3 -m orapa60.phasebench table (the search on the transistors at tt), through make table"
-    (folder / "tile_table.svh").write_text(tabletext.svh_text(entries, made_by))
+    (folder / "tile_table.svh").write_text(phase.svh_text(entries, made_by))
     old = phase.read_table(committed)
     return {
         "table_phase_rms_deg": phase.phase_rms_deg(s21),

@@ -64,7 +64,9 @@ XMh VB VB VCC VCC sg13_lv_pmos w=320u l=0.5u ng=32
 * 0.7 ns at slow_cold in a sizing run
 XCvb VCC VB cap_cmim w=28.3u l=28.3u
 
-* input complements; SIGN's inverter drives the five N-side NOR gates
+* Input complements. SIGN's inverter drives the five N-side NOR gates, so it is four times the
+* magnitude inverters, each of which drives two NOR inputs of a few fF at the least size that
+* gives a PMOS twice the NMOS
 XMsignp SIGNB SIGN VCC VCC sg13_lv_pmos w=4u l=0.13u
 XMsignn SIGNB SIGN GND GND sg13_lv_nmos w=2u l=0.13u
 XMm4p M4B M4 VCC VCC sg13_lv_pmos w=1u l=0.13u
@@ -78,9 +80,9 @@ XMm1n M1B M1 GND GND sg13_lv_nmos w=0.5u l=0.13u
 XMm0p M0B M0 VCC VCC sg13_lv_pmos w=1u l=0.13u
 XMm0n M0B M0 GND GND sg13_lv_nmos w=0.5u l=0.13u
 
-* Gate lines, P side on SIGN = 0 and N side on SIGN = 1. Pass gates of 2 um per unit of the sized DAC (4 um per unit as drawn): in a
-* sizing run at slow_cold, 0 to 31 settled in 9.1 ns with 1 um per unit, 6.8 ns with 2 um
-* and 6.4 ns with 4 um. The pull-up is half the pass width, and the NOR gate and inverter
+* Gate lines, P side on SIGN = 0 and N side on SIGN = 1. Pass gates of 4 um per unit as drawn:
+* in a sizing run of the half-width DAC at slow_cold, 0 to 31 settled in 9.1 ns with 1 um per
+* unit, 6.8 ns with 2 um and 6.4 ns with 4 um. The pull-up is half the pass width, and the NOR gate and inverter
 * grow with the pass gate they drive
 XLP4 GP4 VB M4B SIGN VCC GND pa_dac_line wsw=64u ngsw=8 wup=32u ngup=4 wlog=4u
 XLP3 GP3 VB M3B SIGN VCC GND pa_dac_line wsw=32u ngsw=4 wup=16u ngup=2 wlog=2u
@@ -97,7 +99,7 @@ XLN0 GN0 VB M0B SIGNB VCC GND pa_dac_line wsw=4u ngsw=2 wup=2u ngup=2 wlog=1u
 * moderate inversion (Vsd,sat 0.15 V at slow_cold), so they stay saturated with 0.19 V
 * across them. L = 0.3 um rather than longer, because the gate charge they dump on VB sets
 * the settling (42 fF each at tt). With L = 0.5 um, 0 to 31 took 15.7 ns at slow_cold in a
-* sizing run. Over 20 mismatch samples at tt the worst DNL was 0.23 LSB
+* sizing run. Over the 20 mismatch samples at tt the worst DNL is 0.13 LSB (dac_dnl testbench)
 XUP4a OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
 XUP4b OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4
 XUP4c OUTP GP4 VCC VCC sg13_lv_pmos w=24u l=0.3u ng=4

@@ -5,7 +5,9 @@
 
 .subckt pa_phase RFIN RFOUT VCC R0 R90 R180 R270 GND
 
-* lattice balun, RFIN to the antiphase pair P and N
+* Lattice balun, RFIN to the antiphase pair P and N. The balun, the polyphase, the tuning coils,
+* the DC blocks and the load were sized together by a search over tt, slow_hot and fast_cold for
+* the least gain of the four one-device states, with each axis held 90 degrees from the next
 XLb1 RFIN P coil l=128p
 XCb1 RFIN N cap_cmim w=6.32u l=6.32u
 XCb2 P GND cap_cmim w=8.04u l=8.04u
@@ -40,8 +42,9 @@ XCb3 A2 Q270 cap_cmim w=3.92u l=3.92u
 XLq1 Q0 Q180 coil l=266p
 XLq2 Q90 Q270 coil l=266p
 
-* quadrature devices, each with its DC block, its base feed and its own diode reference
-* (DC blocks 331 fF, base feeds 5.2 kohm)
+* quadrature devices, each with its DC block, its base feed and its own diode reference.
+* The DC blocks (331 fF) are about six times a device's input capacitance, and the base feeds
+* (5.2 kohm, 100 times the base's reactance at 60 GHz) settle the bias in about 2 ns
 XCd0 Q0 B0 cap_cmim w=14.86u l=14.86u
 XCd90 Q90 B90 cap_cmim w=14.86u l=14.86u
 XCd180 Q180 B180 cap_cmim w=14.86u l=14.86u
@@ -102,8 +105,8 @@ XCr90 R90 GND cap_cmim w=18.26u l=18.26u
 XCr180 R180 GND cap_cmim w=18.26u l=18.26u
 XCr270 R270 GND cap_cmim w=18.26u l=18.26u
 
-* shared load: the feed coil tunes out the collectors, and the series cap_cmim brings 50 ohm
-* up to the load line (also the DC block)
+* shared load: the feed coil tunes out the sixteen collectors, and the series cap_cmim brings
+* 50 ohm up to the load line (also the DC block), both from the sizing search
 XLc C VCC coil l=165p
 XCo C RFOUT cap_cmim w=10.39u l=10.39u
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from orapa60 import phase, phasebench, tabletext
+from orapa60 import phase, phasebench
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -36,8 +36,15 @@ def test_signed_word():
 
 
 def test_writer_refuses_a_value_out_of_range():
-    with pytest.raises(ValueError):
-        tabletext.svh_text([(32, 0)] * 32, "test")
+    with pytest.raises(phase.PhaseError):
+        phase.svh_text([(32, 0)] * 32, "test")
+
+
+def test_written_table_reads_back(tmp_path):
+    entries = [(code - 16, 31 - code) for code in range(phase.STATES)]
+    path = tmp_path / "table.svh"
+    path.write_text(phase.svh_text(entries, "test"))
+    assert phase.read_table(path) == entries
 
 
 def test_ideal_states_have_no_error_whatever_the_offset():

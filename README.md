@@ -262,7 +262,7 @@ power-down with the 60 GHz tone through the IREF source's start at tt (about 12 
 | `flow/` | the OpenROAD flow's configuration and constraints for tile_ctrl |
 | `layout/` | the core's KLayout script, the bias switch block that it calls (`bias_switch.py`) and the script that draws its picture |
 | `benches/` | ngspice testbenches: sparam (with a standby run), amplify, compression, idle, idle_en (undriven after an EN rise), iref_source (IREF from an lv PMOS mirror, `pmos_source.spice`), standby (standby and power-down currents), wakeup (EN edges with a 60 GHz tone, run by `orapa60/wakebench.py`), the undriven set-up that idle and iref_source share (`undriven.spice`); the model's block testbenches (block_input, block_driver, block_output), interfaces and levels; the tile's dac and dac_dnl (with `dac.spice`), the phase shifter's fixture (`phase_fixture.spice`, run by `orapa60/phasebench.py`) and the control logic's testbench (`tile_ctrl_tb.sv`) |
-| `orapa60/` | measurement code called by the testbenches (`python3 -m orapa60.post`, `orapa60.standby`, `orapa60.wakeup`, `orapa60.dac`), the wake-up testbench (`wakebench`), the model and its testbench (`model`, `modelbench`), its records, the datasheet's plots and table, the sizing tables; for the tile, the phase shifter's testbenches and table search (`phasebench`, `phase`, `tabletext`), and the logic and flow testbenches (`logicbench`, `flowbench`) |
+| `orapa60/` | measurement code called by the testbenches (`python3 -m orapa60.post`, `orapa60.standby`, `orapa60.wakeup`, `orapa60.dac`), the wake-up testbench (`wakebench`), the model and its testbench (`model`, `modelbench`), its records, the datasheet's plots and table, the sizing tables; for the tile, the phase shifter's testbenches and table search (`phasebench`, `phase`), and the logic and flow testbenches (`logicbench`, `flowbench`) |
 | `crossings/` | the crossing configuration and the script behind `make crossings` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, the checks of the drawn return columns and reference pad (`gds_returns.py`) and of the modelled lines' paths (`gds_lines.py`), and the planted faults in `tests/faults/` |

@@ -483,3 +483,31 @@ states took 60 to 200 s a corner. The states now come from one DC sweep, each po
 from the one before, and the S-parameters run on the phase shifter alone with its references
 held at the swept currents. The figures at tt were unchanged to 0.001 degree, and a corner
 takes about 30 s.
+
+## The table search turned the codes by whole steps
+
+A second search at tt returned the committed table with every code moved by four, so the
+check that the committed table is the search's counted 32 changes. The search let the circle
+turn through 90 degrees, and turns by whole 11.25 degree steps fit equally well, so a
+difference in the last digits picked another. The rotation now stays within one step; two
+searches in a row then agreed on every code.
+
+## DAC operating point lost at fast_hot
+
+Running the DAC testbench's DC sweeps by gmin stepping at once (ngspice's noopiter) saved a
+fifth of their time at slow_cold, but at fast_hot the operating point failed and the row had no
+value. The DAC testbench is back to plain Newton first; the phase testbenches, whose sweeps
+converged at every corner and over the mismatch run, keep it.
+
+## Settling run too short at slow_cold
+
+Cut from 17 to 13 ns to save time, the settling run at slow_cold still moved by 1.7 degrees in
+its last 2 ns, which the testbench refuses as unsettled. It runs to 17 ns again, with the DACs'
+own run at a 25 ps step, and settles within 5 degrees by 9.9 ns there.
+
+## CI over 15 minutes with the tile
+
+With the tile's configuration running beside the amplifier's, `.ci/run` took 15 min 1 s. The
+amplifier's model and wake-up testbenches, about 5 minutes a corner, started only after its
+short ones and set the end. They are now listed first, and the tile's configuration and the
+tests run at a lower priority; `.ci/run` then took 11.5 to 13 minutes.
