@@ -435,8 +435,8 @@ whose midpoint is a virtual ground) now tunes those nodes, and the mean gain ros
 
 ## Phase shifter gain under -3 dB
 
-The mean gain of the states is -4.3 dB at tt and lower at the slow and hot corners, against
-the -3 dB bound. Three attempts are recorded: the search without the tuning coils (best about
+The mean gain of the states is -4.3 dB at tt, -6.3 dB at slow_hot and -3.3 dB at its best
+(fast_cold), against the -3 dB bound. Three attempts are recorded: the search without the tuning coils (best about
 -12 dB at tt), the search with them from 0.25 to 0.8 mA per emitter (best -4.3 dB at tt for
 the current chosen; 0.8 mA per emitter gained about 0.5 dB for 50 % more current), and the
 same search with a series coil at the input and a shunt capacitor at the output added (within
