@@ -7,7 +7,8 @@ added the cases C1 and C2, a reading before the layout added R15 to R19, a readi
 drawn core with its GDS added R20 to R25, a reading of the power-down plan added R26 to R29,
 and a reading of the core with its drawn returns and of the power-down plan again added R35
 to R40. R30 to R34 concern the phased-array tile, whose phase shifter, DACs and control
-logic are built, while the rest of the tile is not yet. Each finding
+logic are built, while the rest of the tile is not yet. R41 came from a run of the whole
+amplifier under sustained full drive. Each finding
 below is kept with its failing case, its severity, what was changed, and the testbench or
 run that now covers it.
 
@@ -398,3 +399,9 @@ run that now covers it.
        slow_cold.
      - idle ``viref_v`` at every corner; iref_source at slow_cold (stretch row
        ``iref_source_error``).
+   * - R41
+     - At full drive the driver draws over 31 mA at fast corners, above its feed's TopVia2
+       (30 mA), reaching 108 C.
+     - medium
+     - Documents bound figures to the sweep's top level and state the excess.
+     - None; the sweep stops short.

@@ -78,6 +78,13 @@ inductance has not been simulated.
 
 ## Electrical characteristics
 
+The compression testbench drives the amplifier at eight available input levels: -40 dBm,
+then -2, -1, 0, +1, +2, +5 and +8 dB from the input 1 dB point that a 6.5 dBm OP1dB predicts
+(6.5 dBm less the small-signal gain at -40 dBm, plus 1 dB). "Over the sweep" and "top level
+of the sweep" or "top drive level" refer to these levels. At the fast corners, whose OP1dB lies
+well above 6.5 dBm, the top level is only about 5 dB past the measured input 1 dB level,
+short of the full drive of Power states (8 dB past it).
+
 <!-- characteristics: written by `make datasheet` from the sign-off run; edit orapa60/characteristics.py -->
 From the `make signoff` run of revision c87514c (verdict PASS), on the extracted core. Min and max are over the five corners, or over the mismatch samples where the condition says so, and typ is tt.
 
@@ -158,9 +165,9 @@ VCC feeds the output stage directly through Lc3, and the input and driver stages
 on-chip rppd isolation resistors (about 11 and 5.5 ohm) to their own feed pins VCC1 and VCC2.
 Cd1 (1.5 pF, with a damping branch of 1.2 pF and 5.8 ohm) decouples VCC1 to GND, and Cd2 and
 Cd3 (3 pF each) decouple VCC2 and VCC to their stage's emitter pad. The undriven DC power is
-listed in the table. Under full drive the supply current rises with the output stage's, up to
-the `pdc_max_mw` printed by the compression testbench at each corner (at most 80 mW, at
-fast_cold).
+listed in the table. Under drive the supply current rises with the output stage's, up to
+the `pdc_max_mw` printed by the compression testbench at each corner (at most 80 mW at
+fast_cold at the sweep's top level, and more at full drive).
 
 ## Power states
 
@@ -296,9 +303,9 @@ records.
 | Output collector-base peak | BVcbo 3.8 V least | at most 1.85 V (fast_hot) | compression, `vcb_peak_v` |
 | Output collector-emitter peak | BVceo 1.6 V typical, 1.4 V least, held only with a high-impedance base | at most 2.45 V (fast_cold), with the base fed from 500 ohm | compression, `vce_peak_v` |
 | Base current under drive | must stay positive (no avalanche reversal) | at least 6.1 uA over the sweep, and at least 14.4 uA at the top drive level (fast_cold) | row output_base_current, and `ib_out_top_ua` |
-| Current per emitter | 3.5 mA DC | 1 mA idle, at most 1.6 mA average under full drive (29.2 mA in 18 emitters, fast_cold), at most 1.9 mA as a one-period mean through the EN edges | idle, compression and wakeup testbenches |
-| Junction temperature | 105 C, where the wire limits are given | output devices 18.8 K above ambient (fast_cold), driver devices 17.5 K (fast_hot), so at most 104 C at 85 C ambient | row junction_rise, and `tj_rise_driver_k` |
-| Wire and via current | SG13G2 Process Specification, section 2.15 | each high-current net sized with margin | `doc/layout.md`, current density |
+| Current per emitter | 3.5 mA DC | 1 mA idle; at most 1.6 mA average up to the compression sweep's top level (29.2 mA in 18 emitters, fast_cold), and more at full drive; at most 1.9 mA as a one-period mean through the EN edges | idle, compression and wakeup testbenches |
+| Junction temperature | 105 C, where the wire limits are given | output devices 18.8 K above ambient (fast_cold), driver devices 17.5 K at the idle point (fast_hot). Under sustained full drive the driver runs hotter and exceeds 105 C at 85 C ambient | row junction_rise, and `tj_rise_driver_k` |
+| Wire and via current | SG13G2 Process Specification, section 2.15 | sized with margin up to the compression sweep's top level. At full drive the driver feed (Riso2 and VCC2) exceeds the 30 mA of its three TopVia2 at the fast corners | `doc/layout.md`, current density |
 
 The collector swings above BVceo by design. That is safe because each output base is fed from
 500 ohm at DC, well under the 1 kohm above which the avalanche current at a 2.2 V peak would
@@ -306,12 +313,13 @@ reverse the base current. The output base current row shows that it never revers
 least undriven, set by beta, not at the top drive level.
 
 The junction rise is the thermal node of the devices' model at the operating point, because
-the 1.5 ns transients are too short for it to follow the drive. Under full drive the output
+the 1.5 ns transients are too short for it to follow the drive. Under drive the output
 stage's dissipation (its DC power less the RF output) is estimated from the compression
 testbench's top level, with the stage's current from its feed coil and its supply taken as VCC
 less the drops in the supply line and in Lc3. It comes to about 13 % under the idle one at
 fast_hot (36.0 mW drawn less 15.2 mW delivered, against 23.8 mW idle) and 10 % under at
-fast_cold, so the operating point is the hotter case. This estimate is not a simulation of the thermal node under drive.
+fast_cold, so the output stage is hottest at its operating point. The driver's current rises
+with drive, so the driver runs hotter under drive than at idle. This estimate is not a simulation of the thermal node under drive.
 
 Figures are from the compression testbench of the whole sign-off run, extracted core, at every
 corner.

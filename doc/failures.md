@@ -511,3 +511,21 @@ With the tile's configuration running beside the amplifier's, `.ci/run` took 15 
 amplifier's model and wake-up testbenches, about 5 minutes a corner, started only after its
 short ones and set the end. They are now listed first, and the tile's configuration and the
 tests run at a lower priority; `.ci/run` then took 11.5 to 13 minutes.
+
+## Full-drive statements that held only to the compression sweep's top level
+
+The datasheet and the layout notes took the compression testbench's top level as full drive.
+That level is placed from a 6.5 dBm OP1dB, so at the fast corners it lies only about 5 dB
+past the measured input 1 dB level, while full drive is 8 dB past it. The input and driver
+feeds were inferred from the supply current, and the junction rise was read at the idle point.
+A separate run of the whole amplifier (extracted core with its parts, a 50 ohm source and
+load, means over the last 30 periods of 2 ns; its deck is not in the repository and was not
+repeated for this note) measured the driver's own current. At fast_cold, 7.4 dB past the
+input 1 dB level, the driver drew 31.8 mA, the input and driver 38.5 mA, and the output
+32.0 mA (1.78 mA an emitter), with 87.5 mW from the supply. At fast_hot at full drive the
+driver drew 31.2 mA, and after 40 ns of drive its thermal node rose 23.3 K, to 108.3 C at
+85 C ambient. The driver's class-A current rises from 18.8 mA idle, so the driver runs hotter
+under drive, while the output stage runs cooler. Riso2's and VCC2's three TopVia2 (30 mA) are
+therefore exceeded at full drive at both fast corners. The circuit and layout are unchanged:
+the datasheet and the layout notes now bound their figures to the sweep's top level, defining
+the sweep's levels, and state the excess at full drive.

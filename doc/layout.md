@@ -354,8 +354,9 @@ scale.
 
 The limits are those of the SG13G2 Process Specification, section 2.15: Metal1 1 mA/um,
 Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1,
-10 mA per TopVia2, and rppd 1.2 mA per um of width. The currents are the largest averages under
-full drive at any corner, from the compression testbench on the extracted core in the whole
+10 mA per TopVia2, and rppd 1.2 mA per um of width. The currents are the largest averages at any
+corner up to the compression testbench's top level, which lies about 5 dB past the input 1 dB
+level at the fast corners. They come from that testbench on the extracted core in the whole
 signoff run of revision aed4417, before the bias switch and the line repairs. The output stage
 drew at most 31.0 mA through Lc3, and the supply gave at most 81.4 mW, both at fast_cold at
 the top drive level. The whole run of revision c87514c gives less (29.2 mA and 79.7 mW at
@@ -368,6 +369,8 @@ supply current less the output feed and the 1 mA reference current. This comes t
 less than its idle current under drive. With the idle currents of the same run at the same
 corner (input 6.24 mA, driver 18.83 mA at fast_hot, the highest of the five corners), that
 leaves at most 14.7 mA for the input stage and 27.3 mA for the driver, 13.6 mA per device.
+The driver's current keeps rising with drive, so at full drive the driver feed exceeds the
+30 mA of Riso2's and VCC2's three TopVia2 at the fast corners.
 
 | Net | Current | Metal, width | Vias | Limit | Margin |
 |---|---|---|---|---|---|
@@ -396,7 +399,8 @@ each of the switch's eight fingers an eighth of it, which an inner stripe
 takes from two fingers. The replica and Rref carry the reference's base current,
 a few uA. The damping branch Csn1 and Rsn1, the decoupling ties, Cref and the switch's EN,
 ENB, VCC and GND wiring carry no DC of note. The npn13G2 allows 3.5 mA per
-emitter (same document, section 3.1), against at most 1.7 mA average under full drive.
+emitter (same document, section 3.1), against at most 1.7 mA average up to the compression
+testbench's top level.
 
 ## Verification
 
