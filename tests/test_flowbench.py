@@ -9,7 +9,9 @@ from orapa60.flowbench import FlowBenchError
 CASES = Path(__file__).parent / "cases" / "flowbench"
 SLACK = (CASES / "6_corner_slack.rpt").read_text()
 ROUTE = (CASES / "5_2_route.log").read_text()
-LYRDB = (CASES / "6_drc.lyrdb").read_text()
+# the DRC report case is hand-written XML in KLayout's report form; the flow names it 6_drc.lyrdb
+DRC_REPORT_CASE = "drc_report.xml"
+LYRDB = (CASES / DRC_REPORT_CASE).read_text()
 DRC_LOG = (CASES / "6_drc.log").read_text()
 METRICS = (CASES / "6_report.json").read_text()
 
@@ -111,7 +113,8 @@ def flow_tree(root):
                           (logs, ["5_2_route.log", "6_drc.log", "6_report.json"])):
         folder.mkdir(parents=True)
         for name in names:
-            shutil.copy(CASES / name, folder / name)
+            source = DRC_REPORT_CASE if name == "6_drc.lyrdb" else name
+            shutil.copy(CASES / source, folder / name)
     return reports, logs
 
 

@@ -81,9 +81,14 @@ inductance has not been simulated.
 The compression testbench drives the amplifier at eight available input levels: -40 dBm,
 then -2, -1, 0, +1, +2, +5 and +8 dB from the input 1 dB point that a 6.5 dBm OP1dB predicts
 (6.5 dBm less the small-signal gain at -40 dBm, plus 1 dB). "Over the sweep" and "top level
-of the sweep" or "top drive level" refer to these levels. At the fast corners, whose OP1dB lies
-well above 6.5 dBm, the top level is only about 5 dB past the measured input 1 dB level,
-short of the full drive of Power states (8 dB past it).
+of the sweep" or "top drive level" refer to these levels. At fast_cold, for example, the
+26.6 dB power gain places the top level near -11 dBm, about 5 dB past the -15.9 dBm input 1 dB
+level in Power states (both from the whole sign-off run named below, extracted core), so at
+the fast corners the sweep stops short of full drive (8 dB past that level). What this
+datasheet says of full drive beyond the sweep (more current, supply power and driver heating)
+comes from a separate run of the whole amplifier with the extracted core, outside the
+testbenches, described in Design failures under "Full-drive statements that held only to the
+compression sweep's top level".
 
 <!-- characteristics: written by `make datasheet` from the sign-off run; edit orapa60/characteristics.py -->
 From the `make signoff` run of revision c87514c (verdict PASS), on the extracted core. Min and max are over the five corners, or over the mismatch samples where the condition says so, and typ is tt.

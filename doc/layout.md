@@ -370,7 +370,9 @@ less than its idle current under drive. With the idle currents of the same run a
 corner (input 6.24 mA, driver 18.83 mA at fast_hot, the highest of the five corners), that
 leaves at most 14.7 mA for the input stage and 27.3 mA for the driver, 13.6 mA per device.
 The driver's current keeps rising with drive, so at full drive the driver feed exceeds the
-30 mA of Riso2's and VCC2's three TopVia2 at the fast corners.
+30 mA of Riso2's and VCC2's three TopVia2 at the fast corners (a separate run of the whole
+amplifier with the extracted core, outside the testbenches, in Design failures under
+"Full-drive statements that held only to the compression sweep's top level").
 
 | Net | Current | Metal, width | Vias | Limit | Margin |
 |---|---|---|---|---|---|
