@@ -164,6 +164,8 @@ EMITTER_LOW = Y - 2.2               # emitter Metal3 to Metal5 reach down to her
 FEED_BUS = (Y - 6.9, Y - 5.9)       # the stages' feed bus (FEED), above the pads, below the Rst and Rs2 pads
 CAP_TOP = PAD[0] - 1.0
 GND_TOP = 2.4
+SUPPLY_LOW = GND_TOP + 0.24         # the isolation resistors' supply side: 0.24 um above the ground bus, the
+                                    # Metal(n) space beside a line wider than 0.39 um over more than 1 um
 RAIL_TOP = 3.6
 STRIP = 4.0                         # the gaps left of Q1 and of Q2a, where the supply strips once ran
 LINE = 2.0                          # width of a line or lead drawn at integration, TopMetal2's least
@@ -392,8 +394,9 @@ stack(CSH_RETURN, "Metal1", "Metal5", "csh")
 ground.insert(db.Box(*(nm(value) for value in CSH_RETURN)))
 
 # decoupling band: Cd1 under Cin, Cbus, then Cd2 and Cd3 under their stages' pads
-cd1_top = cin["bottom"][1] - 0.21
-cd1 = cmim(0.0, cd1_top - CD1[1] - 1.3, *CD1)
+# Cd1's bottom plate 0.6 um below Cin's, the Metal5 space between lines wider than 10 um
+# that run side by side for more than 10 um
+cd1 = cmim(0.0, cin["bottom"][1] - 0.6 - CD1[1] - 1.2, *CD1)
 # the VCC1 damping capacitor beside Cd1, its top plate joined to Cd1's
 csn1 = cmim(cd1["bottom"][2] + 1.2, CAP_LOW, *CSN1)
 box("TopMetal1", cd1["top"][2] - 1.0, cd1["top"][1] + 1.0, csn1["top"][0] + 1.0, cd1["top"][3] - 1.0)
@@ -456,8 +459,8 @@ box("Metal5", 0.0, 0.0, 1.6, cd1["bottom"][1])
 def isolation(x, width, cap, name):
     low, high = rppd(x, RAIL_TOP, width, 1.0)
     # supply side down onto the rail
-    stack((x + 0.02, GND_TOP + 0.21, x + width - 0.02, low[3]), "Metal1", "Metal5", name + "_supply")
-    via_array("TopVia1", 0.42, 0.42, (x + 0.12, GND_TOP + 0.31, x + width - 0.12, RAIL_TOP - 0.42), name + "_supply")
+    stack((x + 0.02, SUPPLY_LOW, x + width - 0.02, low[3]), "Metal1", "Metal5", name + "_supply")
+    via_array("TopVia1", 0.42, 0.42, (x + 0.12, SUPPLY_LOW + 0.1, x + width - 0.12, RAIL_TOP - 0.42), name + "_supply")
     # isolated side up into the capacitor's top plate
     top_y = CAP_LOW - 0.7
     stack((x + 0.02, high[1], x + width - 0.02, top_y), "Metal1", "Metal5", name)
@@ -475,7 +478,7 @@ box("Metal5", cbus["bottom"][0], 0.0, min(cbus["bottom"][2], RISO2_X - 0.4), cbu
 # bias switch block under Cd1 and Rref's lower end, and Cref (layout/bias_switch.py); its VCC
 # comes from the Metal4 of Riso1's supply side
 switch_block = bias_switch.draw(sys.modules[__name__], rref_low, IREF_METAL3, FEED_BUS, cbus, cd2,
-                                (RISO1_X + 0.02, GND_TOP + 0.21, RISO1_X + 30.0 - 0.02, RAIL_TOP - 0.13))
+                                (RISO1_X + 0.02, SUPPLY_LOW, RISO1_X + 30.0 - 0.02, RAIL_TOP - 0.13))
 
 # VCC1 damping resistor on the rail, between the Csn1 plate and the ground bus
 RSN1_X = RISO1_X + 30.0 + 1.5

@@ -265,5 +265,5 @@ power-down with the 60 GHz tone through the IREF source's start at tt (about 12 
 | `orapa60/` | measurement code called by the testbenches (`python3 -m orapa60.post`, `orapa60.standby`, `orapa60.wakeup`, `orapa60.dac`), the wake-up testbench (`wakebench`), the model and its testbench (`model`, `modelbench`), its records, the datasheet's plots and table, the sizing tables; for the tile, the phase shifter's testbenches and table search (`phasebench`, `phase`), and the logic and flow testbenches (`logicbench`, `flowbench`) |
 | `crossings/` | the crossing configuration and the script behind `make crossings` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code, the checks of the drawn return columns and reference pad (`gds_returns.py`) and of the modelled lines' paths (`gds_lines.py`), and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurement code, the checks of the drawn return columns and reference pad (`gds_returns.py`) and of the modelled lines' paths (`gds_lines.py`), the kit's spaces beside wide lines on Metal1 to Metal5 (`gds_wide_space.py`), and the planted faults in `tests/faults/` |
 | `doc/` | datasheet and its curves, layout notes and picture, crossing runs, the model's records, design review findings, design failures, sizing tables |

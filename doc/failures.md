@@ -529,3 +529,13 @@ under drive, while the output stage runs cooler. Riso2's and VCC2's three TopVia
 therefore exceeded at full drive at both fast corners. The circuit and layout are unchanged:
 the datasheet and the layout notes now bound their figures to the sweep's top level, defining
 the sweep's levels, and state the excess at full drive.
+
+## Metal5 gaps under the wide-line spaces
+
+The supply side of Riso1 and Riso2 (0.86 um of Metal1 to Metal5) stood 0.21 um above the
+Metal5 ground bus, and Cd1's bottom plate 0.31 um below Cin's, both at the plain Metal5 space.
+Beside a line wider than 0.39 um the kit asks 0.24 um (M5.e), and between plates wider than
+10 um that run side by side for more than 10 um it asks 0.6 um (M5.f). The kit's deck, as
+signoff runs it, reported neither. The supply sides now start 0.24 um above the bus, with
+the same vias, and Cd1 sits 0.6 um below Cin; `tests/gds_wide_space.py` applies both rules
+on Metal1 to Metal5 of the drawn core.

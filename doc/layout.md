@@ -431,6 +431,16 @@ lines crossing unmodelled, a model length, a model width or a path end that is w
 pieces of a line 1 um apart, a modelled line with no path, a missing label, a missing GDS or a
 missing path table.
 
+The kit's deck does not report a broken space beside a wide line: signoff's DRC passed the core
+of revision 70345e6, whose 0.21 and 0.31 um Metal5 gaps break M5.e and M5.f, and the kit's
+own `run_drc.py` (metaln table) passes that core and the two hand-made cases below. So `make
+test` also runs `tests/gds_wide_space.py` on the drawn core. It applies M1.e, M1.f, Mn.e and
+Mn.f to Metal1 to Metal5: 0.22 or 0.24 um beside a line wider than 0.3 or 0.39 um over more
+than 1 um, and 0.6 um beside a line wider than 10 um over more than 10 um. It finds the core
+clear. It fails on hand-made cases with a 0.21 um gap above a wide bus and a 0.31 um gap
+between two 12 um plates, and passes them at 0.24 and 0.6 um, a run under 1 um and two narrow
+lines.
+
 In `signoff run signoff/orapa60.toml` every testbench simulates that extraction: each run
 folder's `cells.spice` is headed "orapa60_core, extracted by Magic" and holds 225 wiring
 capacitors (582 fF in all in the core run of revision 58aedcc, `orapa60_core.wiring_fF`), with
