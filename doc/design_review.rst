@@ -8,7 +8,8 @@ drawn core with its GDS added R20 to R25, a reading of the power-down plan added
 and a reading of the core with its drawn returns and of the power-down plan again added R35
 to R40. R30 to R34 concern the phased-array tile, whose phase shifter, DACs and control
 logic are built, while the rest of the tile is not yet. R41 came from a run of the whole
-amplifier under sustained full drive. Each finding
+amplifier under sustained full drive. R42 came from a run of the kit's spacing rules on
+the drawn core. Each finding
 below is kept with its failing case, its severity, what was changed, and the testbench or
 run that now covers it.
 
@@ -405,3 +406,9 @@ run that now covers it.
      - medium
      - Documents bound figures to the sweep's top level and state the excess.
      - None; the sweep stops short.
+   * - R42
+     - The core's Metal5 broke the kit's spaces beside wide lines: 0.21 um above the ground
+       bus (M5.e, 0.24 um) and 0.31 um between the Cd1 and Cin plates (M5.f, 0.6 um).
+     - high
+     - Riso1's and Riso2's supply sides start 0.24 um above the bus; Cd1 sits 0.6 um below Cin.
+     - ``tests/gds_wide_space.py`` on the drawn core, Metal1 to Metal5.
