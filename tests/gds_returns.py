@@ -145,18 +145,26 @@ def report(kind, name, point, pins, judge, layers, ground):
     return 0
 
 
-def check(path):
-    """Print one line per column and pad and return the exit status."""
+def read_top(path):
+    """The layout of a GDS and its one top cell, or None after printing why there is none."""
     if not os.path.isfile(path):
         print(f"no GDS at {path}")
-        return 1
+        return None
     layout = db.Layout()
     layout.read(path)
     tops = layout.top_cells()
     if len(tops) != 1:
         print(f"{path} has {len(tops)} top cells, expected one")
+        return None
+    return layout, tops[0]
+
+
+def check(path):
+    """Print one line per column and pad and return the exit status."""
+    read = read_top(path)
+    if read is None:
         return 1
-    top = tops[0]
+    layout, top = read
     status = 0
 
     layers = {name: region(layout, top, layer) for name, layer in {**BLOCKING, **VIAS, **dict(CHAIN)}.items()}

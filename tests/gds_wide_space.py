@@ -11,6 +11,8 @@ import sys
 
 import klayout.db as db
 
+from gds_returns import read_top
+
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0)}
 
 # rule: space in um, beside a line wider than (um), over a parallel run of more than (um)
@@ -45,16 +47,10 @@ def violations(layout, cell):
 
 
 def check(path):
-    if not os.path.isfile(path):
-        print(f"no GDS at {path}")
+    read = read_top(path)
+    if read is None:
         return 1
-    layout = db.Layout()
-    layout.read(path)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        print(f"{path} has {len(tops)} top cells, not one")
-        return 1
-    found = violations(layout, tops[0])
+    found = violations(*read)
     for rule, distance, x, y in found:
         print(f"{rule} fails: {distance:.3f} um at {x:.3f}, {y:.3f} um")
     if not found:
